@@ -1,0 +1,123 @@
+* clair_ota and clair_bias, open loop, closed-loop stability and start-up
+.include ../ip/clair_ota.sp
+.include ../ip/clair_bias.sp
+
+* Extra DC iterations because the 1e13 ohm feedback nodes otherwise send the
+* slow corner into a source-stepping failure and a wrong operating point.
+.option itl1=500
+
+* open loop
+* The 1e12 H choke closes the loop at DC only, so out sits at vx and the
+* measured gain is the open-loop one from 0.1 Hz up.
+vdd vdd 0 {vdd}
+vcm vcm 0 {vcm}
+iref iref 0 200n
+rref iref 0 1g
+xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
+xota vdd 0 ap an out vbp vcn vcp clair_ota
+vin ap vx dc 0 ac 1
+lfb out an 1e12
+cac an vx 1
+xload out 0 cap_cmim w=57.7u l=57.7u
+
+* closed loop, feedback network of the amplifier
+* The pseudo-resistors are stood in for by 1e13 ohm. The loop is broken at
+* out for Middlebrook's double injection.
+vdd2 vdd2 0 {vdd}
+xota2 vdd2 0 apc anc outc vbp vcn vcp clair_ota
+vinp inp vcm dc 0
+vinn inn vcm dc 0
+xc1p1 inp apc cap_cmim w=57.7u l=57.7u
+xc1p2 inp apc cap_cmim w=57.7u l=57.7u
+xc1p3 inp apc cap_cmim w=57.7u l=57.7u
+xc1p4 inp apc cap_cmim w=57.7u l=57.7u
+xc1n1 inn anc cap_cmim w=57.7u l=57.7u
+xc1n2 inn anc cap_cmim w=57.7u l=57.7u
+xc1n3 inn anc cap_cmim w=57.7u l=57.7u
+xc1n4 inn anc cap_cmim w=57.7u l=57.7u
+xcfp apc vcm cap_cmim w=11.55u l=11.55u
+xcfn anc fb cap_cmim w=11.55u l=11.55u
+rp apc vx 1e13
+rn anc fb 1e13
+xloadc outc 0 cap_cmim w=57.7u l=57.7u
+vinjv fb inj dc 0 ac 1
+vinja inj outc dc 0 ac 0
+iinj 0 inj dc 0 ac 0
+
+* start-up, supply ramped from 0 over 100 us
+* Resistors matched to the capacitor ratio hold out near vx at DC without
+* the minutes-long pseudo-resistor settling.
+vdds vdds 0 pwl(0 0 100u {vdd})
+irefs irefs 0 200n
+rrefs irefs 0 1g
+xbiass vdds 0 irefs vcm vbps vcns vcps vxs clair_bias
+xotas vdds 0 vxs ans outs vbps vcns vcps clair_ota
+cfs outs ans 200f
+rfs outs ans 100meg
+c1s ans vxs 20p
+r1s ans vxs 1meg
+cls outs 0 5p
+
+.control
+set num_threads=1
+
+op
+let vx_v = v(vx)
+let tail_vsd_v = {vdd} - v(xota.tail)
+let vbp_v = v(vbp)
+let vcn_v = v(vcn)
+let vcp_v = v(vcp)
+let ota_gm_us = @n.xota.xm1.nsg13_hv_pmos[gm]*1e6
+let idd_op_ua = -i(vdd)*1e6
+let swing_low_v = v(vx) - v(xota.sp) - @n.xota.xm7.nsg13_lv_nmos[vdss]
+echo "vx_v = $&vx_v"
+echo "tail_vsd_v = $&tail_vsd_v"
+echo "vbp_v = $&vbp_v"
+echo "vcn_v = $&vcn_v"
+echo "vcp_v = $&vcp_v"
+echo "ota_gm_us = $&ota_gm_us"
+echo "idd_op_ua = $&idd_op_ua"
+echo "swing_low_v = $&swing_low_v"
+
+noise v(out) vin dec 10 0.5 1k 1
+let ota_vn_uv = inoise_total*1e6
+echo "ota_vn_uv = $&ota_vn_uv"
+
+ac dec 20 0.1 100meg
+let gain = db(v(out))
+meas ac ota_gain_db find gain at=1
+meas ac ota_ugf_hz when gain=0
+echo "ota_gain_db = $&ota_gain_db"
+echo "ota_ugf_hz = $&ota_ugf_hz"
+let tv = -v(outc)/v(fb)
+set vplot = $curplot
+alter vinjv ac=0
+alter iinj ac=1
+ac dec 20 0.1 100meg
+let ti = -i(vinja)/i(vinjv)
+let tv = {$vplot}.tv
+let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac loop_dc_db find loop_db at=1
+meas ac crossover_hz when loop_db=0
+meas ac crossover_deg find loop_deg when loop_db=0
+let phase_margin_deg = 180 + crossover_deg
+echo "loop_dc_db = $&loop_dc_db"
+echo "crossover_hz = $&crossover_hz"
+echo "phase_margin_deg = $&phase_margin_deg"
+
+dc vdd 1.08 1.32 0.24
+let vx_shift_mv = abs(v(vx)[1] - v(vx)[0])*1e3
+echo "vx_shift_mv = $&vx_shift_mv"
+
+tran 0.5u 400u
+meas tran vdds_current avg i(vdds) from=350u to=400u
+meas tran startup_vx_v find v(vxs) at=400u
+meas tran startup_out_v find v(outs) at=400u
+let idd_ua = -vdds_current*1e6
+echo "idd_ua = $&idd_ua"
+echo "startup_vx_v = $&startup_vx_v"
+echo "startup_out_v = $&startup_out_v"
+.endc
+.end

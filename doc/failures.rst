@@ -1,0 +1,64 @@
+Design failures
+===============
+
+Each entry gives what failed, the cause, the fix and the run that shows the fix.
+
+Trim unit below the kit's smallest MIM
+--------------------------------------
+A 1.14 um square unit is 1.2996 um2, under the 1.3 um2 that cap_cmim allows. The unit is now
+1.14 um by 1.15 um (2.150 fF in the kit's model), so the array spans 1.365 % of C1 each way in
+steps of 0.0107 %. Shown by benches/trim_array.sp at tt, ss and ff (cu_ff, span_pct).
+
+A four-period trim reading rejects good parts
+---------------------------------------------
+The amplifier's own noise near 50 Hz gives a reading over 80 ms a sigma of about a quarter of
+a step, so the last reading at the chosen code exceeded one step on about 1.5 % of good parts
+(6.4 % at the noise limit). The production reading is now 50 periods (1 s), which brings the
+sigma to 0.071 step and keeps the false-reject rate under 0.1 % at the noise limit. Shown by
+tests/test_procedure.py (seeded noise trials at both lengths).
+
+Pseudo-resistor stack pulled to vss by its own wells
+----------------------------------------------------
+The first stack had 24 thick-oxide elements in series, each with its n-well on its own
+interior node. The kit's n-well diode, sized to one element's well (1.74 um by 22.42 um),
+leaks about 0.55 pA at ff and 70 C, about 20 times the current that one element carries at
+zero bias, so the middle of the stack fell to about 0 V and the high-pass corner rose to
+about 2.5 Hz (standalone .ac of the stack with the diode at every interior node). The
+pseudo-resistor is now one element a side with gate, source and well on the driven end
+(vx or out), so the well leaks from a driven node. Shown by benches/devices.sp
+(well_leak_fa, r_stack_ohm) and the ac bench (f_hp at ff).
+
+Operating point of a long PSP stack does not converge
+-----------------------------------------------------
+With 16 or more sg13_hv_pmos elements in series, ngspice found no operating point even with
+both ends held by sources (gmin and source stepping fail, and the transient fallback leaves
+a spurious 1.7e-14 A in the chain). Chains of 12 or fewer converged. The single-element
+pseudo-resistor above removes the interior nodes. Shown by the ac bench at tt and ff, whose
+logs hold no stepping warnings.
+
+Operating point of ap and an lost in rounding
+---------------------------------------------
+The kit's cap_cmim puts 55 mohm in series with its plate. About 260 of them sit on ap and on
+an, so each node's matrix row holds some 4,700 S while its only DC path is a pseudo-resistor
+of 1e14 ohm or more. The solver then placed ap anywhere from 0 V to 0.56 V (op of the trim
+array alone with ap fed from 0.36 V through 1e13 ohm). Every deck now includes
+benches/mim_esr.sp, which raises that series resistance to 1 Mohm on the trim units and the
+feedback capacitors and to 100 kohm on the C1 pieces, moving its poles above 300 kHz. The
+same op then puts ap within 20 uV of its source. Shown by the ac and function benches at tt.
+
+Transient bench lost its operating point at reltol 1e-4
+--------------------------------------------------------
+The function deck set reltol=1e-4, and its operating point then failed to converge and fell
+back to a transient start with out at 0.09 V, so it measured 16 dB. With the default reltol
+and gear integration it measures 39.6 dB. Shown by the function bench at tt.
+
+Noise figure printed as the root of an rms value
+------------------------------------------------
+ngspice's inoise_total is already an rms voltage, and the noise deck took its square root,
+which printed 2154 uV for what is 4.64 uV. Fixed in benches/noise.sp.
+
+Trim bench read its batch end from the command echo
+---------------------------------------------------
+In pipe mode ngspice echoes each command after its prompt, so the echoed marker command
+ended a batch before the transient had run, and the bench read a record that did not exist
+yet. The bench now takes only the echo output itself as the end of a batch.

@@ -1,0 +1,31 @@
+* clair_bias: Wilson mirror, cascode gates and the OTA DC level
+.subckt clair_bias vdd vss iref vcm vbp vcn vcp vx
+
+* wilson mirror, 0.2 uA units in weak inversion
+* The bench sink pulls iref low until xmc conducts, so there is no
+* zero-current state to escape from.
+xma vbp vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+xmb iref vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+xmc vcn iref vbp vdd sg13_lv_pmos w=4u l=4u ng=1
+
+* nmos cascode gate
+* Sixteen times the cascode's current density puts the mirror drains about
+* 0.15 V above vss.
+xmv vcn vcn vss vss sg13_lv_nmos w=1u l=16u ng=2
+
+* pmos cascode gate
+* A 0.1 uA long diode leaves about 0.31 V across the pmos mirror.
+xmw vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
+xms vcp vcn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+
+* dc level
+* vx is built upward from vcm, never down from vdd, so it does not move
+* when the supply steps. xmt copies the tail at the same Vsd, xmf lifts vcm
+* by one LV Vsg, and xmr, one eighth of a pair device at the pair's current
+* density, drops one pair Vsg. The tail then keeps vdd - vcm - Vsg(xmf),
+* 0.11 V at ss, 0 C and 1.08 V.
+xmt lift vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1
+xmf vss vcm lift lift sg13_lv_pmos w=1u l=4u ng=1
+xmr vx vx lift lift sg13_hv_pmos w=40u l=2u ng=4
+xmk vx vcn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+.ends clair_bias

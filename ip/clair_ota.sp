@@ -1,0 +1,35 @@
+* clair_ota: PMOS-input current-mirror OTA with cascoded load
+.subckt clair_ota vdd vss ap an out vbp vcn vcp
+
+* tail, eight bias units at 0.2 uA each
+* Weak inversion keeps it saturated down to about 0.11 V at ss and 0 C.
+xm0 tail vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=8
+
+* input pair
+* Thick oxide because its card has no gate current. 640 um2 each sets the
+* flicker noise, and weak inversion gives gm = 19 uS at 0.8 uA.
+xm1 dp ap tail tail sg13_hv_pmos w=320u l=2u ng=32
+xm2 dn an tail tail sg13_hv_pmos w=320u l=2u ng=32
+
+* nmos mirrors
+* W/L = 0.5 and 800 um2 keep gm near 0.6 gm1, so their flicker stays below
+* the pair's, at the cost of a 0.13 to 0.16 V saturation voltage.
+xm3 dp dp vss vss sg13_lv_nmos w=20u l=40u ng=2
+xm4 dn dn vss vss sg13_lv_nmos w=20u l=40u ng=2
+xm5 sp dp vss vss sg13_lv_nmos w=20u l=40u ng=2
+xm6 sn dn vss vss sg13_lv_nmos w=20u l=40u ng=2
+
+* nmos cascodes
+* Wide for a 0.10 V saturation voltage. The card's weak-inversion gm/gds
+* stops near 45 whatever the length, so 10 um is enough.
+xm7 out vcn sp vss sg13_lv_nmos w=40u l=10u ng=4
+xm8 fold vcn sn vss sg13_lv_nmos w=40u l=10u ng=4
+
+* pmos mirror, long and in strong inversion for low gm and flicker
+xm9 up fold vdd vdd sg13_lv_pmos w=8u l=40u ng=1
+xm10 uo fold vdd vdd sg13_lv_pmos w=8u l=40u ng=1
+
+* pmos cascodes
+xm11 fold vcp up vdd sg13_lv_pmos w=8u l=2u ng=1
+xm12 out vcp uo vdd sg13_lv_pmos w=8u l=2u ng=1
+.ends clair_ota
