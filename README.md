@@ -1,0 +1,116 @@
+# CLAIR
+
+CLAIR is an ECG/EEG front-end amplifier hard macro on IHP SG13G2 for a wearable patch chip. It
+is a capacitively coupled amplifier with 40 dB of midband gain, a high-pass corner set by
+MOS-bipolar pseudo-resistors, and a common-mode rejection that is trimmed once in production
+by an 8-bit capacitor array on the non-inverting input. It draws under 5 uW from 1.2 V.
+
+```
+              electrode          C1n 19.7 pF                   Cfn 200 fF
+  inn ──── 51k || 47n ────||────────────── an ──┬────────────||──────────┐
+                 └── replica array, wired at code 128 ──┤                │
+                                                ├── Rn (thick-oxide PMOS)┤
+                                                └──(−)┐                  │
+                                                      │ clair_ota ───────┴── out (5 pF)
+                                                ┌──(+)┘  vbp vcn vcp
+              electrode          C1p 19.7 pF    │          │
+  inp ──── 51k || 47n ────||────────────── ap ──┤     clair_bias ── iref (200 nA)
+                 └── trim array, code0..7 ──────┤          └── vx (OTA DC level, from vcm)
+                                                ├── Cfp 200 fF ── vcm (0.5 V)
+                                                └── Rp (thick-oxide PMOS) ── vx
+```
+
+The OTA is a PMOS-input current-mirror OTA with cascoded outputs in weak inversion. Its input
+pair and the two pseudo-resistors are thick-oxide sg13_hv_pmos, because the thin-oxide card's
+gate current (25 pA for a 70 um by 1 um device at tt) would flow through the pseudo-resistors
+and move the high-pass corner into the passband. Every other device is sg13_lv. The inputs and
+the output sit at vx, which the bias block builds up from vcm (vcm plus one thin-oxide Vsg less
+one pair Vsg), so vx does not follow the supply.
+
+## Results
+
+All figures below come from `signoff run signoff/clair.toml` on the schematic (no layout is
+drawn yet), at the typical corner (tt, 1.2 V, 27 C). The trim rows are the worst of 12
+fixed-seed mismatch samples. The slow corner does not work yet; see Status.
+
+| Row | Limit | tt | Bench |
+|---|---|---|---|
+| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.63 dB | function |
+| Midband gain at 20 Hz | 39 to 41 dB | 39.63 dB | ac |
+| High-pass corner | at most 0.05 Hz | 0.0024 Hz | ac |
+| Low-pass corner, 5 pF load | at least 2 kHz | 5.46 kHz | ac |
+| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.64 uVrms | noise |
+| CMRR at 50 Hz after trim | at least 60 dB | 85.7 dB | trim |
+| CMRR at 50 Hz before trim | printed | 85.7 dB | trim |
+| Trim code against the swept optimum | at most 1 step | 0 steps | trim |
+| PSRR at 50 Hz | at least 55 dB | 70.0 dB | psrr |
+| Power, bias and reference included | at most 6 uW | 4.56 uW | power |
+| Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | stability |
+| Model's common-mode gain per step | within 10 % | not built | model |
+
+## Getting started
+
+```
+make run     # the whole amplifier at the typical corner, printing its figures
+make test    # unit tests, then signoff run on every configuration in signoff/
+```
+
+Both commands install the Python packages that the project imports (numpy and pytest, from
+PyPI) before they start. `make sim BENCH=ac CORNER=ff` runs one bench at one corner.
+
+The project needs these tools on the machine:
+- `signoff`, the sign-off command. It runs the benches at each corner and holds every figure
+  to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+  means that everything that failed stands in signoff/pending.
+- ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- Python 3.11 and GNU make.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd | supply | 1.08 V to 1.32 V |
+| vss | supply | 0 V and substrate |
+| inp, inn | input | electrode inputs, AC-coupled, DC at vcm |
+| vcm | input | 0.5 V reference, the inputs' common mode and the AC ground of Cfp and of unselected trim units |
+| iref | input | 200 nA sunk from this pin, drawn from vdd through the bias |
+| code0 to code7 | input | static trim code, CMOS levels, 128 is mid-scale |
+| out | output | single-ended, DC at vx, drives 5 pF |
+
+## Design notes
+
+- The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 800 um), with gate, source and
+  well on the driven end. A stack of elements with wells on interior nodes was tried first. The
+  kit's n-well diode leaks about 0.5 pA a well at ff and 70 C, which pulled the middle of that
+  stack to vss, and a stack of 16 or more elements gave ngspice no operating point.
+- The kit's cap_cmim puts 55 mohm in series with its plate. With some 260 capacitors on each
+  input node that series resistance leaves the operating point of ap and an to rounding, so every
+  deck includes benches/mim_esr.sp, which raises it to 1 Mohm (trim units, Cf) or 100 kohm (C1
+  pieces). Those poles sit above 300 kHz. The capacitors themselves are the kit's.
+- The production trim procedure is trim/procedure.py. It reads the in-phase output at codes 0,
+  80, 176 and 255 over 50 periods of a 50 Hz common-mode tone each, interpolates the code where
+  the gain changes sign, checks the slope per step against Cu/Cfn within 25 %, and takes a last
+  reading at the chosen code, which must lie within one step of null. The transistor bench
+  (benches/trim_bench.py) uses four periods, because ngspice transients are noiseless.
+- The trim bench finds the swept optimum over all 256 codes from nine .ac runs (code 0 and the
+  eight one-bit codes), since the common-mode gain is affine in the code bits, and checks the
+  optimum and its neighbours by direct .ac (sweep_check row, 0.025 steps at tt).
+
+## Status
+
+signoff/pending lists every row and part that is not met or not built yet, with its reason, and
+CI prints it. In short: the slow corner (ss, 1.08 V, 0 C) has no converged operating point yet,
+the real-number model, the layout, the planted faults, the common-mode range and power-up
+benches and the datasheet are not built. doc/design_review.rst holds the review of the plan and
+doc/failures.rst the design failures met so far.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | one leaf cell a file, and the top clair_amp.sp, which wires them |
+| benches/ | ngspice decks, the trim bench and the bench fixture |
+| trim/ | production trim procedure |
+| signoff/ | clair.toml, the locked clair.limits.toml and pending |
+| tests/ | unit tests of the procedure and the trim bench |
+| doc/ | design review and failure notes |
