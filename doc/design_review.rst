@@ -93,13 +93,14 @@ The runs named here are benches of signoff/clair.toml unless another file is nam
      - Bounded in the devices bench with the kit's well diode. See S3.
      - devices (well_leak_fa)
    * - S1
-     - After power-up at ss, 0 C and 1.08 V, C1p, Cfp and the trim units lift ap to about
-       0.48 V, and ap can return to vx only through Rp, which takes days, so the OTA has no
-       tail current until then. Electrodes attached with a 300 mV offset do the same at tt.
+     - After power-up from discharged capacitors, C1p, Cfp and the trim units lift ap
+       towards vcm, and ap can return to vx only through Rp, which takes hours to days.
+       Run with the power_up bench: at ss, 150 ms to 350 ms after power-up, ap sits 196 mV
+       above vx and the tail has 4 mV, so the gain at 2 kHz falls to 29 dB while the gain at
+       10 Hz holds at 39.7 dB. At tt ap sits 166 mV above vx and both gains hold.
      - serious
      - Not fixed yet. A settle input that shorts both pseudo-resistors is the planned fix.
-       The benches start from the operating point, which hides the case.
-     - listed in signoff/pending (power-up and electrode-contact transients)
+     - power_up (stretch rows), listed in signoff/pending
    * - S2
      - With vx made from vdd, a supply fall from 1.32 V to 1.08 V moves vx at once while ap
        stays at the old level for hours, and the tail loses its headroom.
