@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reading it against the specifica
 the kit's model cards, working concrete cases by hand and checking the central claims with
 single-device ngspice runs. A second reading of the plan added cases S1 to S4. Each row gives
 the failing case, its severity, the fix or the reason for none, and the run that covers it.
-The runs named here are benches of signoff/clair.toml unless another file is named.
+Rows K1 to K3 are faults of the plan that the kit showed during the first design pass. The
+runs named here are benches of signoff/clair.toml unless another file is named, and every
+simulated figure comes from the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause, the fix and the run that shows the fix.
+Each entry gives what failed, the cause, the fix and the run that shows the fix. Every
+figure here comes from an ngspice run on the schematic.
 
 Trim unit below the kit's smallest MIM
 --------------------------------------
@@ -65,12 +66,13 @@ yet. The bench now takes only the echo output itself as the end of a batch.
 
 Slow-corner operating point puts ap above vx
 --------------------------------------------
-At ss, 1.08 V and 0 C the operating point converges only with more Newton iterations
-(itl1=500), and then puts ap and an about 88 mV above vx, which leaves the tail 39 mV and
-starves the OTA (op of the ac deck at ss). The offset appears only when the OTA's
-thick-oxide gate sits on the node: the trim array, the C1 pieces and the pseudo-resistor
-together hold ap within 0.1 mV of vx, and the card's gate current reads 0 A when the gate is
-driven by a source. It also moves with the MIM series resistance that mim_esr.sp sets (1 Mohm
-gives +88 mV, 100 Mohm gives -189 mV), and tighter tolerances stop the operating point from
-converging, so we take it for a numerical error of the operating point rather than a current.
-Not fixed yet. It stands in signoff/pending.
+At ss, 1.08 V and 0 C the operating point converged only after more Newton iterations than
+the default 100, so signoff/clair.toml now sets itl1=500. It then puts ap and an about 88 mV
+above vx, which leaves the tail 39 mV (op of the ac deck at ss). Every row but CMRR is met at
+ss in that state, and CMRR after trim falls to 55.8 dB on the worst of 12 samples. The offset
+appears only when the OTA's thick-oxide gate sits on the node: the trim array, the C1 pieces
+and the pseudo-resistor together hold ap within 0.1 mV of vx, and the card's gate current
+reads 0 A when the gate is driven by a source. It also moves with the MIM series resistance
+that mim_esr.sp sets (1 Mohm gives +88 mV, 100 Mohm gives -189 mV), and tighter tolerances
+stop the operating point from converging, so we take it for a numerical error of the
+operating point rather than a current. Not fixed yet. The CMRR row stands in signoff/pending.

@@ -252,32 +252,29 @@ def test_reversed_bus_caught_by_last_reading(null):
         trim(part.read, AMPLITUDE, tolerance=100.0)
 
 
-@pytest.mark.parametrize("missing", list(READ_CODES) + ["final"])
-def test_missing_reading_fails(missing):
-    part = Amplifier(127.6)
+def spoiled_reader(part, where, replacement):
+    """part.read with the reading at code `where`, or the last reading, replaced."""
 
     def read(code):
         value = part.read(code)
-        last = missing == "final" and len(part.calls) == len(READ_CODES) + 1
-        return None if code == missing or last else value
+        last = where == "final" and len(part.calls) == len(READ_CODES) + 1
+        return replacement if code == where or last else value
 
+    return read
+
+
+@pytest.mark.parametrize("missing", list(READ_CODES) + ["final"])
+def test_missing_reading_fails(missing):
     with pytest.raises(TrimError, match="no reading"):
-        trim(read, AMPLITUDE)
+        trim(spoiled_reader(Amplifier(127.6), missing, None), AMPLITUDE)
 
 
 @pytest.mark.parametrize("garbage", [math.nan, math.inf, -math.inf, "0.001", [0.001], True,
                                      object(), complex(0.001, 0)])
 @pytest.mark.parametrize("where", [0, 176, "final"])
 def test_garbled_reading_fails(garbage, where):
-    part = Amplifier(20.4)
-
-    def read(code):
-        value = part.read(code)
-        last = where == "final" and len(part.calls) == len(READ_CODES) + 1
-        return garbage if code == where or last else value
-
     with pytest.raises(TrimError, match="garbled"):
-        trim(read, AMPLITUDE)
+        trim(spoiled_reader(Amplifier(20.4), where, garbage), AMPLITUDE)
 
 
 @pytest.mark.parametrize("null", [-30.0, 300.0, 255.3])

@@ -30,23 +30,28 @@ one pair Vsg), so vx does not follow the supply.
 ## Results
 
 All figures below come from `signoff run signoff/clair.toml` on the schematic (no layout is
-drawn yet), at the typical corner (tt, 1.2 V, 27 C). The trim rows are the worst of 12
-fixed-seed mismatch samples. The slow corner does not work yet; see Status.
+drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C,
+wcs passives) and ff (1.32 V, 70 C, bcs passives). The trim rows give the worst of 12
+fixed-seed mismatch samples at each corner.
 
-| Row | Limit | tt | Bench |
-|---|---|---|---|
-| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.63 dB | function |
-| Midband gain at 20 Hz | 39 to 41 dB | 39.63 dB | ac |
-| High-pass corner | at most 0.05 Hz | 0.0024 Hz | ac |
-| Low-pass corner, 5 pF load | at least 2 kHz | 5.46 kHz | ac |
-| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.64 uVrms | noise |
-| CMRR at 50 Hz after trim | at least 60 dB | 85.7 dB | trim |
-| CMRR at 50 Hz before trim | printed | 85.7 dB | trim |
-| Trim code against the swept optimum | at most 1 step | 0 steps | trim |
-| PSRR at 50 Hz | at least 55 dB | 70.0 dB | psrr |
-| Power, bias and reference included | at most 6 uW | 4.56 uW | power |
-| Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | stability |
-| Model's common-mode gain per step | within 10 % | not built | model |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.63 dB | 39.72 dB | 39.44 dB | function |
+| Midband gain at 20 Hz | 39 to 41 dB | 39.63 dB | 39.76 dB | 39.40 dB | ac |
+| High-pass corner | at most 0.05 Hz | 0.0024 Hz | 0.0010 Hz | 0.032 Hz | ac |
+| Low-pass corner, 5 pF load | at least 2 kHz | 5.46 kHz | 4.09 kHz | 4.90 kHz | ac |
+| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.64 uVrms | 4.80 uVrms | 5.08 uVrms | noise |
+| CMRR at 50 Hz after trim | at least 60 dB | 85.7 dB | **55.8 dB** | 85.4 dB | trim |
+| CMRR at 50 Hz before trim | printed | 85.7 dB | 55.8 dB | 85.4 dB | trim |
+| Trim code against the swept optimum | at most 1 step | 0 | 0 | 1 | trim |
+| PSRR at 50 Hz | at least 55 dB | 70.0 dB | 75.9 dB | 67.4 dB | psrr |
+| Power, bias and reference included | at most 6 uW | 4.56 uW | | | power |
+| Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | 89.5 deg | 91.8 deg | stability |
+| Model's common-mode gain per step | within 10 % | not built | | | model |
+
+CMRR at ss is missed on two of the 12 samples. Every sample lands on code 128, because the
+mismatch of the schematic leaves a common-mode gain well under one trim step, so the trimmed
+and untrimmed figures are equal.
 
 ## Getting started
 
@@ -99,9 +104,9 @@ The project needs these tools on the machine:
 ## Status
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason, and
-CI prints it. In short: the slow corner (ss, 1.08 V, 0 C) has no converged operating point yet,
-the real-number model, the layout, the planted faults, the common-mode range and power-up
-benches and the datasheet are not built. doc/design_review.rst holds the review of the plan and
+CI prints it. In short: CMRR at the slow corner is missed, since the operating point there puts
+ap and an about 88 mV above vx, and the real-number model, the layout, the planted faults, the
+settle input, the common-mode range bench and the datasheet are not built. doc/design_review.rst holds the review of the plan and
 doc/failures.rst the design failures met so far.
 
 ## Repository
