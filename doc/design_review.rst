@@ -39,11 +39,14 @@ simulated figure comes from the schematic.
      - function at ss, ota
    * - R4
      - A 0.3 V common-mode step at ss moves ap by about 0.29 V and starves the tail until
-       ap recovers through Rp, which takes far longer than any test.
+       ap recovers through Rp, which takes far longer than any test. Run with the cm_range
+       bench at ss: after the step ap sits 368 mV above vx, the tail has 0.3 mV and the
+       10 Hz output turns by 136 degrees, and one hour later ap is still 129 mV high. With a
+       200 mVpp tone and no step the CMRR is 68.7 dB.
      - serious
      - The datasheet states the common-mode range at each corner, and the benches use a
-       50 mVpp tone.
-     - cm_range (not built yet, listed in signoff/pending)
+       50 mVpp tone. The settle input planned for S1 would also clear a step.
+     - cm_range (stretch rows at ss)
    * - R5
      - Switching trim units between vcm and an input that sits away from vcm throws the
        output towards a rail for the Rn Cfn time constant.

@@ -1,0 +1,61 @@
+CLAIR common-mode range at the slow corner
+* A 200 mVpp common-mode tone at 50 Hz with a 2 mVpp differential tone at 10 Hz, then a
+* 0.3 V common-mode step at 0.3 s. A second run without tones follows the step for a day,
+* because ap returns to vx only through Rp.
+.include ../ip/clair_amp.sp
+.include fixture.sp
+.include mim_esr.sp
+
+Vcm_step cm_step vcm_src dc 0 pwl(0 0 0.3 0 {0.3+1u} 0.3)
+Vcm_tone cm cm_step dc 0 sin(0 0.1 50)
+Vdm_p sp cm dc 0 sin(0 0.5m 10)
+Vdm_n sn cm dc 0 sin(0 -0.5m 10)
+
+.options method=gear
+.control
+set num_threads=1
+
+* tones, before and after the step
+tran 20u 0.55 0.05 50u
+let dm_sin = v(out)*sin(2*pi*10*time)
+let dm_cos = v(out)*cos(2*pi*10*time)
+let cm_sin = v(out)*sin(2*pi*50*time)
+let cm_cos = v(out)*cos(2*pi*50*time)
+let tail_vsd = v(vdd) - v(xdut.xota.tail)
+meas tran dm_i integ dm_sin from=0.05 to=0.25
+meas tran dm_q integ dm_cos from=0.05 to=0.25
+meas tran cm_i integ cm_sin from=0.05 to=0.25
+meas tran cm_q integ cm_cos from=0.05 to=0.25
+meas tran step_i integ dm_sin from=0.35 to=0.55
+meas tran step_q integ dm_cos from=0.35 to=0.55
+meas tran tail_after avg tail_vsd from=0.35 to=0.55
+* integrals over 0.2 s, so amplitude = 2/0.2 of each
+let dm_gain = 10*sqrt(dm_i^2 + dm_q^2)/1m
+let cm_gain = 10*sqrt(cm_i^2 + cm_q^2)/0.1
+let cmrr_200mvpp_db = 20*log10(dm_gain/cm_gain)
+let gain_after_step_db = 20*log10(10*sqrt(step_i^2 + step_q^2)/1m)
+let phase_after_step_deg = 180/pi*ph(step_i + j(step_q))
+let tail_after_step_mv = tail_after*1e3
+echo "cmrr_200mvpp_db = $&cmrr_200mvpp_db"
+echo "gain_after_step_db = $&gain_after_step_db"
+echo "tail_after_step_mv = $&tail_after_step_mv"
+echo "phase_after_step_deg = $&phase_after_step_deg"
+
+* recovery of ap after the step, no tones
+* The tones are switched off by alter, since a reset would undo the alters of mim_esr.sp.
+alter @vcm_tone[sin] = [ 0 0 50 ]
+alter @vdm_p[sin] = [ 0 0 10 ]
+alter @vdm_n[sin] = [ 0 0 10 ]
+tran 1m 86400 0 600
+let shift = v(xdut.ap) - v(xdut.vx)
+meas tran shift_start find shift at=0.31
+meas tran shift_hour find shift at=3600
+meas tran shift_day find shift at=86400
+let ap_step_mv = shift_start*1e3
+let ap_after_hour_mv = shift_hour*1e3
+let ap_after_day_mv = shift_day*1e3
+echo "ap_step_mv = $&ap_step_mv"
+echo "ap_after_hour_mv = $&ap_after_hour_mv"
+echo "ap_after_day_mv = $&ap_after_day_mv"
+.endc
+.end
