@@ -129,7 +129,7 @@ class Session:
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()
-            self.process.wait(timeout=60)
+            self.process.wait()
         finally:
             self.log.close()
 
