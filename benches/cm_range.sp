@@ -1,7 +1,8 @@
 CLAIR common-mode range at the slow corner
 * A 200 mVpp common-mode tone at 50 Hz with a 2 mVpp differential tone at 10 Hz, then a
-* 0.3 V common-mode step at 0.3 s. A second run without tones follows the step for a day,
-* because ap returns to vx only through Rp.
+* 0.3 V common-mode step at 0.3 s, as at electrode contact. The second run repeats it with a
+* 5 ms settle pulse right after the step. A third run without tones follows the step for a
+* day with settle low, because ap then returns to vx only through Rp.
 .include ../ip/clair_amp.sp
 .include fixture.sp
 .include mim_esr.sp
@@ -40,6 +41,20 @@ echo "cmrr_200mvpp_db = $&cmrr_200mvpp_db"
 echo "gain_after_step_db = $&gain_after_step_db"
 echo "tail_after_step_mv = $&tail_after_step_mv"
 echo "phase_after_step_deg = $&phase_after_step_deg"
+
+* the same with a settle pulse after the step
+* The pulse is 1.08 V, the lowest supply, so it drives the switches at every corner.
+alter @vsettle[pwl] = [ 0 0 0.3001 0 0.300101 1.08 0.3051 1.08 0.305101 0 ]
+tran 20u 0.55 0.05 50u
+let dm_sin = v(out)*sin(2*pi*10*time)
+let dm_cos = v(out)*cos(2*pi*10*time)
+meas tran settled_i integ dm_sin from=0.35 to=0.55
+meas tran settled_q integ dm_cos from=0.35 to=0.55
+let settled_step_gain_db = 20*log10(10*sqrt(settled_i^2 + settled_q^2)/1m)
+let settled_step_phase_deg = 180/pi*ph(settled_i + j(settled_q))
+echo "settled_step_gain_db = $&settled_step_gain_db"
+echo "settled_step_phase_deg = $&settled_step_phase_deg"
+alter @vsettle[pwl] = [ 0 0 1 0 ]
 
 * recovery of ap after the step, no tones
 * The tones are switched off by alter, since a reset would undo the alters of mim_esr.sp.

@@ -31,7 +31,7 @@ xel_hv a_hv ref ref ref sg13_hv_pmos w=0.3u l=800u ng=1
 
 * Rp stack with both ends at vcm
 vap ap 0 dc {vcm} ac 1
-xpseudo ap ref ref ref 0 clair_pseudo
+xpseudo ap ref ref ref 0 0 clair_pseudo
 
 * n-well to substrate diode of the thick-oxide element, 1.54u x 802.42u (0.3u x 800u
 * channel, 0.34u source and drain, 0.5u abutted tie, 0.62u well enclosure in thick

@@ -1,7 +1,8 @@
 * CLAIR bench fixture
 * The code pins take the parameter code (mid-scale unless a deck sets it). A deck can
 * step them to code_after at t_code, with 1 ns edges, and can start the supply at
-* vdd_before and step it to vdd_after at t_supply.
+* vdd_before and step it to vdd_after at t_supply. settle stays low unless a deck sets
+* settle_level.
 
 .param code=128
 .param code_after=code
@@ -9,6 +10,8 @@
 .param vdd_before=vdd
 .param vdd_after=vdd
 .param t_supply=1e6
+.param settle_level=0
+.param t_settle=1e6
 
 * supply and reference
 Vdd vdd 0 pwl(0 {vdd_before} {t_supply} {vdd_before} {t_supply+10u} {vdd_after})
@@ -43,6 +46,10 @@ Rcode5 code5_src code5 1k
 Rcode6 code6_src code6 1k
 Rcode7 code7_src code7 1k
 
+* settle, held at vdd until t_settle when a deck sets it, through 1 kOhm
+Vsettle settle_src 0 pwl(0 {settle_level} {t_settle} {settle_level} {t_settle+1n} 0)
+Rsettle settle_src settle 1k
+
 * amplifier and its load
-Xdut vdd 0 inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 out clair_amp
+Xdut vdd 0 inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 settle out clair_amp
 Cload out 0 5p

@@ -14,7 +14,7 @@ vprobe an 0 dc {vcm} ac 1
 vsense_r an an_r 0
 vsense_c an an_c 0
 xcfn an_c out cap_cmim w=11.5u l=11.5u
-xpseudo out out an_r out 0 clair_pseudo
+xpseudo out out an_r out 0 0 clair_pseudo
 
 .control
 set num_threads=1

@@ -22,7 +22,7 @@ Rcode_low 0 code_low 1k
 Xota vdd vss ap an ota_out vbp vcn vcp clair_ota
 Xbias vdd vss iref vcm vbp vcn vcp vx clair_bias
 Xcaps inp inn ap an out vcm clair_caps
-Xpseudo ap vx an out vss clair_pseudo
+Xpseudo ap vx an out vss vss clair_pseudo
 Xtrim vdd vss inp inn vcm ap an code_low code_low code_low code_low code_low code_low code_low code_high clair_trim
 Xwire_ap ap vss cparasitic c=8f
 Xwire_an an vss cparasitic c=8f

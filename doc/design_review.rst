@@ -40,12 +40,13 @@ simulated figure comes from the schematic.
    * - R4
      - A 0.3 V common-mode step at ss moves ap by about 0.29 V and starves the tail until
        ap recovers through Rp, which takes far longer than any test. Run with the cm_range
-       bench at ss: after the step ap sits 368 mV above vx, the tail has 0.3 mV and the
-       10 Hz output turns by 136 degrees, and one hour later ap is still 129 mV high. With a
-       200 mVpp tone and no step the CMRR is 68.7 dB.
+       bench at ss: after the step ap sits 249 mV above vx and the tail has 3 mV, and one
+       hour later ap is still 93 mV high. The 10 Hz gain holds (39.7 dB), as the OTA's gain
+       does not depend on its current in weak inversion, but its bandwidth is gone. With a
+       200 mVpp tone and no step the CMRR is 93.4 dB.
      - serious
-     - The datasheet states the common-mode range at each corner, and the benches use a
-       50 mVpp tone. The settle input planned for S1 would also clear a step.
+     - A settle input shorts both pseudo-resistors, and the system asserts it after electrode
+       contact. With a 5 ms pulse after the step the gain is 39.6 dB at -0.1 degrees.
      - cm_range (stretch rows at ss)
    * - R5
      - Switching trim units between vcm and an input that sits away from vcm throws the
@@ -100,12 +101,16 @@ simulated figure comes from the schematic.
    * - S1
      - After power-up from discharged capacitors, C1p, Cfp and the trim units lift ap
        towards vcm, and ap can return to vx only through Rp, which takes hours to days.
-       Run with the power_up bench: at ss, 150 ms to 350 ms after power-up, ap sits 196 mV
-       above vx and the tail has 4 mV, so the gain at 2 kHz falls to 29 dB while the gain at
-       10 Hz holds at 39.7 dB. At tt ap sits 166 mV above vx and both gains hold.
+       Run with the power_up bench at ss with settle left low: 150 ms to 350 ms after
+       power-up ap sits 196 mV above vx and the tail has 4 mV, so the gain at 2 kHz falls to
+       29 dB while the gain at 10 Hz holds at 39.7 dB.
      - serious
-     - Not fixed yet. A settle input that shorts both pseudo-resistors is the planned fix.
-     - power_up (stretch rows), listed in signoff/pending
+     - A settle input drives two thick-oxide nmos switches across the pseudo-resistors
+       (2 um by 1 um, about 0.6 Mohm at ss). With settle held high for the first 5 ms the
+       tail keeps 138 mV and the 2 kHz gain is 38.9 dB over the same window. With settle low
+       the switches' n+ junctions leak to the substrate, which holds ap 37 mV (ss) to 73 mV
+       (ff) below vx in the operating point of the ac bench.
+     - power_up and cm_range (stretch rows)
    * - S2
      - With vx made from vdd, a supply fall from 1.32 V to 1.08 V moves vx at once while ap
        stays at the old level for hours, and the tail loses its headroom.

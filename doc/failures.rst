@@ -67,12 +67,20 @@ yet. The bench now takes only the echo output itself as the end of a batch.
 Slow-corner operating point puts ap above vx
 --------------------------------------------
 At ss, 1.08 V and 0 C the operating point converged only after more Newton iterations than
-the default 100, so signoff/clair.toml now sets itl1=500. It then puts ap and an about 88 mV
-above vx, which leaves the tail 39 mV (op of the ac deck at ss). Every row but CMRR is met at
-ss in that state, and CMRR after trim falls to 55.8 dB on the worst of 12 samples. The offset
-appears only when the OTA's thick-oxide gate sits on the node: the trim array, the C1 pieces
-and the pseudo-resistor together hold ap within 0.1 mV of vx, and the card's gate current
-reads 0 A when the gate is driven by a source. It also moves with the MIM series resistance
-that mim_esr.sp sets (1 Mohm gives +88 mV, 100 Mohm gives -189 mV), and tighter tolerances
-stop the operating point from converging, so we take it for a numerical error of the
-operating point rather than a current. Not fixed yet. The CMRR row stands in signoff/pending.
+the default 100, so signoff/clair.toml sets itl1=500. It then put ap and an about 88 mV above
+vx, which left the tail 39 mV (op of the ac deck at ss), and CMRR after trim fell to 55.8 dB
+on the worst of 12 samples. The offset appeared only when the OTA's thick-oxide gate sat on
+the node, although the card's gate current reads 0 A when the gate is driven by a source, and
+it moved with the MIM series resistance that mim_esr.sp sets (1 Mohm gave +88 mV, 100 Mohm
+gave -189 mV), so we took it for a numerical error of an operating point whose only DC path
+was a pseudo-resistor of 1e15 ohm. The settle switches added for power-up (see the design
+review, case S1) put two small n+ junctions on each node, whose leakage to the substrate is a
+real DC path. With them the same op holds ap 37 mV below vx at ss and 73 mV below at ff, and
+every row is met at ss. Shown by the ac, noise and trim benches at ss.
+
+Settle switches of 0.6 um lost the operating point
+--------------------------------------------------
+With settle switches of 0.6 um by 1 um the operating point failed to converge at tt and ss
+(gmin and source stepping fail, then the transient fallback stops on a time step too small),
+while 2 um by 1 um converges at all three corners. The switches are 2 um wide. Shown by the ac
+bench at tt, ss and ff.

@@ -5,12 +5,12 @@
 .include clair_pseudo.sp
 .include clair_trim.sp
 
-.subckt clair_amp vdd vss inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 out
+.subckt clair_amp vdd vss inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 settle out
 
 Xota vdd vss ap an out vbp vcn vcp clair_ota
 Xbias vdd vss iref vcm vbp vcn vcp vx clair_bias
 Xcaps inp inn ap an out vcm clair_caps
-Xpseudo ap vx an out vss clair_pseudo
+Xpseudo ap vx an out settle vss clair_pseudo
 Xtrim vdd vss inp inn vcm ap an code0 code1 code2 code3 code4 code5 code6 code7 clair_trim
 
 * estimated wire loads

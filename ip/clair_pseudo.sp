@@ -1,6 +1,6 @@
 * CLAIR pseudo-resistors
 
-.subckt clair_pseudo ap vx an out vss
+.subckt clair_pseudo ap vx an out settle vss
 
 * One thick-oxide PMOS a side, gate, source and well on the driven end (vx or out) and
 * drain on ap or an. A stack of elements with their wells on interior nodes was dropped
@@ -13,5 +13,14 @@
 * little there.
 xmp ap vx vx vx sg13_hv_pmos w=0.3u l=800u ng=1
 xmn an out out out sg13_hv_pmos w=0.3u l=800u ng=1
+
+* settle switches
+* Thick-oxide nmos across each pseudo-resistor, so ap and an reach vx and out within a few
+* tens of microseconds after power-up or electrode contact instead of hours (on-resistance
+* about 30 kohm at tt and 0.6 Mohm at ss with settle at vdd). With settle low their gates sit
+* about 0.35 V below both channel ends, which leaves only the leakage of two small n+
+* junctions on ap and on an.
+xsp ap settle vx vss sg13_hv_nmos w=2u l=1u ng=1
+xsn an settle out vss sg13_hv_nmos w=2u l=1u ng=1
 
 .ends clair_pseudo

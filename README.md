@@ -3,13 +3,14 @@
 CLAIR is an ECG/EEG front-end amplifier hard macro on IHP SG13G2 for a wearable patch chip. It
 is a capacitively coupled amplifier with 40 dB of midband gain, a high-pass corner set by
 MOS-bipolar pseudo-resistors, and a common-mode rejection that is trimmed once in production
-by an 8-bit capacitor array on the non-inverting input. It draws under 5 uW from 1.2 V.
+by an 8-bit capacitor array on the non-inverting input. It draws 4.6 uW from 1.2 V.
 
 ```
               electrode          C1n 19.7 pF                   Cfn 200 fF
   inn ──── 51k || 47n ────||────────────── an ──┬────────────||──────────┐
                  └── replica array, wired at code 128 ──┤                │
                                                 ├── Rn (thick-oxide PMOS)┤
+                                                ├── settle switch ───────┤
                                                 └──(−)┐                  │
                                                       │ clair_ota ───────┴── out (5 pF)
                                                 ┌──(+)┘  vbp vcn vcp
@@ -17,13 +18,16 @@ by an 8-bit capacitor array on the non-inverting input. It draws under 5 uW from
   inp ──── 51k || 47n ────||────────────── ap ──┤     clair_bias ── iref (200 nA)
                  └── trim array, code0..7 ──────┤          └── vx (OTA DC level, from vcm)
                                                 ├── Cfp 200 fF ── vcm (0.5 V)
-                                                └── Rp (thick-oxide PMOS) ── vx
+                                                ├── Rp (thick-oxide PMOS) ── vx
+                                                └── settle switch ────────── vx
 ```
 
-The OTA is a PMOS-input current-mirror OTA with cascoded outputs in weak inversion. Its input
-pair and the two pseudo-resistors are thick-oxide sg13_hv_pmos, because the thin-oxide card's
-gate current (25 pA for a 70 um by 1 um device at tt) would flow through the pseudo-resistors
-and move the high-pass corner into the passband. Every other device is sg13_lv. The inputs and
+The OTA is a PMOS-input current-mirror OTA with cascoded outputs in weak inversion. Every
+device with a gate or a junction on ap or an is thick-oxide: the input pair and the two
+pseudo-resistors are sg13_hv_pmos and the two settle switches sg13_hv_nmos, because the
+thin-oxide card's gate current (25 pA for a 70 um by 1 um device at tt) would flow through the
+pseudo-resistors and move the high-pass corner into the passband. The bias block's replica of
+the pair is thick-oxide too. Every other device is sg13_lv. The inputs and
 the output sit at vx, which the bias block builds up from vcm (vcm plus one thin-oxide Vsg less
 one pair Vsg), so vx does not follow the supply.
 
@@ -36,22 +40,24 @@ fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.63 dB | 39.72 dB | 39.44 dB | function |
-| Midband gain at 20 Hz | 39 to 41 dB | 39.63 dB | 39.76 dB | 39.40 dB | ac |
-| High-pass corner | at most 0.05 Hz | 0.0024 Hz | 0.0010 Hz | 0.032 Hz | ac |
-| Low-pass corner, 5 pF load | at least 2 kHz | 5.46 kHz | 4.09 kHz | 4.90 kHz | ac |
-| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.64 uVrms | 4.80 uVrms | 5.08 uVrms | noise |
-| CMRR at 50 Hz after trim | at least 60 dB | 85.7 dB | **55.8 dB** | 85.4 dB | trim |
-| CMRR at 50 Hz before trim | printed | 85.7 dB | 55.8 dB | 85.4 dB | trim |
-| Trim code against the swept optimum | at most 1 step | 0 | 0 | 1 | trim |
-| PSRR at 50 Hz | at least 55 dB | 70.0 dB | 75.9 dB | 67.4 dB | psrr |
-| Power, bias and reference included | at most 6 uW | 4.56 uW | | | power |
-| Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | 89.5 deg | 91.8 deg | stability |
+| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.62 dB | 39.70 dB | 39.40 dB | function |
+| Midband gain at 20 Hz | 39 to 41 dB | 39.63 dB | 39.72 dB | 39.40 dB | ac |
+| High-pass corner | at most 0.05 Hz | 0.0016 Hz | 0.0014 Hz | 0.0136 Hz | ac |
+| Low-pass corner, 5 pF load | at least 2 kHz | 5.51 kHz | 5.81 kHz | 4.91 kHz | ac |
+| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.63 uVrms | 4.42 uVrms | 5.11 uVrms | noise |
+| CMRR at 50 Hz after trim | at least 60 dB | 86.2 dB | 86.8 dB | 85.6 dB | trim |
+| CMRR at 50 Hz before trim | printed | 86.2 dB | 86.8 dB | 85.6 dB | trim |
+| Trim code against the swept optimum | at most 1 step | 0 | 0 | 0 | trim |
+| PSRR at 50 Hz | at least 55 dB | 69.9 dB | 70.9 dB | 67.4 dB | psrr |
+| Power, bias and reference included | at most 6 uW | 4.60 uW | | | power |
+| Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | 89.8 deg | 91.8 deg | stability |
 | Model's common-mode gain per step | within 10 % | not built | | | model |
 
-CMRR at ss is missed on two of the 12 samples. Every sample lands on code 128, because the
-mismatch of the schematic leaves a common-mode gain well under one trim step, so the trimmed
-and untrimmed figures are equal.
+Every mismatch sample lands on code 128, because the mismatch of the schematic leaves a
+common-mode gain well under one trim step (0.0107), so the trimmed and untrimmed figures are
+equal. The high-pass corner at ff is lower than the pseudo-resistor alone gives with Cfn
+(0.036 Hz, pseudo bench), because the settle switches' junction leakage biases the element
+by about 70 mV there, which raises its incremental resistance.
 
 ## Getting started
 
@@ -80,10 +86,17 @@ The project needs these tools on the machine:
 | vcm | input | 0.5 V reference, the inputs' common mode and the AC ground of Cfp and of unselected trim units |
 | iref | input | 200 nA sunk from this pin, drawn from vdd through the bias |
 | code0 to code7 | input | static trim code, CMOS levels, 128 is mid-scale |
+| settle | input | CMOS level; high shorts both pseudo-resistors, and it must be held high for about 5 ms after power-up and after electrode contact |
 | out | output | single-ended, DC at vx, drives 5 pF |
 
 ## Design notes
 
+- ap and an have no DC path but the pseudo-resistors, so after power-up or electrode contact
+  they take hours to return to vx, and meanwhile the tail can be starved (power_up and cm_range
+  benches at ss: 4 mV of tail, 29 dB at 2 kHz). The settle input closes two thick-oxide nmos
+  switches (2 um by 1 um, about 0.6 Mohm at ss) across the pseudo-resistors. With settle low,
+  the switches' n+ junctions leak to the substrate and hold ap 37 mV (ss) to 73 mV (ff) below
+  vx in the operating point.
 - The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 800 um), with gate, source and
   well on the driven end. A stack of elements with wells on interior nodes was tried first. The
   kit's n-well diode leaks about 0.5 pA a well at ff and 70 C, which pulled the middle of that
@@ -104,9 +117,9 @@ The project needs these tools on the machine:
 ## Status
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason, and
-CI prints it. In short: CMRR at the slow corner is missed, since the operating point there puts
-ap and an about 88 mV above vx, and the real-number model, the layout, the planted faults, the
-settle input, the common-mode range bench and the datasheet are not built. doc/design_review.rst holds the review of the plan and
+CI prints it. In short: every row on transistors is met at the three corners, and the
+real-number model, the layout, the planted faults, the mismatch and crossing sweeps and the
+datasheet are not built. doc/design_review.rst holds the review of the plan and
 doc/failures.rst the design failures met so far.
 
 ## Repository
