@@ -48,13 +48,14 @@ def top_cell_text():
 
 
 def fixture_text():
-    """The bench fixture with its supply and code pins as plain DC sources, which alter can set.
+    """The bench fixture with its supply, code and settle pins as plain DC sources.
 
-    A reset would undo the MIM series-resistance alters of mim_esr.sp, so the bench never
-    resets: code, supply and temperature all change by alter and option."""
+    Alter can then set them, and settle stays low. A reset would undo the MIM
+    series-resistance alters of mim_esr.sp, so the bench never resets: code, supply and
+    temperature all change by alter and option."""
     lines = []
     for line in (ROOT / "benches" / "fixture.sp").read_text().splitlines():
-        match = re.match(r"(Vcode\d|Vdd)\s+(\S+)\s+0\s", line)
+        match = re.match(r"(Vcode\d|Vdd|Vsettle)\s+(\S+)\s+0\s", line)
         lines.append(f"{match.group(1)} {match.group(2)} 0 dc 0" if match else line)
     return "\n".join(lines)
 

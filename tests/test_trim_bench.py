@@ -44,5 +44,5 @@ def test_fixture_sources_become_alterable_dc_sources():
     text = trim_bench.fixture_text()
     for bit in range(8):
         assert f"Vcode{bit} code{bit}_src 0 dc 0" in text
-    assert "Vdd vdd 0 dc 0" in text
+    assert "Vdd vdd 0 dc 0" in text and "Vsettle settle_src 0 dc 0" in text
     assert "pulse(" not in text and "pwl(" not in text
