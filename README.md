@@ -112,7 +112,8 @@ The project needs these tools on the machine:
   (benches/trim_bench.py) uses four periods, because ngspice transients are noiseless.
 - The trim bench finds the swept optimum over all 256 codes from nine .ac runs (code 0 and the
   eight one-bit codes), since the common-mode gain is affine in the code bits, and checks the
-  optimum and its neighbours by direct .ac (sweep_check row, 0.025 steps at tt).
+  optimum and its neighbours by direct .ac (sweep_check row: within 0.002 steps at every
+  corner).
 
 ## Status
 
