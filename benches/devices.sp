@@ -27,17 +27,17 @@ xin_hv d_hv g_hv s_hv s_hv sg13_hv_pmos w=320u l=2u ng=16
 va_lv a_lv 0 dc {vcm+0.01} ac 1
 xel_lv a_lv ref ref ref sg13_lv_pmos w=10u l=0.15u ng=1
 va_hv a_hv 0 dc {vcm+0.01} ac 1
-xel_hv a_hv ref ref ref sg13_hv_pmos w=0.3u l=800u ng=1
+xel_hv a_hv ref ref ref sg13_hv_pmos w=0.3u l=200u ng=1
 
 * Rp stack with both ends at vcm
 vap ap 0 dc {vcm} ac 1
 xpseudo ap ref ref ref 0 0 clair_pseudo
 
-* n-well to substrate diode of the thick-oxide element, 1.54u x 802.42u (0.3u x 800u
+* n-well to substrate diode of the thick-oxide element, 1.54u x 202.42u (0.3u x 200u
 * channel, 0.34u source and drain, 0.5u abutted tie, 0.62u well enclosure in thick
 * oxide). Its well sits on vx or out, which supply this current.
 vwell well 0 {vcm}
-xwell well 0 ddnwpsub w=1.54u l=802.42u
+xwell well 0 ddnwpsub w=1.54u l=202.42u
 
 .control
 set num_threads=1

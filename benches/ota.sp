@@ -14,7 +14,7 @@ vcm vcm 0 {vcm}
 iref iref 0 200n
 rref iref 0 1g
 xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
-xota vdd 0 ap an out vbp vcn vcp clair_ota
+xota vdd 0 ap an out fbo vbp vcn vcp clair_ota
 vin ap vx dc 0 ac 1
 lfb out an 1e12
 cac an vx 1
@@ -24,7 +24,7 @@ xload out 0 cap_cmim w=57.7u l=57.7u
 * The pseudo-resistors are stood in for by 1e13 ohm. The loop is broken at
 * out for Middlebrook's double injection.
 vdd2 vdd2 0 {vdd}
-xota2 vdd2 0 apc anc outc vbp vcn vcp clair_ota
+xota2 vdd2 0 apc anc outc fbc vbp vcn vcp clair_ota
 vinp inp vcm dc 0
 vinn inn vcm dc 0
 xc1p1 inp apc cap_cmim w=57.7u l=57.7u
@@ -51,7 +51,7 @@ vdds vdds 0 pwl(0 0 100u {vdd})
 irefs irefs 0 200n
 rrefs irefs 0 1g
 xbiass vdds 0 irefs vcm vbps vcns vcps vxs clair_bias
-xotas vdds 0 vxs ans outs vbps vcns vcps clair_ota
+xotas vdds 0 vxs ans outs fbs vbps vcns vcps clair_ota
 cfs outs ans 200f
 rfs outs ans 100meg
 c1s ans vxs 20p

@@ -25,7 +25,7 @@ TONE_AMPLITUDE = 0.025
 TONE_HZ = 50.0
 SETTLE_PERIODS = 2
 READ_PERIODS = 4
-LEAF_CELLS = ("clair_ota", "clair_bias", "clair_caps", "clair_pseudo", "clair_trim")
+LEAF_CELLS = ("clair_ota", "clair_bias", "clair_caps", "clair_pseudo", "clair_trim", "clair_divider")
 MARK = "@@clair-trim-bench-done@@"
 ERROR_PATTERN = re.compile(
     r"^(Error|ERROR)|singular matrix|Timestep too small|doAnalyses: |Transient op started", re.M)

@@ -4,13 +4,15 @@
 .include clair_caps.sp
 .include clair_pseudo.sp
 .include clair_trim.sp
+.include clair_divider.sp
 
 .subckt clair_amp vdd vss inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 settle out
 
-Xota vdd vss ap an out vbp vcn vcp clair_ota
+Xota vdd vss ap an out fb vbp vcn vcp clair_ota
 Xbias vdd vss iref vcm vbp vcn vcp vx clair_bias
 Xcaps inp inn ap an out vcm clair_caps
-Xpseudo ap vx an out settle vss clair_pseudo
+Xpseudo ap vx an fa settle vss clair_pseudo
+Xdivider fb fa vx vss clair_divider
 Xtrim vdd vss inp inn vcm ap an code0 code1 code2 code3 code4 code5 code6 code7 clair_trim
 
 * estimated wire loads
@@ -20,6 +22,8 @@ Xwire_ap ap vss cparasitic c=8f
 Xwire_an an vss cparasitic c=8f
 Xwire_out out vss cparasitic c=12f
 Xwire_vx vx vss cparasitic c=6f
+Xwire_fb fb vss cparasitic c=4f
+Xwire_fa fa vss cparasitic c=4f
 Xwire_vbp vbp vss cparasitic c=5f
 Xwire_vcn vcn vss cparasitic c=5f
 Xwire_vcp vcp vss cparasitic c=5f

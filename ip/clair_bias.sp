@@ -14,8 +14,8 @@ xmc vcn iref vbp vdd sg13_lv_pmos w=4u l=4u ng=1
 xmv vcn vcn vss vss sg13_lv_nmos w=1u l=16u ng=2
 
 * pmos cascode gate
-* A 0.1 uA long diode leaves about 0.31 V across the pmos mirror.
-xmw vcp vcp vdd vdd sg13_lv_pmos w=0.5u l=40u ng=1
+* A 0.1 uA long diode leaves about 0.21 V across the pmos mirror.
+xmw vcp vcp vdd vdd sg13_lv_pmos w=1u l=40u ng=1
 xms vcp vcn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 
 * dc level

@@ -1,5 +1,5 @@
 * clair_ota: PMOS-input current-mirror OTA with cascoded load
-.subckt clair_ota vdd vss ap an out vbp vcn vcp
+.subckt clair_ota vdd vss ap an out fb vbp vcn vcp
 
 * tail, eight bias units at 0.2 uA each
 * Weak inversion keeps it saturated down to about 0.11 V at ss and 0 C.
@@ -25,11 +25,21 @@ xm6 sn dn vss vss sg13_lv_nmos w=20u l=40u ng=2
 xm7 out vcn sp vss sg13_lv_nmos w=40u l=10u ng=4
 xm8 fold vcn sn vss sg13_lv_nmos w=40u l=10u ng=4
 
-* pmos mirror, long and in strong inversion for low gm and flicker
-xm9 up fold vdd vdd sg13_lv_pmos w=8u l=40u ng=1
-xm10 uo fold vdd vdd sg13_lv_pmos w=8u l=40u ng=1
+* pmos mirror
+* Long for low flicker. W/L = 0.4 keeps its saturation voltage near 0.21 V,
+* which leaves out 0.4 Vpp of swing at 1.08 V. At a fixed length its flicker
+* referred to the input does not depend on its width.
+xm9 up fold vdd vdd sg13_lv_pmos w=16u l=40u ng=1
+xm10 uo fold vdd vdd sg13_lv_pmos w=16u l=40u ng=1
 
 * pmos cascodes
 xm11 fold vcp up vdd sg13_lv_pmos w=8u l=2u ng=1
 xm12 out vcp uo vdd sg13_lv_pmos w=8u l=2u ng=1
+
+* level shift for the dc feedback
+* The loop holds fb, not out, at the inputs' dc level, so out sits one Vgs
+* (0.07 V at ff to 0.21 V at ss) above vx, in the middle of its range. The
+* follower drives the feedback divider, whose ac current stays under 0.05 uA.
+xmf vdd out fb vss sg13_lv_nmos w=8u l=2u ng=1
+xms fb vcn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 .ends clair_ota
