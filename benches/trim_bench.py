@@ -60,7 +60,8 @@ def fixture_text():
     return "\n".join(lines)
 
 
-def write_deck(run_dir, header, netlist):
+def write_deck(run_dir, header, netlist, extra="", name="trim.sp"):
+    """The trim deck, with extra lines (a bench's own devices) after the fixture."""
     esr = (ROOT / "benches" / "mim_esr.sp").read_text()
     deck = f"""CLAIR trim bench
 .include {header}
@@ -70,11 +71,12 @@ def write_deck(run_dir, header, netlist):
 Vcm_tone cm vcm_src dc 0 ac 0 sin(0 {TONE_AMPLITUDE} {TONE_HZ})
 Vdm_p sp cm dc 0 ac 0
 Vdm_n sn cm dc 0 ac 0 180
+{extra}
 .options method=gear
 {esr}
 .end
 """
-    path = run_dir / "trim.sp"
+    path = run_dir / name
     path.write_text(deck)
     return path
 
@@ -180,19 +182,18 @@ def swept_optimum(session):
     return min(sweep)[1], sweep, check_error
 
 
-def main():
-    run_dir = Path(os.environ["SIGNOFF_DIR"])
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = write_deck(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    session = Session(deck, run_dir / "trim_session.log")
+def transient_reader(session, folder, readings_taken):
+    """read(code) for the procedure: a transient at 27 C and 1.2 V, demodulated.
+
+    Each record is kept in folder as read_CODE.txt, and each reading is appended to
+    readings_taken as (code, amplitude).
+    """
     period = 1.0 / TONE_HZ
     stop = (SETTLE_PERIODS + READ_PERIODS + 0.25) * period
-    readings_taken = []
 
     def read(code):
         set_condition(session, code, TRIM_VDD, TRIM_TEMP)
-        record = run_dir / f"read_{code}.txt"
+        record = folder / f"read_{code}.txt"
         session.command(f"tran 20u {stop} {SETTLE_PERIODS * period} 100u",
                         f"wrdata {record} v(out)", "destroy all")
         times, values = [], []
@@ -204,6 +205,32 @@ def main():
         amplitude = procedure.demodulate(times, values, TONE_HZ, periods=READ_PERIODS)
         readings_taken.append((code, amplitude))
         return amplitude
+
+    return read
+
+
+def cmrr_db(differential, common):
+    """CMRR in dB from the differential and common-mode gains, real or complex."""
+    try:
+        differential = abs(complex(differential))
+        common = abs(complex(common))
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"gain is not a number: {error}") from error
+    if not (math.isfinite(differential) and math.isfinite(common)):
+        raise BenchError(f"gain is not finite: {differential}, {common}")
+    if differential == 0 or common == 0:
+        raise BenchError(f"zero gain: differential {differential}, common {common}")
+    return 20.0 * math.log10(differential / common)
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    deck = write_deck(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    session = Session(deck, run_dir / "trim_session.log")
+    readings_taken = []
+    read = transient_reader(session, run_dir, readings_taken)
 
     try:
         result = procedure.trim(read, TONE_AMPLITUDE)
@@ -218,12 +245,16 @@ def main():
     finally:
         session.close()
 
-    def cmrr(common):
-        return 20.0 * math.log10(abs(differential) / abs(common))
+    try:
+        cmrr_trimmed = cmrr_db(differential, common_trimmed)
+        cmrr_untrimmed = cmrr_db(differential, common_untrimmed)
+    except BenchError as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        return 1
 
     figures = {
-        "cmrr_db": cmrr(common_trimmed),
-        "cmrr_untrimmed_db": cmrr(common_untrimmed),
+        "cmrr_db": cmrr_trimmed,
+        "cmrr_untrimmed_db": cmrr_untrimmed,
         "code_error_steps": abs(result.code - optimum),
         "code": result.code,
         "optimum_code": optimum,

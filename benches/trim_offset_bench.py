@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""CLAIR trim offset bench: the trim procedure with one cap_cmim added from ap or an to vss."""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+sys.path.insert(0, str(BENCHES.parent))
+sys.path.insert(0, str(BENCHES))
+
+import trim_bench  # noqa: E402
+from trim import procedure  # noqa: E402
+
+NODES = ("ap", "an")
+SIDES_UM = (2.0, 3.8, 7.6)
+DEVICE = "xoffset"
+SERIES_RESISTANCE = 1e6
+
+# Typical cap_cmim, 1.5 fF/um2 and 40 aF/um of edge
+AREA_CAPACITANCE = 1.5e-15
+EDGE_CAPACITANCE = 40e-18
+
+# The ss and ff corners scale the kit's area term by 1.1 and 0.9
+READBACK_TOLERANCE = 0.15
+
+
+@dataclass
+class CaseResult:
+    name: str
+    code: int
+    optimum: int
+    null_code: float
+    cmrr_db: float
+    sweep_check_steps: float
+    capacitance: float
+
+    @property
+    def landing_steps(self):
+        return abs(self.code - self.optimum)
+
+
+def typical_capacitance(width_um, length_um):
+    """Typical capacitance in farads of one cap_cmim, sizes in micrometres."""
+    if not (width_um > 0 and length_um > 0):
+        raise trim_bench.BenchError(f"bad cap_cmim size {width_um} by {length_um} um")
+    return (AREA_CAPACITANCE * width_um * length_um
+            + EDGE_CAPACITANCE * 2 * (width_um + length_um))
+
+
+def case_name(node, side_um):
+    return f"{node}_{round(typical_capacitance(side_um, side_um) * 1e15)}f"
+
+
+def offset_line(node, side_um):
+    """The added capacitor, top plate on the input node inside the amplifier."""
+    if node not in NODES:
+        raise trim_bench.BenchError(f"no offset capacitor on {node!r}, only on {NODES}")
+    return f"{DEVICE} xdut.{node} 0 cap_cmim w={side_um}u l={side_um}u"
+
+
+def resize_commands(side_um):
+    """Alters that resize the added capacitor.
+
+    The kit's cap_cmim hands its inner capacitor w and l divided by 1e-6, so the inner
+    device takes its size as plain numbers in micrometres.
+    """
+    typical_capacitance(side_um, side_um)
+    return [f"alter @c.{DEVICE}.c1[w]={side_um}", f"alter @c.{DEVICE}.c1[l]={side_um}"]
+
+
+def check_readback(capacitance, side_um):
+    """Fail unless the simulated capacitance is the size's within the corners' spread."""
+    expected = typical_capacitance(side_um, side_um)
+    if isinstance(capacitance, complex):
+        capacitance = capacitance.real
+    if not (math.isfinite(capacitance)
+            and abs(capacitance / expected - 1) <= READBACK_TOLERANCE):
+        raise trim_bench.BenchError(
+            f"added capacitor reads {capacitance:.4g} F, expected about {expected:.4g} F")
+    return capacitance
+
+
+def case_names():
+    return [case_name(node, side_um) for node in NODES for side_um in SIDES_UM]
+
+
+def worst(results):
+    """Largest landing error and lowest CMRR over every case."""
+    missing = set(case_names()) - {result.name for result in results}
+    if missing:
+        raise trim_bench.BenchError(f"no result for {', '.join(sorted(missing))}")
+    for result in results:
+        if not (math.isfinite(result.cmrr_db) and math.isfinite(result.landing_steps)):
+            raise trim_bench.BenchError(f"case {result.name} has no finite result")
+    return (max(result.landing_steps for result in results),
+            min(result.cmrr_db for result in results))
+
+
+def run_case(session, name, side_um, folder, corner_vdd, corner_temp):
+    folder.mkdir(exist_ok=True)
+    session.command(*resize_commands(side_um))
+
+    readings_taken = []
+    read = trim_bench.transient_reader(session, folder, readings_taken)
+    result = procedure.trim(read, trim_bench.TONE_AMPLITUDE)
+    optimum, sweep, check_error = trim_bench.swept_optimum(session)
+
+    # The new size only reaches the capacitance when the next analysis sets up, so the
+    # value that the analyses used is read back.
+    capacitance = check_readback(session.value(f"@c.{DEVICE}.c1[capacitance]"), side_um)
+
+    differential = trim_bench.ac_gain(session, result.code, corner_vdd, corner_temp, 0.0, 1.0)
+    common = trim_bench.ac_gain(session, result.code, corner_vdd, corner_temp, 1.0, 0.0)
+
+    with open(folder / "trim_readings.txt", "w") as handle:
+        for code, amplitude in readings_taken:
+            handle.write(f"{code} {amplitude:.6e}\n")
+        for magnitude, code, gain in sweep:
+            handle.write(f"sweep {code} {gain.real:.6e} {gain.imag:.6e}\n")
+
+    return CaseResult(name=name, code=result.code, optimum=optimum,
+                      null_code=result.null_code,
+                      cmrr_db=trim_bench.cmrr_db(differential, common),
+                      sweep_check_steps=check_error, capacitance=capacitance)
+
+
+def main():
+    run_dir = Path(os.environ["SIGNOFF_DIR"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    corner_temp = float(os.environ["SIGNOFF_TEMP"])
+    results = []
+    misses = []
+
+    # One session a node, resized between cases. The added capacitor's series resistor is
+    # raised as mim_esr.sp raises the array's, to keep the operating point of ap and an.
+    for node in NODES:
+        deck = trim_bench.write_deck(run_dir, os.environ["SIGNOFF_HEADER"],
+                                     os.environ["SIGNOFF_NETLIST"],
+                                     extra=offset_line(node, SIDES_UM[0]),
+                                     name=f"trim_offset_{node}.sp")
+        session = trim_bench.Session(deck, run_dir / f"trim_offset_{node}_session.log")
+        try:
+            session.command(f"alter @r.{DEVICE}.r1[resistance]={SERIES_RESISTANCE:g}")
+            for side_um in SIDES_UM:
+                name = case_name(node, side_um)
+                try:
+                    results.append(run_case(session, name, side_um, run_dir / name,
+                                            corner_vdd, corner_temp))
+                except procedure.TrimError as error:
+                    misses.append(f"{name}: {error}")
+        except trim_bench.BenchError as error:
+            print(f"trim offset bench failed: {error}", file=sys.stderr)
+            return 1
+        finally:
+            session.close()
+
+    # Per case, then the worst
+    for result in results:
+        print(f"code_{result.name} = {result.code}")
+        print(f"optimum_{result.name} = {result.optimum}")
+        print(f"null_code_{result.name} = {result.null_code:.6g}")
+        print(f"landing_{result.name}_steps = {result.landing_steps}")
+        print(f"cmrr_{result.name}_db = {result.cmrr_db:.6g}")
+        print(f"offset_{result.name}_ff = {result.capacitance * 1e15:.6g}")
+    if misses:
+        for miss in misses:
+            print(f"trim procedure rejected case {miss}", file=sys.stderr)
+        return 1
+    try:
+        landing, cmrr = worst(results)
+    except trim_bench.BenchError as error:
+        print(f"trim offset bench failed: {error}", file=sys.stderr)
+        return 1
+    print(f"landing_steps = {landing}")
+    print(f"cmrr_db = {cmrr:.6g}")
+    print(f"sweep_check_steps = {max(result.sweep_check_steps for result in results):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,105 @@
+"""Tests of the trim offset bench's sizes, device lines and worst-case figures."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import trim_offset_bench as bench  # noqa: E402
+from trim import procedure  # noqa: E402
+
+BenchError = bench.trim_bench.BenchError
+
+
+def result(name, code=130, optimum=130, cmrr_db=90.0):
+    return bench.CaseResult(name=name, code=code, optimum=optimum, null_code=float(optimum),
+                            cmrr_db=cmrr_db, sweep_check_steps=0.0, capacitance=1e-15)
+
+
+def all_results(**changes):
+    results = [result(name) for name in bench.case_names()]
+    for index, item in enumerate(results):
+        if item.name in changes:
+            results[index] = result(item.name, **changes[item.name])
+    return results
+
+
+def test_kit_unit_device_is_one_trim_step():
+    assert bench.typical_capacitance(1.14, 1.15) == pytest.approx(procedure.UNIT_CAPACITANCE,
+                                                                  rel=2e-3)
+
+
+def test_largest_case_is_about_forty_steps_and_inside_the_span():
+    capacitance = bench.typical_capacitance(7.6, 7.6)
+    assert capacitance == pytest.approx(87.856e-15, rel=1e-6)
+    assert 30 < capacitance / procedure.UNIT_CAPACITANCE < 100
+
+
+@pytest.mark.parametrize("side", [0.0, -2.0])
+def test_bad_size_fails(side):
+    with pytest.raises(BenchError):
+        bench.typical_capacitance(side, 2.0)
+    with pytest.raises(BenchError):
+        bench.resize_commands(side)
+
+
+def test_six_cases_named_by_node_and_typical_size():
+    assert bench.case_names() == ["ap_6f", "ap_22f", "ap_88f", "an_6f", "an_22f", "an_88f"]
+
+
+def test_top_plate_goes_on_the_input_node_and_bottom_plate_on_vss():
+    assert bench.offset_line("an", 3.8) == "xoffset xdut.an 0 cap_cmim w=3.8u l=3.8u"
+
+
+@pytest.mark.parametrize("node", ["out", "vx", "", None])
+def test_offset_on_another_node_fails(node):
+    with pytest.raises(BenchError):
+        bench.offset_line(node, 2.0)
+
+
+def test_resize_gives_the_inner_capacitor_micrometres():
+    assert bench.resize_commands(7.6) == ["alter @c.xoffset.c1[w]=7.6",
+                                          "alter @c.xoffset.c1[l]=7.6"]
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.1, 0.9])
+def test_readback_within_the_corners_passes(scale):
+    expected = bench.typical_capacitance(3.8, 3.8)
+    assert bench.check_readback(complex(scale * expected, 0), 3.8) == pytest.approx(
+        scale * expected)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5, -1.0, float("nan")])
+def test_readback_of_a_failed_alter_fails(scale):
+    with pytest.raises(BenchError):
+        bench.check_readback(scale * bench.typical_capacitance(3.8, 3.8), 3.8)
+
+
+def test_readback_of_the_previous_size_fails():
+    with pytest.raises(BenchError):
+        bench.check_readback(bench.typical_capacitance(3.8, 3.8), 7.6)
+
+
+def test_landing_is_a_distance_either_way():
+    assert result("ap_6f", code=126, optimum=128).landing_steps == 2
+    assert result("ap_6f", code=130, optimum=128).landing_steps == 2
+
+
+def test_worst_takes_largest_landing_and_lowest_cmrr():
+    results = all_results(ap_22f={"code": 137, "optimum": 139, "cmrr_db": 95.0},
+                          an_88f={"code": 89, "optimum": 88, "cmrr_db": 61.5})
+    assert bench.worst(results) == (2, pytest.approx(61.5))
+
+
+def test_missing_case_fails():
+    with pytest.raises(BenchError, match="an_22f"):
+        bench.worst([item for item in all_results() if item.name != "an_22f"])
+
+
+def test_non_finite_cmrr_fails():
+    with pytest.raises(BenchError):
+        bench.worst(all_results(ap_6f={"cmrr_db": float("nan")}))

@@ -48,6 +48,8 @@ fixed-seed mismatch samples at each corner.
 | CMRR at 50 Hz after trim | at least 60 dB | 86.2 dB | 86.8 dB | 85.6 dB | trim |
 | CMRR at 50 Hz before trim | printed | 86.2 dB | 86.8 dB | 85.6 dB | trim |
 | Trim code against the swept optimum | at most 1 step | 0 | 0 | 0 | trim |
+| Trim code against the swept optimum, added input capacitor | at most 1 step | 0 | 0 | 0 | trim_offset |
+| CMRR at 50 Hz after trim, added input capacitor | at least 60 dB | 87.0 dB | 93.4 dB | 85.1 dB | trim_offset |
 | PSRR at 50 Hz | at least 55 dB | 69.9 dB | 70.9 dB | 67.4 dB | psrr |
 | Power, bias and reference included | at most 6 uW | 4.60 uW | | | power |
 | Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | 89.8 deg | 91.8 deg | stability |
@@ -55,9 +57,12 @@ fixed-seed mismatch samples at each corner.
 
 Every mismatch sample lands on code 128, because the mismatch of the schematic leaves a
 common-mode gain well under one trim step (0.0107), so the trimmed and untrimmed figures are
-equal. The high-pass corner at ff is lower than the pseudo-resistor alone gives with Cfn
-(0.036 Hz, pseudo bench), because the settle switches' junction leakage biases the element
-by about 70 mV there, which raises its incremental resistance.
+equal. The two trim_offset rows give the worst of six cases without mismatch (see the design
+notes). They come from `signoff sim signoff/clair.toml trim_offset --corner tt` (and ss, ff)
+on the schematic, not from the whole run. The high-pass corner at ff is lower than the
+pseudo-resistor alone gives with Cfn (0.036 Hz, pseudo bench), because the settle switches'
+junction leakage biases the element by about 70 mV there, which raises its incremental
+resistance.
 
 ## Getting started
 
@@ -114,6 +119,24 @@ The project needs these tools on the machine:
   eight one-bit codes), since the common-mode gain is affine in the code bits, and checks the
   optimum and its neighbours by direct .ac (sweep_check row: within 0.002 steps at every
   corner).
+- Because the schematic's null sits at mid-scale, the trim_offset bench
+  (benches/trim_offset_bench.py) moves it with one kit cap_cmim from ap or from an to vss. It
+  runs the same procedure, sweep and CMRR measurement as the trim bench for each case. The
+  capacitor is resized by alter within one ngspice session a node, and the bench reads the
+  simulated capacitance back. Extra capacitance on ap needs more units on inp, so the code
+  rises, and on an it falls. The codes below come from the runs named under Results.
+
+  | Added cap_cmim | Typical | Node | tt | ss | ff |
+  |---|---|---|---|---|---|
+  | 2 um square | 6.3 fF | ap | 131 | 131 | 131 |
+  | 3.8 um square | 22 fF | ap | 138 | 138 | 138 |
+  | 7.6 um square | 88 fF | ap | 168 | 168 | 167 |
+  | 2 um square | 6.3 fF | an | 125 | 125 | 125 |
+  | 3.8 um square | 22 fF | an | 118 | 118 | 118 |
+  | 7.6 um square | 88 fF | an | 88 | 88 | 89 |
+
+  Every code equals the swept optimum. The CMRR after trim is set by the rounding of the null
+  to a whole code (88 fF on ap at ff leaves 0.48 step, 85.1 dB).
 
 ## Status
 
@@ -131,5 +154,5 @@ doc/failures.rst the design failures met so far.
 | benches/ | ngspice decks, the trim bench and the bench fixture |
 | trim/ | production trim procedure |
 | signoff/ | clair.toml, the locked clair.limits.toml and pending |
-| tests/ | unit tests of the procedure and the trim bench |
+| tests/ | unit tests of the procedure and the trim benches |
 | doc/ | design review and failure notes |
