@@ -7,7 +7,7 @@ CLAIR common-mode range at the slow corner
 .include fixture.sp
 .include mim_esr.sp
 
-Vcm_step cm_step vcm_src dc 0 pwl(0 0 0.3 0 {0.3+1u} 0.3)
+Vcm_step cm_step vcm_src dc 0 pwl(0 0 0.3 0 {0.3+10u} 0.3)
 Vcm_tone cm cm_step dc 0 sin(0 0.1 50)
 Vdm_p sp cm dc 0 sin(0 0.5m 10)
 Vdm_n sn cm dc 0 sin(0 -0.5m 10)
