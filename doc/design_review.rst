@@ -5,7 +5,12 @@ The plan was reviewed before any design work by reading it against the specifica
 the kit's model cards, working concrete cases by hand and checking the central claims with
 single-device ngspice runs. A second reading of the plan added cases S1 to S4. Each row gives
 the failing case, its severity, the fix or the reason for none, and the run that covers it.
-Rows K1 to K3 are faults of the plan that the kit showed during the first design pass. The
+Rows K1 to K3 are faults of the plan that the kit showed during the first design pass. Rows
+R14 to R20 come from reading the first cut's netlists, benches and results, with extra
+transient decks of the form of benches/function.sp. The fix for R14 and R20 changed the
+architecture, so the revised plan was read once more, by a reader who had only the
+specification and that plan and who checked its claims with small runs on the kit's models.
+Rows R21 to R25 are that reader's findings. The
 runs named here are benches of signoff/clair.toml unless another file is named, and every
 simulated figure comes from the schematic.
 
@@ -152,3 +157,109 @@ simulated figure comes from the schematic.
      - risk
      - Every deck raises that resistance (benches/mim_esr.sp).
      - ac and function at tt
+   * - R14
+     - A 4 mVpp input clips at every corner: THD 14.1 % at tt, 15.9 % at ss and 7.5 % at
+       ff at 10 Hz, with the output down to 0.11 V. The output's dc level was vx (0.36 V at
+       tt, 0.33 V at ss), and the nmos mirror and cascode need about 0.25 V below it.
+     - serious
+     - The loop now holds a level-shifted copy of out at vx. An nmos source follower
+       (8 um by 2 um, 0.1 uA) in the OTA cell drives the dc feedback path, so out sits one
+       Vgs above vx (0.51 V at tt, 0.54 V at ss, 0.47 V at ff). The pmos output mirror was
+       widened to 16 um by 40 um and its cascode bias moved up, so its saturation voltage
+       fits the top of the swing at 1.08 V. THD at 4 mVpp is now 0.19 % (tt), 0.05 % (ss)
+       and 0.49 % (ff) at 10 Hz and the same at 1 Hz.
+     - thd (thd_10hz, thd_1hz at every corner)
+   * - R15
+     - The operating point of ap and an is fragile: it moved with the MIM series resistance,
+       and 0.6 um settle switches lost it. abstol of 1 pA is 100 V across 1e14 ohm.
+     - risk
+     - The op_point bench solves it again with abstol and vntol a thousand times tighter,
+       and moves by under 0.02 mV at every corner. With ten times the MIM series resistance
+       (op_esr) the solver does not converge at tt and ss and falls back to a transient
+       operating point, so that row is listed as unmet. The rhigh divider needs gmin of
+       1e-12 S to converge, which reaches only that resistor here.
+     - op_point (op_tolerance_move), op_esr (op_esr_move)
+   * - R16
+     - The settle switches' n+ junctions hold ap 37 to 73 mV below vx, and the leakage grows
+       steeply with temperature.
+     - risk
+     - A thick-oxide pmos switch with its well on the driven end removes the junction leak,
+       but with its gate at vdd it injects current into ap (32 mV above vx at ss) and the
+       operating point then needs gmin of 1e-12 S. Minimum nmos switches (0.3 um by 0.45 um
+       and 1 um by 1 um) cut the offset to 4 and 15 mV at ff but lost the operating point
+       at tt and ss. The 2 um by 1 um nmos switches stay. The offset is printed at every
+       corner: 110 mV at tt, 36 mV at ss and ff, equal on both sides within 0.06 mV.
+     - op_point (ap_offset, an_offset)
+   * - R17
+     - The gain at ff was 39.40 dB, 0.4 dB from its limit before any extraction.
+     - risk
+     - C1 is 2.5 % larger, which puts the midband gain at 39.88 dB (tt), 39.96 dB (ss) and
+       39.65 dB (ff) on the schematic.
+     - ac (gain), function
+   * - R18
+     - The trim is never exercised: the kit's MIM mismatch leaves the null within half a
+       step, so every sample lands on 128 and a slip that keeps mid-scale passes.
+     - risk
+     - A bench adds one kit cap_cmim from ap or an to vss at three sizes a side, which
+       moves the null by about 3, 10 and 40 steps. The procedure lands on the swept optimum
+       in all six cases at every corner.
+     - trim_offset (trim_offset_landing, trim_offset_cmrr)
+   * - R19
+     - The specification asks for scripts of our own measuring LU.b and the wide-metal
+       spacing rules.
+     - note
+     - signoff's drc runs the kit's KLayout deck with its main and extra rules, which holds
+       LU.b (latch-up rules) and the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f
+       (Metal2 to Metal5), and we never copy a check that signoff makes, so no own script is
+       written. The TopMetal2 rule (TM2.bR) is a recommended rule that the deck runs only
+       with its recommended option. The drawn cells use no TopMetal2.
+     - signoff run signoff/clair_ota.toml, clair_bias.toml and clair_pseudo.toml (drc)
+   * - R20
+     - The single-element pseudo-resistor conducts exponentially one way: 2 mVpp at 1 Hz at
+       ff gave 1.0 % THD, nearly all second harmonic.
+     - serious
+     - Rn now hangs from fa, the tap of an eight-to-one rhigh divider (3.5 Mohm over
+       0.5 Mohm) from the follower's output to vx, so it sees an eighth of the output swing.
+       The divider also lowers the high-pass corner about nine times, so the element is
+       shortened from 800 um to 200 um. THD at 1 Hz equals THD at 10 Hz within 0.02 % at
+       every corner.
+     - thd (thd_1hz)
+   * - R21
+     - The divider multiplies any difference between the leakage offsets of ap and an by
+       about 9.4 at out. A 10 % leakage imbalance between the two settle switches moves out
+       by 49 to 89 mV, and the bottom margin at ff is about 28 mV.
+     - risk
+     - Smaller switches cut the offsets but lose the operating point (R16). The models
+       carry no junction mismatch, so the 12-sample runs cannot show it. Listed as open.
+     - op_point (ap_offset, an_offset); signoff/pending
+   * - R22
+     - With settle high, an is tied to fa, and the divider's 0.44 Mohm with the 20.7 pF on
+       an makes a pole near 17 kHz, so the loop crosses at 24 to 29 kHz with 23 to 27
+       degrees of margin and rings.
+     - risk
+     - A 2.6 pF capacitor across the 3.5 Mohm resistor would compensate it. A cap_cmim
+       there lost the operating point at ss and ff (its 55 mohm series resistance is on a
+       node that mim_esr.sp does not alter), so it was dropped. The settle phase lasts 5 ms
+       and the power_up bench shows the gain back at 39.4 to 39.9 dB after it.
+     - power_up (settled_gain_2k)
+   * - R23
+     - Rn still rectifies the 25 mV on fa, and the dc shift it builds at out (up to 20 mV at
+       ff) settles over 61 s to half an hour, far longer than the thd bench.
+     - risk
+     - The shift is upward and does not reach the bottom limit. The model is to carry the
+       element's I-V for long records.
+     - model (not built yet)
+   * - R24
+     - A code change while the 50 Hz tone is on strands charge on ap that decays over hours
+       (0.66 mV on ap for a 64-code step at 100 mV of tone).
+     - risk
+     - The procedure is to change codes with the tone off, or assert settle after a
+       change. Listed as open for the procedure.
+     - signoff/pending
+   * - R25
+     - The pmos output mirror sits at its knee at ss (0.207 V against a 0.200 V saturation
+       voltage), so its output resistance is 40 to 60 times lower than in saturation.
+     - risk
+     - None. More Vsd for the mirror takes it from the top of the swing, where 25 mV is
+       left at ss. THD at ss is 0.05 %, and the ss gain is the highest of the three.
+     - thd at ss, ac (gain at ss)

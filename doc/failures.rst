@@ -84,3 +84,67 @@ With settle switches of 0.6 um by 1 um the operating point failed to converge at
 (gmin and source stepping fail, then the transient fallback stops on a time step too small),
 while 2 um by 1 um converges at all three corners. The switches are 2 um wide. Shown by the ac
 bench at tt, ss and ff.
+
+Output mirror pushed into triode by the first level shift
+---------------------------------------------------------
+The first cut of the level shift also widened the pmos cascode bias diode to 2 um by 40 um.
+That left the 8 um by 40 um output mirror 0.15 V of Vsd against a 0.31 V saturation voltage,
+so the OTA's gain fell and the closed-loop gain was 39.2 to 39.4 dB (whole-amplifier
+transients at each corner, 4 mVpp at 10 Hz). The mirror is now 16 um by 40 um (saturation
+voltage 0.21 V) and the diode 1 um by 40 um, which leaves it 0.21 to 0.24 V. Shown by the
+function and ac benches at tt, ss and ff.
+
+Operating point lost with the rhigh divider at gmin 1e-15
+---------------------------------------------------------
+With the kit's rhigh divider in the feedback path, the operating point failed to converge at
+ff (and at ss with other switch sizes) at gmin = 1e-15: gmin and source stepping failed and
+the transient fallback left ap 0.55 V above vx, so the ac bench printed -12 dB. gmin is
+1e-12 S now. The kit's PSP devices ignore it, so here it reaches only the rhigh resistors,
+whose nodes are driven, and the op of the ac bench at ss moved by under 0.01 mV between the
+two values. Shown by the ac bench at tt, ss and ff.
+
+Thick-oxide pmos settle switch injects current into ap
+-------------------------------------------------------
+A pmos settle switch with its well on the driven end puts no junction bias on ap. With its
+gate at vdd when off, it held ap 32 mV above vx at ss (0 C) and 16 mV with the gate at
+vx + 0.25 V, which points at gate-induced drain leakage, and the operating point converged
+only with gmin of 1e-12 S. At ss, 1.08 V and 0 C its on-resistance is about 1.3 Gohm for
+4 um by 0.45 um, far too slow for a 5 ms settle. The 2 um by 1 um nmos switches stay.
+
+Minimum settle switches lose the operating point
+-------------------------------------------------
+nmos settle switches of 0.3 um by 0.45 um and of 1 um by 1 um cut the leakage offset of ap
+at ff from 36 mV to 4 and 15 mV, but the operating point failed at tt (and at ss for the
+smaller), because the junction leakage is the stiffest dc path that ap has. Raising gmin
+stepping and source stepping to 200 steps did not help. The 2 um by 1 um switches stay.
+Shown by the op_point bench at tt, ss and ff.
+
+Compensation capacitor across the divider loses the operating point
+-------------------------------------------------------------------
+A 2.6 pF cap_cmim across the 3.5 Mohm resistor, to damp the loop while settle is high, lost
+the operating point at ss and ff, because its 55 mohm series resistance sits on fb and fa,
+which mim_esr.sp does not alter. It was removed (see the design review, case R22).
+
+Operating point does not converge with ten times the MIM series resistance
+---------------------------------------------------------------------------
+The op_esr bench solves the operating point again with the MIM series resistance of
+mim_esr.sp raised ten times. At tt the solver falls back to a transient operating point,
+which prints a move of 707 mV, and at ss the fallback itself fails, while at ff the move is
+4.9 mV. Three attempts were recorded: the 2 um by 1 um switches (as above), minimum switches
+(0.3 um by 0.45 um, worse), and 200 gmin and source steps (no convergence at any corner).
+The tightened-tolerance solve moves by under 0.02 mV at every corner, so the operating point
+itself is well defined at the series resistance the benches use. The row op_esr_move stays
+open in signoff/pending.
+
+THD bench lost its operating point after a reset
+------------------------------------------------
+The first thd deck changed the tone to 1 Hz with alterparam and reset, which undid the
+alters of mim_esr.sp, so the 1 Hz run started from a lost operating point and printed 7.5 %
+THD at 38.6 dB. The tone is now changed by altering the sources' sin parameters. Shown by
+the thd bench at ff.
+
+Common-mode step too fast for the slow corner's transient
+---------------------------------------------------------
+With the level-shifted feedback path, cm_range at ss stopped with "timestep too small" on
+the 0.3 V common-mode step, which rose in 1 us. The step now rises in 10 us, still far
+faster than the electrodes' 2.4 ms time constant. Shown by the cm_range bench at ss.
