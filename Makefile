@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := function ac noise psrr power stability trim supply_step code_step devices
+TYPICAL_BENCHES := function ac thd noise psrr power stability trim supply_step code_step op_point devices
 
 .PHONY: all setup run test unit signoff sim clean
 

@@ -3,20 +3,24 @@
 CLAIR is an ECG/EEG front-end amplifier hard macro on IHP SG13G2 for a wearable patch chip. It
 is a capacitively coupled amplifier with 40 dB of midband gain, a high-pass corner set by
 MOS-bipolar pseudo-resistors, and a common-mode rejection that is trimmed once in production
-by an 8-bit capacitor array on the non-inverting input. It draws 4.6 uW from 1.2 V.
+by an 8-bit capacitor array on the non-inverting input. It draws 4.7 uW from 1.2 V.
 
 ```
-              electrode          C1n 19.7 pF                   Cfn 200 fF
+              electrode          C1n 20.2 pF                   Cfn 200 fF
   inn ──── 51k || 47n ────||────────────── an ──┬────────────||──────────┐
                  └── replica array, wired at code 128 ──┤                │
-                                                ├── Rn (thick-oxide PMOS)┤
-                                                ├── settle switch ───────┤
+                                                ├── Rn ─┐                │
+                                                ├── settle switch ─ fa   │
+                                                │       │                │
+                                                │  divider 3.5M/0.5M     │
+                                                │   fb ─┘   └─ vx        │
+                                                │   └── level shift ─────┤
                                                 └──(−)┐                  │
                                                       │ clair_ota ───────┴── out (5 pF)
                                                 ┌──(+)┘  vbp vcn vcp
-              electrode          C1p 19.7 pF    │          │
+              electrode          C1p 20.2 pF    │          │
   inp ──── 51k || 47n ────||────────────── ap ──┤     clair_bias ── iref (200 nA)
-                 └── trim array, code0..7 ──────┤          └── vx (OTA DC level, from vcm)
+                 └── trim array, code0..7 ──────┤          └── vx (input DC level, from vcm)
                                                 ├── Cfp 200 fF ── vcm (0.5 V)
                                                 ├── Rp (thick-oxide PMOS) ── vx
                                                 └── settle switch ────────── vx
@@ -27,9 +31,17 @@ device with a gate or a junction on ap or an is thick-oxide: the input pair and 
 pseudo-resistors are sg13_hv_pmos and the two settle switches sg13_hv_nmos, because the
 thin-oxide card's gate current (25 pA for a 70 um by 1 um device at tt) would flow through the
 pseudo-resistors and move the high-pass corner into the passband. The bias block's replica of
-the pair is thick-oxide too. Every other device is sg13_lv. The inputs and
-the output sit at vx, which the bias block builds up from vcm (vcm plus one thin-oxide Vsg less
-one pair Vsg), so vx does not follow the supply.
+the pair is thick-oxide too. Every other device is sg13_lv, and the divider is the kit's rhigh.
+
+The inputs sit at vx, which the bias block builds up from vcm (vcm plus one thin-oxide Vsg
+less one pair Vsg), so vx does not follow the supply and the tail keeps its headroom at
+1.08 V. The output must sit higher, in the middle of its swing, so the feedback reaches an at
+DC through a level shift and a divider. A source follower in the OTA cell makes fb one nmos
+Vgs below out, and a divider of 3.5 Mohm and 0.5 Mohm from fb to vx feeds Rn from its tap fa.
+At DC the loop holds fa, and so fb, at vx, which puts out about 0.5 V (0.47 V at ff to
+0.54 V at ss) and leaves no current in the divider. At signal frequencies fa carries an eighth
+of the output, so Rn, a MOS-bipolar element that conducts exponentially one way, sees at most
+25 mV at a 4 mVpp input, and the high-pass corner drops about nine times.
 
 ## Results
 
