@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function ac noise psrr power stability trim supply_step code_step devices
 
-.PHONY: all setup run test unit signoff sim clean
+.PHONY: all setup run test unit layout signoff sim clean
 
 all: run
 
@@ -28,7 +28,11 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+# Drawn cells into build/layout, with their pictures in doc/
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+
+signoff: setup layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config || exit 1; \

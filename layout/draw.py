@@ -1,0 +1,285 @@
+# make layout: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+import os
+
+import pya
+
+ROOT = os.getcwd()
+LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+
+ACTIV, POLY, CONT, METAL1, VIA1, METAL2 = (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0)
+NWELL, THICK_OXIDE = (31, 0), (44, 0)
+LABEL = {METAL1: (8, 25), METAL2: (10, 25)}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+# The PCells' own geometry: contact column 0.16 wide at 0.07 from the diffusion's edge, gate 0.11 from it
+COLUMN, GATE_START, PITCH_EXTRA = 0.15, 0.34, 0.38
+PAD = 0.145  # half a Via1 with its 0.05 enclosure on both metals
+TRACK = 0.3
+TRACK_PITCH = 0.6
+TAP_GAP = 1.0  # diffusion to tap Activ, clear of pSD, thick oxide and the tap's nBuLay
+BUS_GAP = 0.25  # diffusion to the supply bus on Metal1
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Sheet:
+    """One cell being drawn, with the nets of the wires drawn on it."""
+
+    def __init__(self, name):
+        self.layout = pya.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+
+    def rect(self, layer, x1, y1, x2, y2):
+        box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+        return box
+
+    def via(self, x, y):
+        self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.rect(METAL1, x - PAD, y - PAD, x + PAD, y + PAD)
+        self.rect(METAL2, x - PAD, y - PAD, x + PAD, y + PAD)
+
+    def track(self, y, x1, x2):
+        """A Metal1 wire along x, centred on y."""
+        self.rect(METAL1, x1 - PAD, y - TRACK / 2, x2 + PAD, y + TRACK / 2)
+
+    def drop(self, x, y1, y2):
+        """A Metal2 wire along y between two vias."""
+        self.via(x, y1)
+        self.via(x, y2)
+        self.rect(METAL2, x - PAD, y1 - PAD, x + PAD, y2 + PAD)
+
+    def label(self, net, x, y, layer=METAL1):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(pya.DText(net, x, y))
+
+    def pcell(self, name, params, x, y, mirror=False):
+        variant = self.layout.create_cell(name, "SG13_dev", params)
+        if variant is None:
+            raise RuntimeError(f"no PCell {name} in SG13_dev")
+        self.cell.insert(pya.DCellInstArray(variant.cell_index(), pya.DCplxTrans(1, 0, mirror, x, y)))
+        return variant
+
+    def tap(self, kind, x1, x2, y, side):
+        """A tie strip along x whose Activ edge nearest the devices is at y; side is +1 when the strip lies above y."""
+        height = 1.0 if kind == "ntap1" else 0.78
+        bottom = y if side > 0 else y - height
+        self.pcell(kind, {"w": um(snap(x2 - x1)), "l": um(height)}, snap(x1), snap(bottom))
+        return bottom, bottom + height
+
+    def supply(self, kind, x1, x2, edge, side):
+        """Tie strip and Metal1 bus for a row whose diffusion edge is at edge; side is -1 for a bus below the row."""
+        bottom, top = self.tap(kind, x1, x2, edge + side * TAP_GAP, side)
+        inner = edge + side * BUS_GAP
+        if side < 0:
+            self.rect(METAL1, x1, bottom + 0.1, x2, inner)
+        else:
+            self.rect(METAL1, x1, inner, x2, top - 0.1)
+        return (bottom + top) / 2
+
+    def finish(self):
+        # Static copies with the cell's name in front, so that the three GDS files merge without clashes
+        for instance in list(self.cell.each_inst()):
+            if instance.cell.is_proxy():
+                instance.convert_to_static()
+        self.layout.cleanup()
+        for number, index in enumerate(sorted(self.cell.each_child_cell())):
+            child = self.layout.cell(index)
+            child.name = f"{self.name}_{child.name.split('$')[0]}_{number}"
+        path = os.path.join(ROOT, "build/layout", self.name + ".gds")
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        self.layout.write(path)
+        return path
+
+
+class Device:
+    """A kit transistor with its poly gate strap. Local y grows from the diffusion towards the gate strap."""
+
+    def __init__(self, sheet, model, w, l, ng, x, y, flip=False, gate_reach=0.0):
+        self.sheet, self.ng, self.l = sheet, ng, l
+        self.finger = snap(w / ng)
+        self.pitch = l + PITCH_EXTRA
+        self.x, self.y, self.flip = x, y, flip
+        self.width = ng * self.pitch + 0.30
+        self.hv = model.startswith("sg13_hv")
+        params = {"w": um(w), "l": um(l), "ng": str(ng)}
+        sheet.pcell(PCELLS[model], params, x, y + self.finger if flip else y, mirror=flip)
+        self.y1, self.y2 = y, y + self.finger
+        self.bus_edge = self.gy(-BUS_GAP)
+        self._gate_strap(gate_reach)
+
+    def gy(self, local):
+        return self.y + self.finger - local if self.flip else self.y + local
+
+    def columns(self, role):
+        first = 0 if role == "s" else 1
+        return [self.x + COLUMN + n * self.pitch for n in range(first, self.ng + 1, 2)]
+
+    def fingers(self):
+        return [self.x + GATE_START + n * self.pitch + self.l / 2 for n in range(self.ng)]
+
+    @property
+    def right(self):
+        return self.x + self.width
+
+    def _gate_strap(self, reach):
+        """Poly strap over all fingers, widened by reach (negative: to the left) for a via beside the diffusion."""
+        left, right = self.x + GATE_START, self.x + GATE_START + (self.ng - 1) * self.pitch + self.l
+        if reach < 0:
+            left = self.x + reach
+        elif reach > 0:
+            right = self.x + self.width + reach
+        if right - left < 0.34:
+            middle = (left + right) / 2
+            left, right = middle - 0.17, middle + 0.17
+        s = self.sheet
+        s.rect(POLY, left, self.gy(self.finger + 0.18), right, self.gy(self.finger + 0.52))
+        s.rect(METAL1, left, self.gy(self.finger + 0.22), right, self.gy(self.finger + 0.48))
+        count = int((right - left - 0.18 + 0.18) / 0.36)
+        start = (left + right) / 2 - (count * 0.36 - 0.2) / 2
+        for n in range(count):
+            x = start + n * 0.36
+            s.rect(CONT, x, self.gy(self.finger + 0.27), x + 0.16, self.gy(self.finger + 0.43))
+        self.gate_left, self.gate_right = left, right
+        self.gate_y = self.gy(self.finger + 0.35)
+
+    def gate_x(self):
+        """Where a via fits on the gate strap, clear of the columns' risers."""
+        if self.l >= 0.7:
+            return self.fingers()[len(self.fingers()) // 2]
+        return self.gate_left + 0.2 if self.gate_left < self.x else self.gate_right - 0.2
+
+    def gate(self, track_y, x=None):
+        x = self.gate_x() if x is None else x
+        self.sheet.drop(x, self.gate_y, track_y)
+        return [x]
+
+    def riser(self, role, track_y, only=None):
+        """Via at the gate end of each column of role and a Metal2 wire to the track at track_y."""
+        xs = self.columns(role)
+        if only is not None:
+            xs = [xs[n] for n in only]
+        y = self.gy(self.finger - PAD)
+        for x in xs:
+            self.sheet.drop(x, y, track_y)
+        return xs
+
+    def rail(self, role):
+        """Metal1 from each column of role to a supply bus."""
+        for x in self.columns(role):
+            self.sheet.rect(METAL1, x - 0.08, self.gy(0.0), x + 0.08, self.bus_edge)
+
+
+def span(*groups):
+    xs = [x for group in groups for x in group]
+    return min(xs), max(xs)
+
+
+def well(sheet, x1, y1, x2, y2):
+    sheet.rect(NWELL, x1, y1, x2, y2)
+
+
+def picture(path, name):
+    view = pya.LayoutView()
+    view.load_layout(path, "sg13g2")
+    view.load_layer_props(LAYER_PROPERTIES)
+    view.max_hier()
+    view.zoom_fit()
+    png = os.path.join(ROOT, "doc", f"layout_{name}.png")
+    view.save_image(png, 900, 600)
+
+
+# clair_bias
+BIAS = {
+    "xma": ("sg13_lv_pmos", 4, 4, 1),
+    "xmb": ("sg13_lv_pmos", 4, 4, 1),
+    "xmc": ("sg13_lv_pmos", 4, 4, 1),
+    "xmt": ("sg13_lv_pmos", 4, 4, 1),
+    "xmw": ("sg13_lv_pmos", 2, 40, 1),
+    "xmf": ("sg13_lv_pmos", 1, 4, 1),
+    "xmr": ("sg13_hv_pmos", 40, 2, 4),
+    "xmv": ("sg13_lv_nmos", 1, 16, 2),
+    "xms": ("sg13_lv_nmos", 0.5, 16, 1),
+    "xmk": ("sg13_lv_nmos", 0.5, 16, 1),
+}
+
+
+def bias():
+    s = Sheet("clair_bias")
+    gap = 1.5
+    p_row = 2.5
+
+    # pmos row, vdd well then the lift well
+    d, x = {}, 0.0
+    for name in ("xmw", "xma", "xmb", "xmt", "xmc"):
+        d[name] = Device(s, *BIAS[name], x, p_row)
+        x = d[name].right + gap
+    vdd_well_right = d["xmc"].right + 0.31
+    x = vdd_well_right + 3.5 + 0.62
+    for name in ("xmf", "xmr"):
+        d[name] = Device(s, *BIAS[name], x, p_row)
+        x = d[name].right + 2.0
+    lift_well = (vdd_well_right + 3.5, d["xmr"].right + 0.62)
+
+    # nmos row, gates facing down onto the shared channel
+    p_gates = max(d[name].gate_y for name in d) + 0.26
+    tracks = [p_gates + 0.5 + n * TRACK_PITCH for n in range(7)]
+    n_row = tracks[-1] + 0.5 + 0.26 + 0.35
+    x = 0.0
+    for name in ("xmv", "xms", "xmk"):
+        d[name] = Device(s, *BIAS[name], x, n_row, flip=True)
+        x = d[name].right + gap
+    right_edge = lift_well[1] + 1.0
+
+    # supplies
+    vdd_y = s.supply("ntap1", -0.5, vdd_well_right - 0.5, p_row, -1)
+    lift_y = s.supply("ntap1", lift_well[0] + 0.5, lift_well[1] - 0.5, p_row, -1)
+    vss_y = s.supply("ptap1", -0.5, right_edge, max(d[n].y2 for n in ("xmv", "xms", "xmk")), 1)
+    well(s, -1.0, vdd_y - 1.0, vdd_well_right, p_row + max(d[n].finger for n in ("xmw", "xma", "xmb", "xmt", "xmc")) + 0.31)
+    well(s, lift_well[0], lift_y - 1.0, lift_well[1], p_row + d["xmr"].finger + 0.62)
+    for name in ("xmw", "xma", "xmb", "xmt"):
+        d[name].rail("s")
+    for name in ("xmf", "xmr"):
+        d[name].rail("s")
+    for name in ("xmv", "xms", "xmk"):
+        d[name].rail("s")
+
+    # channel, bottom to top
+    vbp, iref, lift, vss, vx, vcp, vcn = tracks
+    s.track(vbp, *span(d["xma"].riser("d", vbp), d["xma"].gate(vbp), d["xmb"].gate(vbp), d["xmt"].gate(vbp),
+                       d["xmc"].riser("s", vbp)))
+    s.track(iref, *span(d["xmb"].riser("d", iref), d["xmc"].gate(iref)))
+    vcm_x = d["xmf"].gate(iref)[0]
+    s.track(iref, vcm_x - 0.5, vcm_x + 0.5)
+    s.track(lift, *span(d["xmt"].riser("d", lift), d["xmf"].riser("s", lift)))
+    vss_x = right_edge - 0.5
+    s.track(vss, *span(d["xmf"].riser("d", vss), [vss_x]))
+    s.drop(vss_x, vss, vss_y)
+    s.track(vx, *span(d["xmr"].riser("d", vx), d["xmr"].gate(vx), d["xmk"].riser("d", vx)))
+    s.track(vcp, *span(d["xmw"].riser("d", vcp), d["xmw"].gate(vcp), d["xms"].riser("d", vcp)))
+    s.track(vcn, *span(d["xmc"].riser("d", vcn), d["xmv"].riser("d", vcn), d["xmv"].gate(vcn), d["xms"].gate(vcn),
+                       d["xmk"].gate(vcn)))
+
+    # ports
+    s.label("vdd", 1.0, vdd_y)
+    s.label("vss", 1.0, vss_y)
+    s.label("vbp", d["xma"].columns("d")[0], vbp)
+    s.label("iref", d["xmb"].columns("d")[0], iref)
+    s.label("vcm", vcm_x, iref)
+    s.label("vx", d["xmr"].columns("d")[0], vx)
+    s.label("vcp", d["xmw"].columns("d")[0], vcp)
+    s.label("vcn", d["xmc"].columns("d")[0], vcn)
+    return s.finish()
+
+
+for draw in (bias,):
+    path = draw()
+    picture(path, os.path.basename(path)[:-4])
