@@ -169,13 +169,20 @@ class Device:
             xs = [xs[n] for n in only]
         y = self.gy(self.finger - PAD)
         for x in xs:
+            # wider pad, so that a short column alone still has the Metal1 minimum area
+            self.sheet.rect(METAL1, x - 0.175, y - PAD, x + 0.175, y + PAD)
             self.sheet.drop(x, y, track_y)
         return xs
 
-    def rail(self, role):
-        """Metal1 from each column of role to a supply bus."""
+    def rail(self, role, edge=None):
+        """Metal1 from each column of role to a supply bus, by default the one beside this device."""
         for x in self.columns(role):
-            self.sheet.rect(METAL1, x - 0.08, self.gy(0.0), x + 0.08, self.bus_edge)
+            self.sheet.rect(METAL1, x - 0.08, self.gy(0.0), x + 0.08, self.bus_edge if edge is None else edge)
+
+    def tie_gate(self):
+        """Gate strap joined to the first column on Metal1, for a gate on its own source."""
+        x = self.x + COLUMN
+        self.sheet.rect(METAL1, x - 0.08, self.gy(self.finger), self.gate_left, self.gy(self.finger + 0.48))
 
 
 def span(*groups):
@@ -280,6 +287,81 @@ def bias():
     return s.finish()
 
 
-for draw in (bias,):
+# clair_pseudo
+PSEUDO = {
+    "xmp": ("sg13_hv_pmos", 0.3, 200, 1),
+    "xmn": ("sg13_hv_pmos", 0.3, 200, 1),
+    "xsp": ("sg13_hv_pmos", 40, 0.4, 4),
+    "xsn": ("sg13_hv_pmos", 40, 0.4, 4),
+    "xin": ("sg13_lv_nmos", 0.3, 0.13, 1),
+    "xip": ("sg13_lv_pmos", 0.6, 0.13, 1),
+}
+
+
+def pseudo():
+    """The two sides are mirror images about the channel that carries ap, settle_b and an."""
+    s = Sheet("clair_pseudo")
+    gap, reach = 2.0, 0.7
+    low = 2.5
+    # The switches keep the kit's 10 um fingers: more of them would add junction perimeter on ap and an.
+    tall = max(PSEUDO[name][1] / PSEUDO[name][3] for name in ("xmp", "xsp"))
+    tracks = [low + tall + 0.52 + 0.6 + n * TRACK_PITCH for n in range(3)]
+    high = tracks[-1] + 0.6 + 0.52 + tall
+
+    # elements and switches, ap side below and an side above
+    d = {}
+    for element, switch, flip in (("xmp", "xsp", False), ("xmn", "xsn", True)):
+        for name, x in ((element, 0.0), (switch, None)):
+            model, w, l, ng = PSEUDO[name]
+            x = d[element].right + gap if x is None else x
+            y = high - w / ng if flip else low
+            d[name] = Device(s, model, w, l, ng, x, y, flip=flip, gate_reach=reach if name == switch else 0.0)
+        d[element].tie_gate()
+    well_right = d["xsp"].right + reach + 1.2
+    oxide_right = d["xsp"].right + reach + 0.4
+    s.rect(THICK_OXIDE, -0.62, low - 0.62, oxide_right, low + tall + 0.95)
+    s.rect(THICK_OXIDE, -0.62, high + 0.62, oxide_right, high - tall - 0.95)
+    vx_y = s.supply("ntap1", -0.5, well_right - 0.5, low, -1)
+    fa_y = s.supply("ntap1", -0.5, well_right - 0.5, high, 1)
+    well(s, -1.0, vx_y - 1.0, well_right, low + tall + 0.62)
+    well(s, -1.0, fa_y + 1.0, well_right, high - tall - 0.62)
+    for name in ("xmp", "xsp"):
+        d[name].rail("s", low - BUS_GAP)
+    for name in ("xmn", "xsn"):
+        d[name].rail("s", high + BUS_GAP)
+
+    # settle inverter beyond the wells
+    x = well_right + 5.0
+    d["xip"] = Device(s, *PSEUDO["xip"], x, low, gate_reach=reach)
+    d["xin"] = Device(s, *PSEUDO["xin"], x, high - PSEUDO["xin"][1], flip=True, gate_reach=reach)
+    inverter_right = max(d["xip"].right, d["xin"].right) + reach + 1.0
+    vdd_y = s.supply("ntap1", x - 0.5, inverter_right, low, -1)
+    vss_y = s.supply("ptap1", x - 0.5, inverter_right, high, 1)
+    well(s, x - 1.0, vdd_y - 1.0, inverter_right + 0.5, low + PSEUDO["xip"][1] + 0.31)
+    d["xip"].rail("s")
+    d["xin"].rail("s")
+
+    # channel
+    ap, settle_b, an = tracks
+    s.track(ap, *span(d["xmp"].riser("d", ap), d["xsp"].riser("d", ap)))
+    s.track(an, *span(d["xmn"].riser("d", an), d["xsn"].riser("d", an)))
+    s.track(settle_b, *span(d["xsp"].gate(settle_b), d["xsn"].gate(settle_b), d["xip"].riser("d", settle_b),
+                            d["xin"].riser("d", settle_b)))
+    settle_x = d["xip"].gate(ap)[0]
+    d["xin"].gate(ap, settle_x)
+    s.track(ap, settle_x - 1.0, settle_x)
+
+    # ports
+    s.label("ap", d["xmp"].columns("d")[0], ap)
+    s.label("an", d["xmn"].columns("d")[0], an)
+    s.label("vx", 1.0, vx_y)
+    s.label("fa", 1.0, fa_y)
+    s.label("settle", settle_x, ap)
+    s.label("vdd", x, vdd_y)
+    s.label("vss", x, vss_y)
+    return s.finish()
+
+
+for draw in (bias, pseudo):
     path = draw()
     picture(path, os.path.basename(path)[:-4])
