@@ -49,7 +49,9 @@ class Sheet:
         self.rect(METAL2, x - PAD, y - PAD, x + PAD, y + PAD)
 
     def track(self, y, x1, x2):
-        """A Metal1 wire along x, centred on y."""
+        """A Metal1 wire along x, centred on y, at least long enough for the Metal1 minimum area."""
+        if x2 - x1 < 0.4:
+            x1, x2 = (x1 + x2) / 2 - 0.2, (x1 + x2) / 2 + 0.2
         self.rect(METAL1, x1 - PAD, y - TRACK / 2, x2 + PAD, y + TRACK / 2)
 
     def drop(self, x, y1, y2):
@@ -79,10 +81,11 @@ class Sheet:
         """Tie strip and Metal1 bus for a row whose diffusion edge is at edge; side is -1 for a bus below the row."""
         bottom, top = self.tap(kind, x1, x2, edge + side * TAP_GAP, side)
         inner = edge + side * BUS_GAP
+        inset = 0.03 if kind == "ntap1" else 0.09  # the PCell's own Metal1, so that no step is left
         if side < 0:
-            self.rect(METAL1, x1, bottom + 0.1, x2, inner)
+            self.rect(METAL1, x1, bottom + inset, x2, inner)
         else:
-            self.rect(METAL1, x1, inner, x2, top - 0.1)
+            self.rect(METAL1, x1, inner, x2, top - inset)
         return (bottom + top) / 2
 
     def finish(self):
@@ -362,6 +365,126 @@ def pseudo():
     return s.finish()
 
 
-for draw in (bias, pseudo):
+# clair_ota: model, w, l, ng, nets (drain gate source) and the instances that share it
+OTA = {
+    "xm0": ("sg13_lv_pmos", 32, 4, 8, "tail vbp vdd", 1),
+    "xm1": ("sg13_hv_pmos", 320, 2, 32, "dp ap tail", 4),
+    "xm2": ("sg13_hv_pmos", 320, 2, 32, "dn an tail", 4),
+    "xm3": ("sg13_lv_nmos", 20, 40, 2, "dp dp vss", 2),
+    "xm4": ("sg13_lv_nmos", 20, 40, 2, "dn dn vss", 2),
+    "xm5": ("sg13_lv_nmos", 20, 40, 2, "sp dp vss", 2),
+    "xm6": ("sg13_lv_nmos", 20, 40, 2, "sn dn vss", 2),
+    "xm7": ("sg13_lv_nmos", 40, 10, 4, "out vcn sp", 1),
+    "xm8": ("sg13_lv_nmos", 40, 10, 4, "fold vcn sn", 1),
+    "xm9": ("sg13_lv_pmos", 8, 40, 1, "up fold vdd", 2),
+    "xm10": ("sg13_lv_pmos", 8, 40, 1, "uo fold vdd", 2),
+    "xm11": ("sg13_lv_pmos", 8, 2, 1, "fold vcp up", 1),
+    "xm12": ("sg13_lv_pmos", 8, 2, 1, "out vcp uo", 1),
+    "xmf": ("sg13_lv_nmos", 8, 2, 1, "vdd out fb", 1),
+    "xms": ("sg13_lv_nmos", 0.5, 16, 1, "fb vcn vss", 1),
+    "dummy": ("sg13_hv_pmos", 10, 2, 1, "tail tail tail", 1),
+}
+
+# Rows from the bottom: tie, the net on it, and the instances from left to right.
+# The nmos mirrors are interdigitated over four rows and the input pair is ABBA over BAAB.
+OTA_ROWS = [
+    ("ptap1", "vss", ["xm3", "xm5"]),
+    ("ptap1", "vss", ["xm4", "xm6"]),
+    ("ptap1", "vss", ["xm6", "xm4"]),
+    ("ptap1", "vss", ["xm5", "xm3"]),
+    ("ptap1", "vss", ["xm7", "xm8"]),
+    ("ptap1", "vss", ["xmf", "xms"]),
+    ("ntap1", "tail", ["dummy", "xm1", "xm2", "xm2", "xm1", "dummy"]),
+    ("ntap1", "tail", ["dummy", "xm2", "xm1", "xm1", "xm2", "dummy"]),
+    ("ntap1", "vdd", ["xm11", "xm0", "xm12"]),
+    ("ntap1", "vdd", ["xm9", "xm10"]),
+    ("ntap1", "vdd", ["xm10", "xm9"]),
+]
+
+# Channel order within a row, and the Metal2 spines that join a net's rows at the sides
+OTA_TRACKS = ["vdd", "tail", "sp", "dp", "ap", "vbp", "vcp", "up", "fold", "out", "fb", "vcn", "uo", "an", "dn", "sn"]
+OTA_LEFT = ["vss", "sp", "dp", "ap", "tail", "up", "fold"]
+OTA_RIGHT = ["vdd", "sn", "dn", "an", "out", "uo", "vcn"]
+OTA_PORTS = ["vdd", "vss", "ap", "an", "out", "fb", "vbp", "vcn", "vcp"]
+
+
+def ota():
+    s = Sheet("clair_ota")
+    gap = 1.0
+    rows = []
+    base = 0.0
+    for number, (tie, rail, names) in enumerate(OTA_ROWS):
+        height = 1.0 if tie == "ntap1" else 0.78
+        y = base + height + TAP_GAP
+        units, x = [], 0.0
+        for name in names:
+            model, w, l, ng, nets, count = OTA[name]
+            unit = Device(s, model, w / count, l, max(1, ng // count), x, y)
+            units.append((name, unit, dict(zip("dgs", nets.split()))))
+            x = unit.right + gap
+        rows.append({"tie": tie, "rail": rail, "units": units, "base": base, "y": y, "right": x - gap,
+                     "top": y + max(unit.finger for _, unit, _ in units)})
+        row = rows[-1]
+        nets = {net for _, _, pins in units for net in pins.values()} - {rail}
+        first = max(unit.gate_y for _, unit, _ in units) + 0.76
+        row["tracks"] = {net: first + n * TRACK_PITCH for n, net in enumerate(n for n in OTA_TRACKS if n in nets)}
+        base = first + (len(row["tracks"]) - 1) * TRACK_PITCH + 0.6
+        following = OTA_ROWS[number + 1][1] if number + 1 < len(OTA_ROWS) else rail
+        base += 1.5 if following != rail and "vss" not in (following, rail) else 0.0
+        base += 1.0 if following != rail and "vss" in (following, rail) else 0.0
+    width = max(row["right"] for row in rows)
+    spine_x = {net: -2.0 - n * 0.8 for n, net in enumerate(OTA_LEFT)}
+    spine_x.update({net: width + 2.0 + n * 0.8 for n, net in enumerate(OTA_RIGHT)})
+    joints = {net: [] for net in spine_x}
+
+    # ties, rails and the channel above each row
+    for row in rows:
+        rail = row["rail"]
+        row["bus"] = s.supply(row["tie"], -0.5, row["right"] + 0.5, row["y"], -1)
+        if rail in spine_x:
+            s.rect(METAL1, spine_x[rail], row["bus"] - 0.3, -0.5, row["bus"] + 0.3)
+            joints[rail].append(row["bus"])
+        reach = {net: [] for net in row["tracks"]}
+        for name, unit, pins in row["units"]:
+            for role in "sd":
+                if pins[role] == rail:
+                    unit.rail(role)
+                else:
+                    reach[pins[role]] += unit.riser(role, row["tracks"][pins[role]])
+            if pins["g"] == rail:
+                unit.tie_gate()
+            else:
+                reach[pins["g"]] += unit.gate(row["tracks"][pins["g"]])
+        for net, y in row["tracks"].items():
+            xs = reach[net] + ([spine_x[net]] if net in spine_x else [])
+            s.track(y, min(xs), max(xs))
+            if net in spine_x:
+                joints[net].append(y)
+
+    # spines
+    for net, ys in joints.items():
+        x = spine_x[net]
+        for y in ys:
+            s.via(x, y)
+        s.rect(METAL2, x - PAD, min(ys) - PAD, x + PAD, max(ys) + PAD)
+
+    # wells, one for the input pair at tail and one for the pmos load at vdd
+    for rail, margin in (("tail", 0.62), ("vdd", 0.31)):
+        mine = [row for row in rows if row["rail"] == rail]
+        well(s, -1.0, mine[0]["base"] - 0.5, max(row["right"] for row in mine) + 1.0, mine[-1]["top"] + margin)
+
+    # ports
+    for port in OTA_PORTS:
+        row = next(row for row in rows if port in row["tracks"] or port == row["rail"])
+        y = row["bus"] if port == row["rail"] else row["tracks"][port]
+        x = spine_x.get(port, 0.0) if port != row["rail"] else 0.0
+        if port in row["tracks"] and port not in spine_x:
+            x = min(x for _, unit, pins in row["units"] for x in ([unit.gate_x()] if pins["g"] == port else [])
+                    + (unit.columns("d") if pins["d"] == port else []) + (unit.columns("s") if pins["s"] == port else []))
+        s.label(port, x, y)
+    return s.finish()
+
+
+for draw in (bias, pseudo, ota):
     path = draw()
     picture(path, os.path.basename(path)[:-4])
