@@ -27,6 +27,5 @@ echo "out_v = $&out_v"
 ac dec 20 0.1 100meg
 let gain = db(v(out))
 meas ac ota_gain_db find gain at=1
-echo "ota_gain_db = $&ota_gain_db"
 .endc
 .end

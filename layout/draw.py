@@ -161,9 +161,15 @@ class Device:
         return self.gate_left + 0.2 if self.gate_left < self.x else self.gate_right - 0.2
 
     def gate(self, track_y, x=None):
-        x = self.gate_x() if x is None else x
-        self.sheet.drop(x, self.gate_y, track_y)
-        return [x]
+        """Via on the gate strap and Metal2 to the track; with an even number of fingers, one on
+        each of the two middle fingers, so that the device stays mirror symmetric."""
+        if x is None and self.l >= 0.7 and self.ng % 2 == 0:
+            xs = self.fingers()[self.ng // 2 - 1:self.ng // 2 + 1]
+        else:
+            xs = [self.gate_x() if x is None else x]
+        for x in xs:
+            self.sheet.drop(x, self.gate_y, track_y)
+        return xs
 
     def riser(self, role, track_y, only=None):
         """Via at the gate end of each column of role and a Metal2 wire to the track at track_y."""
@@ -385,26 +391,28 @@ OTA = {
     "dummy": ("sg13_hv_pmos", 10, 2, 1, "tail tail tail", 1),
 }
 
-# Rows from the bottom: tie, the net on it, and the instances from left to right.
-# The nmos mirrors are interdigitated over four rows and the input pair is ABBA over BAAB.
+# Rows from the bottom: tie, the net on it, the instances from left to right, and whether the channel
+# order is reversed. The nmos mirrors are interdigitated over four rows and the input pair is ABBA
+# over BAAB. The second pair row reverses its channel, so that ap and an cross the same wires.
 OTA_ROWS = [
-    ("ptap1", "vss", ["xm3", "xm5"]),
-    ("ptap1", "vss", ["xm4", "xm6"]),
-    ("ptap1", "vss", ["xm6", "xm4"]),
-    ("ptap1", "vss", ["xm5", "xm3"]),
-    ("ptap1", "vss", ["xm7", "xm8"]),
-    ("ptap1", "vss", ["xmf", "xms"]),
-    ("ntap1", "tail", ["dummy", "xm1", "xm2", "xm2", "xm1", "dummy"]),
-    ("ntap1", "tail", ["dummy", "xm2", "xm1", "xm1", "xm2", "dummy"]),
-    ("ntap1", "vdd", ["xm11", "xm0", "xm12"]),
-    ("ntap1", "vdd", ["xm9", "xm10"]),
-    ("ntap1", "vdd", ["xm10", "xm9"]),
+    ("ptap1", "vss", ["xm3", "xm5"], False),
+    ("ptap1", "vss", ["xm4", "xm6"], False),
+    ("ptap1", "vss", ["xm6", "xm4"], False),
+    ("ptap1", "vss", ["xm5", "xm3"], False),
+    ("ptap1", "vss", ["xm7", "xm8"], False),
+    ("ptap1", "vss", ["xmf", "xms"], False),
+    ("ntap1", "tail", ["dummy", "xm1", "xm2", "xm2", "xm1", "dummy"], False),
+    ("ntap1", "tail", ["dummy", "xm2", "xm1", "xm1", "xm2", "dummy"], True),
+    ("ntap1", "vdd", ["xm11", "xm0", "xm12"], False),
+    ("ntap1", "vdd", ["xm9", "xm10"], False),
+    ("ntap1", "vdd", ["xm10", "xm9"], False),
 ]
 
-# Channel order within a row, and the Metal2 spines that join a net's rows at the sides
+# Channel order within a row, and the Metal2 spines that join a net's rows at the sides.
+# The spines of ap and an mirror each other, with the same spines between them and the rows.
 OTA_TRACKS = ["vdd", "tail", "sp", "dp", "ap", "vbp", "vcp", "up", "fold", "out", "fb", "vcn", "uo", "an", "dn", "sn"]
-OTA_LEFT = ["vss", "sp", "dp", "ap", "tail", "up", "fold"]
-OTA_RIGHT = ["vdd", "sn", "dn", "an", "out", "uo", "vcn"]
+OTA_LEFT = ["vss", "sp", "dp", "ap", "tail", "vdd", "up", "fold"]
+OTA_RIGHT = ["vss", "sn", "dn", "an", "tail", "vdd", "uo", "out", "vcn"]
 OTA_PORTS = ["vdd", "vss", "ap", "an", "out", "fb", "vbp", "vcn", "vcp"]
 
 
@@ -413,7 +421,7 @@ def ota():
     gap = 1.0
     rows = []
     base = 0.0
-    for number, (tie, rail, names) in enumerate(OTA_ROWS):
+    for number, (tie, rail, names, reverse) in enumerate(OTA_ROWS):
         height = 1.0 if tie == "ntap1" else 0.78
         y = base + height + TAP_GAP
         units, x = [], 0.0
@@ -427,14 +435,19 @@ def ota():
         row = rows[-1]
         nets = {net for _, _, pins in units for net in pins.values()} - {rail}
         first = max(unit.gate_y for _, unit, _ in units) + 0.76
-        row["tracks"] = {net: first + n * TRACK_PITCH for n, net in enumerate(n for n in OTA_TRACKS if n in nets)}
+        order = [net for net in OTA_TRACKS if net in nets]
+        order = order[::-1] if reverse else order
+        row["tracks"] = {net: first + n * TRACK_PITCH for n, net in enumerate(order)}
         base = first + (len(row["tracks"]) - 1) * TRACK_PITCH + 0.6
         following = OTA_ROWS[number + 1][1] if number + 1 < len(OTA_ROWS) else rail
-        base += 1.5 if following != rail and "vss" not in (following, rail) else 0.0
+        base += 3.0 if following != rail and "vss" not in (following, rail) else 0.0
         base += 1.0 if following != rail and "vss" in (following, rail) else 0.0
     width = max(row["right"] for row in rows)
-    spine_x = {net: -2.0 - n * 0.8 for n, net in enumerate(OTA_LEFT)}
-    spine_x.update({net: width + 2.0 + n * 0.8 for n, net in enumerate(OTA_RIGHT)})
+    spine_x = {net: [] for net in OTA_LEFT + OTA_RIGHT}
+    for n, net in enumerate(OTA_LEFT):
+        spine_x[net].append(-2.0 - n * 0.8)
+    for n, net in enumerate(OTA_RIGHT):
+        spine_x[net].append(width + 2.0 + n * 0.8)
     joints = {net: [] for net in spine_x}
 
     # ties, rails and the channel above each row
@@ -442,7 +455,8 @@ def ota():
         rail = row["rail"]
         row["bus"] = s.supply(row["tie"], -0.5, row["right"] + 0.5, row["y"], -1)
         if rail in spine_x:
-            s.rect(METAL1, spine_x[rail], row["bus"] - 0.3, -0.5, row["bus"] + 0.3)
+            for x in spine_x[rail]:
+                s.rect(METAL1, x, row["bus"] - 0.3, -0.5 if x < 0 else row["right"] + 0.5, row["bus"] + 0.3)
             joints[rail].append(row["bus"])
         reach = {net: [] for net in row["tracks"]}
         for name, unit, pins in row["units"]:
@@ -456,28 +470,29 @@ def ota():
             else:
                 reach[pins["g"]] += unit.gate(row["tracks"][pins["g"]])
         for net, y in row["tracks"].items():
-            xs = reach[net] + ([spine_x[net]] if net in spine_x else [])
+            xs = reach[net] + spine_x.get(net, [])
             s.track(y, min(xs), max(xs))
             if net in spine_x:
                 joints[net].append(y)
 
     # spines
     for net, ys in joints.items():
-        x = spine_x[net]
-        for y in ys:
-            s.via(x, y)
-        s.rect(METAL2, x - PAD, min(ys) - PAD, x + PAD, max(ys) + PAD)
+        for x in spine_x[net]:
+            for y in ys:
+                s.via(x, y)
+            s.rect(METAL2, x - PAD, min(ys) - PAD, x + PAD, max(ys) + PAD)
 
-    # wells, one for the input pair at tail and one for the pmos load at vdd
-    for rail, margin in (("tail", 0.62), ("vdd", 0.31)):
-        mine = [row for row in rows if row["rail"] == rail]
-        well(s, -1.0, mine[0]["base"] - 0.5, max(row["right"] for row in mine) + 1.0, mine[-1]["top"] + margin)
+    # wells, one for the input pair at tail, over both its channels, and one for the pmos load at vdd
+    pair = [row for row in rows if row["rail"] == "tail"]
+    well(s, -1.0, pair[0]["base"] - 0.5, max(row["right"] for row in pair) + 1.0, max(pair[-1]["tracks"].values()) + 0.5)
+    load = [row for row in rows if row["rail"] == "vdd"]
+    well(s, -1.0, load[0]["base"] - 0.5, max(row["right"] for row in load) + 1.0, load[-1]["top"] + 0.31)
 
     # ports
     for port in OTA_PORTS:
         row = next(row for row in rows if port in row["tracks"] or port == row["rail"])
         y = row["bus"] if port == row["rail"] else row["tracks"][port]
-        x = spine_x.get(port, 0.0) if port != row["rail"] else 0.0
+        x = spine_x[port][0] if port in spine_x and port != row["rail"] else 0.0
         if port in row["tracks"] and port not in spine_x:
             x = min(x for _, unit, pins in row["units"] for x in ([unit.gate_x()] if pins["g"] == port else [])
                     + (unit.columns("d") if pins["d"] == port else []) + (unit.columns("s") if pins["s"] == port else []))
