@@ -29,7 +29,7 @@ def snap(value):
 
 
 class Sheet:
-    """One cell being drawn, with the nets of the wires drawn on it."""
+    """One cell being drawn."""
 
     def __init__(self, name):
         self.layout = pya.Layout()
@@ -112,7 +112,6 @@ class Device:
         self.pitch = l + PITCH_EXTRA
         self.x, self.y, self.flip = x, y, flip
         self.width = ng * self.pitch + 0.30
-        self.hv = model.startswith("sg13_hv")
         params = {"w": um(w), "l": um(l), "ng": str(ng)}
         sheet.pcell(PCELLS[model], params, x, y + self.finger if flip else y, mirror=flip)
         self.y1, self.y2 = y, y + self.finger
@@ -146,7 +145,7 @@ class Device:
         s = self.sheet
         s.rect(POLY, left, self.gy(self.finger + 0.18), right, self.gy(self.finger + 0.52))
         s.rect(METAL1, left, self.gy(self.finger + 0.22), right, self.gy(self.finger + 0.48))
-        count = int((right - left - 0.18 + 0.18) / 0.36)
+        count = int((right - left - 0.14 + 0.2) / 0.36)  # 0.16 contacts 0.2 apart, 0.07 inside the poly
         start = (left + right) / 2 - (count * 0.36 - 0.2) / 2
         for n in range(count):
             x = start + n * 0.36
@@ -171,11 +170,9 @@ class Device:
             self.sheet.drop(x, self.gate_y, track_y)
         return xs
 
-    def riser(self, role, track_y, only=None):
+    def riser(self, role, track_y):
         """Via at the gate end of each column of role and a Metal2 wire to the track at track_y."""
         xs = self.columns(role)
-        if only is not None:
-            xs = [xs[n] for n in only]
         y = self.gy(self.finger - PAD)
         for x in xs:
             # wider pad, so that a short column alone still has the Metal1 minimum area
@@ -261,11 +258,7 @@ def bias():
     vss_y = s.supply("ptap1", -0.5, right_edge, max(d[n].y2 for n in ("xmv", "xms", "xmk")), 1)
     well(s, -1.0, vdd_y - 1.0, vdd_well_right, p_row + max(d[n].finger for n in ("xmw", "xma", "xmb", "xmt", "xmc")) + 0.31)
     well(s, lift_well[0], lift_y - 1.0, lift_well[1], p_row + d["xmr"].finger + 0.62)
-    for name in ("xmw", "xma", "xmb", "xmt"):
-        d[name].rail("s")
-    for name in ("xmf", "xmr"):
-        d[name].rail("s")
-    for name in ("xmv", "xms", "xmk"):
+    for name in ("xmw", "xma", "xmb", "xmt", "xmf", "xmr", "xmv", "xms", "xmk"):
         d[name].rail("s")
 
     # channel, bottom to top
