@@ -7,8 +7,8 @@
 .option itl1=500
 
 * open loop
-* The 1e12 H choke closes the loop at DC only, so out sits at vx and the
-* measured gain is the open-loop one from 0.1 Hz up.
+* The 1e12 H choke from the level shift closes the loop at DC only, so out sits one
+* follower Vgs above vx, as in the amplifier, and the gain is open-loop from 0.1 Hz up.
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 iref iref 0 200n
@@ -16,7 +16,7 @@ rref iref 0 1g
 xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
 xota vdd 0 ap an out fbo vbp vcn vcp clair_ota
 vin ap vx dc 0 ac 1
-lfb out an 1e12
+lfb fbo an 1e12
 cac an vx 1
 xload out 0 cap_cmim w=57.7u l=57.7u
 
@@ -67,17 +67,15 @@ let tail_vsd_v = {vdd} - v(xota.tail)
 let vbp_v = v(vbp)
 let vcn_v = v(vcn)
 let vcp_v = v(vcp)
-let ota_gm_us = @n.xota.xm1.nsg13_hv_pmos[gm]*1e6
 let idd_op_ua = -i(vdd)*1e6
-let swing_low_v = v(vx) - v(xota.sp) - @n.xota.xm7.nsg13_lv_nmos[vdss]
+let cascode_vds_v = v(out) - v(xota.sp)
 echo "vx_v = $&vx_v"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "vbp_v = $&vbp_v"
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
-echo "ota_gm_us = $&ota_gm_us"
 echo "idd_op_ua = $&idd_op_ua"
-echo "swing_low_v = $&swing_low_v"
+echo "cascode_vds_v = $&cascode_vds_v"
 
 noise v(out) vin dec 10 0.5 1k 1
 let ota_vn_uv = inoise_total*1e6
