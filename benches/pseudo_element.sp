@@ -5,7 +5,6 @@
 * only converges with a 50 mV voltage tolerance.
 .option vntol=50m
 
-vsupply vdd 0 {vdd}
 vout out 0 {vcm}
 vprobe an 0 dc {vcm} ac 1
 
@@ -14,7 +13,7 @@ vprobe an 0 dc {vcm} ac 1
 vsense_r an an_r 0
 vsense_c an an_c 0
 xcfn an_c out cap_cmim w=11.5u l=11.5u
-xpseudo out out an_r out 0 vdd 0 clair_pseudo
+xpseudo out out an_r out 0 0 clair_pseudo
 
 .control
 set num_threads=1

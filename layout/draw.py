@@ -216,7 +216,7 @@ BIAS = {
     "xmb": ("sg13_lv_pmos", 4, 4, 1),
     "xmc": ("sg13_lv_pmos", 4, 4, 1),
     "xmt": ("sg13_lv_pmos", 4, 4, 1),
-    "xmw": ("sg13_lv_pmos", 2, 40, 1),
+    "xmw": ("sg13_lv_pmos", 1, 40, 1),
     "xmf": ("sg13_lv_pmos", 1, 4, 1),
     "xmr": ("sg13_hv_pmos", 40, 2, 4),
     "xmv": ("sg13_lv_nmos", 1, 16, 2),
@@ -293,74 +293,64 @@ def bias():
 PSEUDO = {
     "xmp": ("sg13_hv_pmos", 0.3, 200, 1),
     "xmn": ("sg13_hv_pmos", 0.3, 200, 1),
-    "xsp": ("sg13_hv_pmos", 40, 0.4, 4),
-    "xsn": ("sg13_hv_pmos", 40, 0.4, 4),
-    "xin": ("sg13_lv_nmos", 0.3, 0.13, 1),
-    "xip": ("sg13_lv_pmos", 0.6, 0.13, 1),
+    "xsp": ("sg13_hv_nmos", 2, 1, 1),
+    "xsn": ("sg13_hv_nmos", 2, 1, 1),
 }
 
 
 def pseudo():
-    """The two sides are mirror images about the channel that carries ap, settle_b and an."""
+    """The two sides are mirror images about the channel that carries ap, settle and an."""
     s = Sheet("clair_pseudo")
-    gap, reach = 2.0, 0.7
     low = 2.5
-    # The switches keep the kit's 10 um fingers: more of them would add junction perimeter on ap and an.
     tall = max(PSEUDO[name][1] / PSEUDO[name][3] for name in ("xmp", "xsp"))
     tracks = [low + tall + 0.52 + 0.6 + n * TRACK_PITCH for n in range(3)]
     high = tracks[-1] + 0.6 + 0.52 + tall
 
-    # elements and switches, ap side below and an side above
+    # elements in their wells, switches beside them, ap side below and an side above
     d = {}
     for element, switch, flip in (("xmp", "xsp", False), ("xmn", "xsn", True)):
-        for name, x in ((element, 0.0), (switch, None)):
+        for name in (element, switch):
             model, w, l, ng = PSEUDO[name]
-            x = d[element].right + gap if x is None else x
+            x = 0.0 if name == element else d[element].right + 0.8 + 1.0
             y = high - w / ng if flip else low
-            d[name] = Device(s, model, w, l, ng, x, y, flip=flip, gate_reach=reach if name == switch else 0.0)
+            d[name] = Device(s, model, w, l, ng, x, y, flip=flip)
         d[element].tie_gate()
-    well_right = d["xsp"].right + reach + 1.2
-    oxide_right = d["xsp"].right + reach + 0.4
+    well_right = d["xmp"].right + 0.8
+    oxide_right = d["xsp"].right + 0.4
     s.rect(THICK_OXIDE, -0.62, low - 0.62, oxide_right, low + tall + 0.95)
     s.rect(THICK_OXIDE, -0.62, high + 0.62, oxide_right, high - tall - 0.95)
+
+    # vx and fa on the well ties, carried on to the switch sources
     vx_y = s.supply("ntap1", -0.5, well_right - 0.5, low, -1)
     fa_y = s.supply("ntap1", -0.5, well_right - 0.5, high, 1)
     well(s, -1.0, vx_y - 1.0, well_right, low + tall + 0.62)
     well(s, -1.0, fa_y + 1.0, well_right, high - tall - 0.62)
+    source_x = d["xsp"].columns("s")[0] + 0.08
+    s.rect(METAL1, well_right - 0.5, low - BUS_GAP - 0.6, source_x, low - BUS_GAP)
+    s.rect(METAL1, well_right - 0.5, high + BUS_GAP + 0.6, source_x, high + BUS_GAP)
     for name in ("xmp", "xsp"):
         d[name].rail("s", low - BUS_GAP)
     for name in ("xmn", "xsn"):
         d[name].rail("s", high + BUS_GAP)
 
-    # settle inverter beyond the wells
-    x = well_right + 5.0
-    d["xip"] = Device(s, *PSEUDO["xip"], x, low, gate_reach=reach)
-    d["xin"] = Device(s, *PSEUDO["xin"], x, high - PSEUDO["xin"][1], flip=True, gate_reach=reach)
-    inverter_right = max(d["xip"].right, d["xin"].right) + reach + 1.0
-    vdd_y = s.supply("ntap1", x - 0.5, inverter_right, low, -1)
-    vss_y = s.supply("ptap1", x - 0.5, inverter_right, high, 1)
-    well(s, x - 1.0, vdd_y - 1.0, inverter_right + 0.5, low + PSEUDO["xip"][1] + 0.31)
-    d["xip"].rail("s")
-    d["xin"].rail("s")
+    # one substrate tie for both switches, across the channel
+    tie_x = d["xsp"].right + 1.0
+    s.pcell("ptap1", {"w": um(0.78), "l": um(snap(high - low))}, tie_x, low)
+    vss_x, vss_y = tie_x + 0.39, (low + high) / 2
 
     # channel
-    ap, settle_b, an = tracks
+    ap, settle, an = tracks
     s.track(ap, *span(d["xmp"].riser("d", ap), d["xsp"].riser("d", ap)))
     s.track(an, *span(d["xmn"].riser("d", an), d["xsn"].riser("d", an)))
-    s.track(settle_b, *span(d["xsp"].gate(settle_b), d["xsn"].gate(settle_b), d["xip"].riser("d", settle_b),
-                            d["xin"].riser("d", settle_b)))
-    settle_x = d["xip"].gate(ap)[0]
-    d["xin"].gate(ap, settle_x)
-    s.track(ap, settle_x - 1.0, settle_x)
+    s.track(settle, *span(d["xsp"].gate(settle), d["xsn"].gate(settle)))
 
     # ports
     s.label("ap", d["xmp"].columns("d")[0], ap)
     s.label("an", d["xmn"].columns("d")[0], an)
     s.label("vx", 1.0, vx_y)
     s.label("fa", 1.0, fa_y)
-    s.label("settle", settle_x, ap)
-    s.label("vdd", x, vdd_y)
-    s.label("vss", x, vss_y)
+    s.label("settle", d["xsp"].gate_x(), settle)
+    s.label("vss", vss_x, vss_y)
     return s.finish()
 
 
@@ -375,8 +365,8 @@ OTA = {
     "xm6": ("sg13_lv_nmos", 20, 40, 2, "sn dn vss", 2),
     "xm7": ("sg13_lv_nmos", 40, 10, 4, "out vcn sp", 1),
     "xm8": ("sg13_lv_nmos", 40, 10, 4, "fold vcn sn", 1),
-    "xm9": ("sg13_lv_pmos", 8, 40, 1, "up fold vdd", 2),
-    "xm10": ("sg13_lv_pmos", 8, 40, 1, "uo fold vdd", 2),
+    "xm9": ("sg13_lv_pmos", 16, 40, 1, "up fold vdd", 2),
+    "xm10": ("sg13_lv_pmos", 16, 40, 1, "uo fold vdd", 2),
     "xm11": ("sg13_lv_pmos", 8, 2, 1, "fold vcp up", 1),
     "xm12": ("sg13_lv_pmos", 8, 2, 1, "out vcp uo", 1),
     "xmf": ("sg13_lv_nmos", 8, 2, 1, "vdd out fb", 1),
