@@ -17,9 +17,11 @@ xpseudo out out an_r out 0 0 clair_pseudo
 
 .control
 set num_threads=1
-ac dec 20 1e-6 10
+* The sweep runs on to 100 kHz, so that an element that conducts still gives a corner
+ac dec 20 1e-6 100k
+let top = length(frequency) - 1
 let g_element = real(i(vsense_r))
-let c_total = imag(i(vsense_r))/(2*pi*frequency) + imag(i(vsense_c)[length(frequency)-1])/(2*pi*10)
+let c_total = imag(i(vsense_r))/(2*pi*frequency) + imag(i(vsense_c)[top])/(2*pi*real(frequency[top]))
 let y_ratio = 2*pi*frequency*c_total/g_element
 meas ac f_cross when y_ratio=1
 meas ac g_low find g_element at=1e-6
