@@ -302,6 +302,7 @@ def pseudo():
     """The two sides are mirror images about the channel that carries ap, settle and an."""
     s = Sheet("clair_pseudo")
     low = 2.5
+    well_margin, switch_gap = 0.8, 1.0  # NW.c1 and NW.d1 for thick oxide, with room
     tall = max(PSEUDO[name][1] / PSEUDO[name][3] for name in ("xmp", "xsp"))
     tracks = [low + tall + 0.52 + 0.6 + n * TRACK_PITCH for n in range(3)]
     high = tracks[-1] + 0.6 + 0.52 + tall
@@ -311,11 +312,11 @@ def pseudo():
     for element, switch, flip in (("xmp", "xsp", False), ("xmn", "xsn", True)):
         for name in (element, switch):
             model, w, l, ng = PSEUDO[name]
-            x = 0.0 if name == element else d[element].right + 0.8 + 1.0
+            x = 0.0 if name == element else d[element].right + well_margin + switch_gap
             y = high - w / ng if flip else low
             d[name] = Device(s, model, w, l, ng, x, y, flip=flip)
         d[element].tie_gate()
-    well_right = d["xmp"].right + 0.8
+    well_right = d["xmp"].right + well_margin
     oxide_right = d["xsp"].right + 0.4
     s.rect(THICK_OXIDE, -0.62, low - 0.62, oxide_right, low + tall + 0.95)
     s.rect(THICK_OXIDE, -0.62, high + 0.62, oxide_right, high - tall - 0.95)
