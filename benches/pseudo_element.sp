@@ -5,7 +5,6 @@
 * only converges with a 50 mV voltage tolerance.
 .option vntol=50m
 
-vsupply vdd 0 {vdd}
 vout out 0 {vcm}
 vprobe an 0 dc {vcm} ac 1
 
@@ -14,13 +13,15 @@ vprobe an 0 dc {vcm} ac 1
 vsense_r an an_r 0
 vsense_c an an_c 0
 xcfn an_c out cap_cmim w=11.5u l=11.5u
-xpseudo out out an_r out 0 vdd 0 clair_pseudo
+xpseudo out out an_r out 0 0 clair_pseudo
 
 .control
 set num_threads=1
-ac dec 20 1e-6 10
+* The sweep runs on to 100 kHz, so that an element that conducts still gives a corner
+ac dec 20 1e-6 100k
+let top = length(frequency) - 1
 let g_element = real(i(vsense_r))
-let c_total = imag(i(vsense_r))/(2*pi*frequency) + imag(i(vsense_c)[length(frequency)-1])/(2*pi*10)
+let c_total = imag(i(vsense_r))/(2*pi*frequency) + imag(i(vsense_c)[top])/(2*pi*real(frequency[top]))
 let y_ratio = 2*pi*frequency*c_total/g_element
 meas ac f_cross when y_ratio=1
 meas ac g_low find g_element at=1e-6
