@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function ac noise psrr power stability trim supply_step code_step devices
 
-.PHONY: all setup run test unit signoff sim clean
+.PHONY: all setup run test unit signoff sim crossings mismatch clean
 
 all: run
 
@@ -39,6 +39,32 @@ BENCH ?= function
 CORNER ?= tt
 sim: setup
 	$(SIGNOFF) sim signoff/clair.toml $(BENCH) --corner $(CORNER)
+
+# Crossings of the specification's ranges on the schematic, by hand and outside CI.
+# Each run keeps its printout in build/crossings/NAME.txt, and a missed row does not
+# stop the runs after it.
+CROSSING_BENCHES := ota pseudo trim_array op_point ac thd
+IREF_BENCHES := ota op_point ac thd
+JOBS ?= 3
+crossings: setup
+	@mkdir -p build/crossings
+	@run() { name=$$1; shift; \
+		echo "== $$name: $(SIGNOFF) sim $$* -j $(JOBS) --out build/crossings/$$name"; \
+		$(SIGNOFF) sim "$$@" -j $(JOBS) --out build/crossings/$$name > build/crossings/$$name.txt 2>&1; \
+		cat build/crossings/$$name.txt; }; \
+	run ss_1v32 signoff/clair.toml $(CROSSING_BENCHES) --corner ss --at vdd=1.32; \
+	run ff_1v08 signoff/clair.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.08; \
+	run ss_bcs sweeps/crossings.toml $(CROSSING_BENCHES) --corner ss_bcs; \
+	run ff_wcs sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_wcs; \
+	run iref_160n signoff/clair.toml $(IREF_BENCHES) --corner tt --at iref=160n; \
+	run iref_240n signoff/clair.toml $(IREF_BENCHES) --corner tt --at iref=240n
+
+# The trim bench on fixed-seed mismatch samples at tt (seeds 1 to SAMPLES), then the
+# record of every sample. The record is written even when a sample fails.
+SAMPLES ?= 200
+mismatch: setup
+	-$(SIGNOFF) sim signoff/clair.toml trim --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
+	$(PYTHON) sweeps/mismatch_record.py build/mismatch/spec/trim --samples $(SAMPLES) --csv build/mismatch_tt.csv
 
 clean:
 	rm -rf build

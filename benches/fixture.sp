@@ -12,6 +12,7 @@
 .param t_supply=1e6
 .param settle_level=0
 .param t_settle=1e6
+.param iref=200n
 
 * supply and reference
 Vdd vdd 0 pwl(0 {vdd_before} {t_supply} {vdd_before} {t_supply+10u} {vdd_after})
@@ -19,7 +20,7 @@ Vref vcm_src 0 {vcm}
 Rref_out vcm_src vcm 100
 
 * reference current, sunk through 1 GOhm
-Iref iref 0 200n
+Iref iref 0 {iref}
 Riref iref 0 1G
 
 * electrodes, 51 kOhm || 47 nF each

@@ -6,12 +6,14 @@
 * slow corner into a source-stepping failure and a wrong operating point.
 .option itl1=500
 
+.param iref=200n
+
 * open loop
 * The 1e12 H choke closes the loop at DC only, so out sits at vx and the
 * measured gain is the open-loop one from 0.1 Hz up.
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
-iref iref 0 200n
+iref iref 0 {iref}
 rref iref 0 1g
 xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
 xota vdd 0 ap an out fbo vbp vcn vcp clair_ota
@@ -48,7 +50,7 @@ iinj 0 inj dc 0 ac 0
 * Resistors matched to the capacitor ratio hold out near vx at DC without
 * the minutes-long pseudo-resistor settling.
 vdds vdds 0 pwl(0 0 100u {vdd})
-irefs irefs 0 200n
+irefs irefs 0 {iref}
 rrefs irefs 0 1g
 xbiass vdds 0 irefs vcm vbps vcns vcps vxs clair_bias
 xotas vdds 0 vxs ans outs fbs vbps vcns vcps clair_ota

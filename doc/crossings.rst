@@ -1,0 +1,266 @@
+Crossings and mismatch
+======================
+
+The specification's three corners pair slow transistors with the low supply and wcs passives,
+and fast transistors with the high supply and bcs passives. Its ranges allow the other
+pairings too, so we run the shortest bench of each block, and the THD bench, at the crossings
+of those ranges. Every figure here comes from ngspice on the schematic (no layout is drawn
+yet), with the wire loads of the top cell.
+
+Crossings
+---------
+
+Each crossing changes one thing against a corner of the specification, in the least intrusive
+way that signoff offers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Transistors
+     - Passives
+     - Supply
+     - Temperature
+     - iref
+     - How it is reached
+   * - ss at 1.32 V
+     - ss
+     - wcs
+     - 1.32 V
+     - 0 C
+     - 200 nA
+     - the ss corner with ``--at vdd=1.32``
+   * - ff at 1.08 V
+     - ff
+     - bcs
+     - 1.08 V
+     - 70 C
+     - 200 nA
+     - the ff corner with ``--at vdd=1.08``
+   * - ss with bcs passives
+     - ss
+     - bcs
+     - 1.08 V
+     - 0 C
+     - 200 nA
+     - corner ss_bcs of sweeps/crossings.toml
+   * - ff with wcs passives
+     - ff
+     - wcs
+     - 1.32 V
+     - 70 C
+     - 200 nA
+     - corner ff_wcs of sweeps/crossings.toml
+   * - iref 160 nA
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - 160 nA
+     - the tt corner with ``--at iref=160n``
+   * - iref 240 nA
+     - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - 240 nA
+     - the tt corner with ``--at iref=240n``
+
+The passives crossings need corners that signoff/clair.toml does not hold. They live in
+sweeps/crossings.toml, which includes signoff/clair.toml and adds two corners, and it is kept
+out of signoff/ because CI runs every configuration there. The reference current is the
+parameter iref (200n by default) in the bench fixture and in the OTA bench, which builds its
+own bias. The pseudo-resistor and trim array benches contain no bias, so the iref crossings
+leave them out.
+
+``make crossings`` runs all six and takes about 3 minutes with three ngspice processes. Each
+run leaves its printout in build/crossings/NAME.txt. The commands are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+   * - ss_1v32
+     - ``signoff sim signoff/clair.toml ota pseudo trim_array op_point ac thd --corner ss --at vdd=1.32 -j 3``
+   * - ff_1v08
+     - ``signoff sim signoff/clair.toml ota pseudo trim_array op_point ac thd --corner ff --at vdd=1.08 -j 3``
+   * - ss_bcs
+     - ``signoff sim sweeps/crossings.toml ota pseudo trim_array op_point ac thd --corner ss_bcs -j 3``
+   * - ff_wcs
+     - ``signoff sim sweeps/crossings.toml ota pseudo trim_array op_point ac thd --corner ff_wcs -j 3``
+   * - iref_160n
+     - ``signoff sim signoff/clair.toml ota op_point ac thd --corner tt --at iref=160n -j 3``
+   * - iref_240n
+     - ``signoff sim signoff/clair.toml ota op_point ac thd --corner tt --at iref=240n -j 3``
+
+Results
+~~~~~~~
+
+The first eight lines are rows of the specification or of signoff/clair.toml with a limit.
+The rest are printed rows and bench figures without one. A dash marks a bench that the
+crossing does not reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss 1.32 V
+     - ff 1.08 V
+     - ss bcs
+     - ff wcs
+     - iref 160 nA
+     - iref 240 nA
+   * - Midband gain at 20 Hz (ac)
+     - 39 to 41 dB
+     - 39.98 dB
+     - 39.63 dB
+     - 39.95 dB
+     - 39.66 dB
+     - 39.86 dB
+     - 39.90 dB
+   * - High-pass corner (ac)
+     - at most 0.05 Hz
+     - 0.00013 Hz
+     - 0.0022 Hz
+     - 0.00015 Hz
+     - 0.0020 Hz
+     - 0.00014 Hz
+     - 0.00015 Hz
+   * - Low-pass corner, 5 pF load (ac)
+     - at least 2 kHz
+     - 5.81 kHz
+     - 4.75 kHz
+     - 5.70 kHz
+     - 4.81 kHz
+     - 4.35 kHz
+     - 6.42 kHz
+   * - THD, 4 mVpp at 10 Hz (thd)
+     - at most 1 %
+     - 0.120 %
+     - 0.382 %
+     - 0.051 %
+     - 0.491 %
+     - 0.230 %
+     - 0.164 %
+   * - THD, 4 mVpp at 1 Hz (thd)
+     - at most 1 %
+     - 0.120 %
+     - 0.396 %
+     - 0.051 %
+     - 0.492 %
+     - 0.230 %
+     - 0.164 %
+   * - Trim array span each way (trim_array)
+     - at least 1 %
+     - 1.490 %
+     - 1.240 %
+     - 1.240 %
+     - 1.490 %
+     - \-
+     - \-
+   * - Trim array step (trim_array)
+     - at most 0.05 %
+     - 0.0117 %
+     - 0.0098 %
+     - 0.0098 %
+     - 0.0117 %
+     - \-
+     - \-
+   * - Operating point move, tolerances 1000 times tighter (op_point)
+     - at most 2 mV
+     - 0.012 mV, not judged
+     - 0.061 mV, not judged
+     - 0.013 mV, not judged
+     - 0.132 mV
+     - 0.021 mV, not judged
+     - 0.029 mV, not judged
+   * - OTA open-loop gain at 1 Hz (ota)
+     - printed
+     - 70.7 dB
+     - 63.7 dB
+     - 70.6 dB
+     - 63.8 dB
+     - 67.4 dB
+     - 68.5 dB
+   * - OTA loop phase margin, 1e13 ohm feedback (ota)
+     - none
+     - 88.2 deg
+     - 89.7 deg
+     - 87.8 deg
+     - 89.6 deg
+     - 88.9 deg
+     - 88.0 deg
+   * - OTA and bias supply current, iref included (ota)
+     - none
+     - 3.89 uA
+     - 3.94 uA
+     - 3.78 uA
+     - 3.99 uA
+     - 3.14 uA
+     - 4.68 uA
+   * - Shift of vx between 1.08 V and 1.32 V (ota)
+     - printed
+     - 3.64 mV
+     - 1.38 mV
+     - 3.60 mV
+     - 1.59 mV
+     - 1.67 mV
+     - 2.39 mV
+   * - High-pass corner of Rn with Cfn alone (pseudo)
+     - printed
+     - 0.0017 Hz
+     - 0.070 Hz
+     - 0.0020 Hz
+     - 0.057 Hz
+     - \-
+     - \-
+   * - ap - vx in the operating point (op_point)
+     - printed
+     - -36.2 mV
+     - -35.7 mV
+     - -35.8 mV
+     - -36.0 mV
+     - -109.7 mV
+     - -111.7 mV
+   * - an - fa in the operating point (op_point)
+     - printed
+     - -36.2 mV
+     - -35.7 mV
+     - -35.8 mV
+     - -36.0 mV
+     - -109.6 mV
+     - -111.7 mV
+   * - OTA tail Vsd in the operating point (op_point)
+     - printed
+     - 385 mV
+     - 288 mV
+     - 149 mV
+     - 526 mV
+     - 415 mV
+     - 393 mV
+
+Every row with a limit is met at every crossing, with one exception in how it is judged. At
+five of the six crossings signoff does not judge op_tolerance_move. It reports the row as not
+measured, because a move of 0.012 mV to 0.061 mV against a limit of 2 mV looks to it like a
+figure printed without its unit's prefix. The figures themselves are far inside the limit,
+and the row is judged and met at ff with wcs passives (0.132 mV). The same happens at tt
+(0.00047 mV, ``signoff sim signoff/clair.toml op_point --corner tt``), so it is a matter of the
+row, not of the crossings. We left the row and its bench as they are.
+
+Notes on the figures:
+
+- The tightest headroom is slow transistors with bcs passives, where the OTA tail's Vsd falls
+  to 149 mV in the amplifier's operating point (114 mV in the OTA bench). No row sees it,
+  because the gain is 39.95 dB there and the THD the lowest of the six (0.051 %).
+- The pseudo-resistor bench gives 0.070 Hz and 0.057 Hz with fast transistors, above the
+  amplifier's 0.05 Hz limit. That bench is the element with Cfn alone, whose resistance at ff
+  and 70 C is 1.25e13 ohm at both supplies, so the figure belongs to the fast corner and not
+  to the crossing. In the amplifier the eight-to-one divider lowers that corner eight times,
+  and the ac bench's high-pass corner stays at 0.0022 Hz.
+- The low-pass corner follows iref, from 4.35 kHz at 160 nA to 6.42 kHz at 240 nA. The power
+  row is held at tt and 200 nA only and was not run here. The OTA bench's supply current at
+  240 nA (4.68 uA, 5.6 uW at 1.2 V) gives an idea of it.
+- ap and an sit about 36 mV below vx and fa at the four process crossings and about 110 mV
+  below at both iref crossings, as they do at tt with 200 nA (-110.2 mV in the run above).

@@ -71,6 +71,13 @@ make run     # the whole amplifier at the typical corner, printing its figures
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
+Two sweeps run by hand and outside CI, with three ngspice processes at a time:
+
+```
+make crossings   # each block's shortest bench and the THD bench at the crossings of the ranges
+make mismatch    # the trim bench on 200 fixed-seed mismatch samples at tt (SAMPLES=N for fewer)
+```
+
 Both commands install the Python packages that the project imports (numpy and pytest, from
 PyPI) before they start. `make sim BENCH=ac CORNER=ff` runs one bench at one corner.
 
@@ -154,5 +161,6 @@ doc/failures.rst the design failures met so far.
 | benches/ | ngspice decks, the trim bench and the bench fixture |
 | trim/ | production trim procedure |
 | signoff/ | clair.toml, the locked clair.limits.toml and pending |
+| sweeps/ | the crossing corners and the mismatch record |
 | tests/ | unit tests of the procedure and the trim benches |
 | doc/ | design review and failure notes |
