@@ -264,3 +264,80 @@ Notes on the figures:
   240 nA (4.68 uA, 5.6 uW at 1.2 V) gives an idea of it.
 - ap and an sit about 36 mV below vx and fa at the four process crossings and about 110 mV
   below at both iref crossings, as they do at tt with 200 nA (-110.2 mV in the run above).
+
+Mismatch
+--------
+
+The trim bench runs the production trim procedure on one mismatch sample at tt, finds the
+swept optimum over all 256 codes and measures the CMRR at 50 Hz before trim (code 128) and
+after it. ``make mismatch`` runs it on samples 1 to 200, whose seeds are fixed, with three
+ngspice processes at a time:
+
+.. code-block:: text
+
+   signoff sim signoff/clair.toml trim --corner tt --samples 200 -j 3 --out build/mismatch
+   python3 sweeps/mismatch_record.py build/mismatch/spec/trim --samples 200 --csv build/mismatch_tt.csv
+
+The second command writes one line a sample (code, swept optimum, landing, CMRR before and
+after trim, or the reason the sample failed) and prints the summary below. A sample that
+completes takes about 20 s, and all 200 took 16.5 minutes on this machine (a failed sample stops early). Every figure comes
+from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Result
+   * - Samples run
+     -
+     - 200
+   * - Samples completed
+     -
+     - 109
+   * - Samples failed
+     - none
+     - 91
+   * - Landing, code against the swept optimum, worst
+     - at most 1 step
+     - 0 steps
+   * - Landing, median
+     -
+     - 0 steps
+   * - CMRR at 50 Hz before trim, worst
+     - printed
+     - 85.60 dB (sample 140)
+   * - CMRR at 50 Hz before trim, median
+     -
+     - 95.78 dB
+   * - CMRR at 50 Hz after trim, worst
+     - at least 60 dB
+     - 86.23 dB (sample 77)
+   * - CMRR at 50 Hz after trim, median
+     -
+     - 95.78 dB
+
+Of the completed samples, 108 trim to code 128 and one (sample 140) to code 127, and every code
+equals its swept optimum. The procedure's interpolated null lies between 127.45 and 128.47,
+so the schematic's mismatch moves the null by at most about half a step and the trim rarely
+has anything to do. Sample 140 gains 1.4 dB from it.
+
+The 91 failed samples fail because ngspice finds no DC operating point. Gmin stepping and
+source stepping both fail, ngspice falls back to a transient operating point, and the bench
+refuses it. In 89 samples this happens at the first reading of the procedure (code 0, 27 C,
+1.2 V). In samples 35 and 177 the procedure completes and the failure comes in the swept
+optimum's .ac at code 2 and code 16. Every failure is at 27 C and 1.2 V. Sample 3 fails in the same
+way with the bench fixture as it was before the iref parameter (``signoff sim
+signoff/clair.toml trim --corner tt --samples 3``), so the parameter is not the cause. The failed
+samples are:
+
+.. code-block:: text
+
+   3 5 6 7 10 16 18 19 23 24 25 27 34 35 36 37 38 42 44 46 49 50 54 55 57 60 64 67 74 78
+   79 80 81 82 83 84 88 89 90 91 92 95 96 97 98 101 102 103 109 113 117 118 119 120 121 125
+   126 129 132 133 134 136 144 147 149 150 152 153 155 157 161 162 163 164 166 168 172 177
+   180 182 183 187 188 189 190 192 193 194 195 196 199
+
+Samples 3, 5, 6, 7 and 10 are among the 12 samples that the rows cmrr, cmrr_untrimmed and
+trim_landing draw, so those rows cannot be measured at tt until the operating point of a
+mismatched amplifier converges.

@@ -71,15 +71,15 @@ make run     # the whole amplifier at the typical corner, printing its figures
 make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
+Both commands install the Python packages that the project imports (numpy and pytest, from
+PyPI) before they start. `make sim BENCH=ac CORNER=ff` runs one bench at one corner.
+
 Two sweeps run by hand and outside CI, with three ngspice processes at a time:
 
 ```
 make crossings   # each block's shortest bench and the THD bench at the crossings of the ranges
 make mismatch    # the trim bench on 200 fixed-seed mismatch samples at tt (SAMPLES=N for fewer)
 ```
-
-Both commands install the Python packages that the project imports (numpy and pytest, from
-PyPI) before they start. `make sim BENCH=ac CORNER=ff` runs one bench at one corner.
 
 The project needs these tools on the machine:
 - `signoff`, the sign-off command. It runs the benches at each corner and holds every figure
@@ -148,10 +148,13 @@ The project needs these tools on the machine:
 ## Status
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason, and
-CI prints it. In short: every row on transistors is met at the three corners, and the
-real-number model, the layout, the planted faults, the mismatch and crossing sweeps and the
-datasheet are not built. doc/design_review.rst holds the review of the plan and
-doc/failures.rst the design failures met so far.
+CI prints it. At the crossings of the ranges every row with a limit is met, though signoff
+leaves op_tolerance_move unjudged at five of the six, as it does at tt (Crossings and
+mismatch, section Crossings). ngspice finds no operating point for 91 of 200 mismatch samples
+of the trim bench at tt, five of them among the 12 samples of the trim rows, so those rows
+cannot be measured at tt (same document, section Mismatch). The real-number model, the
+layout, the planted faults and the datasheet are not built. doc/design_review.rst holds the
+review of the plan and doc/failures.rst the design failures met so far.
 
 ## Repository
 
