@@ -111,20 +111,28 @@ The project needs these tools on the machine:
 | iref | input | 200 nA sunk from this pin, drawn from vdd through the bias |
 | code0 to code7 | input | static trim code, CMOS levels, 128 is mid-scale |
 | settle | input | CMOS level; high shorts both pseudo-resistors, and it must be held high for about 5 ms after power-up and after electrode contact |
-| out | output | single-ended, DC at vx, drives 5 pF |
+| out | output | single-ended, DC about 0.5 V (one follower Vgs above vx), drives 5 pF, 0.4 Vpp linear (THD under 1 % at a 4 mVpp input) |
 
 ## Design notes
 
 - ap and an have no DC path but the pseudo-resistors, so after power-up or electrode contact
   they take hours to return to vx, and meanwhile the tail can be starved (power_up and cm_range
   benches at ss: 4 mV of tail, 29 dB at 2 kHz). The settle input closes two thick-oxide nmos
-  switches (2 um by 1 um, about 0.6 Mohm at ss) across the pseudo-resistors. With settle low,
-  the switches' n+ junctions leak to the substrate and hold ap 37 mV (ss) to 73 mV (ff) below
-  vx in the operating point.
-- The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 800 um), with gate, source and
+  switches (2 um by 1 um, about 0.2 Mohm at ss) across the pseudo-resistors, ap to vx and an to
+  fa. With settle low, the switches' n+ junctions leak to the substrate and hold ap and an
+  36 mV (ss, ff) to 110 mV (tt) below vx and fa in the operating point, equally on both sides.
+  Note that the divider multiplies a difference between the two offsets by about 9 at out, so
+  the two switches are drawn as mirror images (see the design review, case R21).
+- The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 200 um), with gate, source and
   well on the driven end. A stack of elements with wells on interior nodes was tried first. The
   kit's n-well diode leaks about 0.5 pA a well at ff and 70 C, which pulled the middle of that
   stack to vss, and a stack of 16 or more elements gave ngspice no operating point.
+- The feedback loop through the rhigh divider needs gmin of 1e-12 S for its operating point to
+  converge. The kit's PSP devices ignore gmin, so it reaches only the rhigh resistors here.
+- The operating point of ap and an is checked by benches/op_point.sp, which solves it again
+  with abstol and vntol a thousand times tighter (it moves by under 0.02 mV), and by
+  benches/op_esr.sp, which raises the MIM series resistance ten times (the solver then does
+  not converge at tt and ss, see signoff/pending).
 - The kit's cap_cmim puts 55 mohm in series with its plate. With some 260 capacitors on each
   input node that series resistance leaves the operating point of ap and an to rounding, so every
   deck includes benches/mim_esr.sp, which raises it to 1 Mohm (trim units, Cf) or 100 kohm (C1
@@ -173,9 +181,10 @@ review of the plan and doc/failures.rst the design failures met so far.
 | Folder | Contents |
 |---|---|
 | ip/ | one leaf cell a file, and the top clair_amp.sp, which wires them |
+| layout/ | draw.py, the KLayout script that draws clair_ota, clair_bias and clair_pseudo |
 | benches/ | ngspice decks, the trim bench and the bench fixture |
 | trim/ | production trim procedure |
-| signoff/ | clair.toml, the locked clair.limits.toml and pending |
+| signoff/ | clair.toml, the locked clair.limits.toml, one configuration per drawn cell, and pending |
 | sweeps/ | the crossing corners and the mismatch record |
 | tests/ | unit tests of the procedure and the trim benches |
-| doc/ | design review and failure notes |
+| doc/ | design review, failure notes, crossings and mismatch record, pictures of the layout |
