@@ -148,3 +148,24 @@ Common-mode step too fast for the slow corner's transient
 With the level-shifted feedback path, cm_range at ss stopped with "timestep too small" on
 the 0.3 V common-mode step, which rose in 1 us. The step now rises in 10 us, still far
 faster than the electrodes' 2.4 ms time constant. Shown by the cm_range bench at ss.
+
+Operating point of ap and an not found on mismatch samples and on the extracted core
+------------------------------------------------------------------------------------
+With the level-shifted feedback path, ngspice found no operating point with settle low on
+about 40 % of the mismatch samples (op_point at tt with 12 samples: samples 3, 5, 6, 7 and
+10; the trim bench: 5 of 12 at tt; make mismatch: 91 of 200), and with the extracted
+clair_ota, clair_bias and clair_pseudo in the whole amplifier it found none at ss and ff and
+a point 118 mV off at tt. Where it converges, the samples agree within 1 mV on the offsets
+and 12 mV on out, so the circuit's own operating point is well defined; the solver loses it
+because ap and an hang from about 1e15 ohm (the PSP card's fixed channel conductance of
+1e-15 S dominates the pseudo-resistor at tt and ss). With settle high it converges on every
+sample. Attempts recorded, none of which helped on the failing samples: starting values
+(nodeset of the five feedback nodes, and of every node from the settle-high solution);
+solver settings (abstol down to 1e-18, vntol 1e-9, reltol down to 1e-6, itl1 5000, gmin
+stepping factors, 200 gmin and 2000 source steps, KLU); the pseudo-transient operating
+point (optran with steps up to 1000 s, 1e7 s of run and a supply ramp); and circuit changes
+within the limits (elements of 50 um and 20 um, switches of 0.3 um and 1 um, an ideal
+follower in place of the level shift, which mended two of four failing samples). The
+trim benches now take every reading from a transient that starts with settle released, as
+on the tester. The whole amplifier in signoff/clair.toml still simulates the schematic, and
+the extracted core stays listed in signoff/pending.
