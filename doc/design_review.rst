@@ -177,7 +177,11 @@ simulated figure comes from the schematic.
        and moves by under 0.02 mV at every corner. With ten times the MIM series resistance
        (op_esr) the solver does not converge at tt and ss and falls back to a transient
        operating point, so that row is listed as unmet. The rhigh divider needs gmin of
-       1e-12 S to converge, which reaches only that resistor here.
+       1e-12 S to converge, which reaches only that resistor here. With settle low the
+       solver also loses the operating point on about 40 % of mismatch samples and on the
+       extracted core at ss and ff (see doc/failures.rst), so the trim benches read from
+       transients that start with settle released, and the whole amplifier is still
+       simulated on the schematic.
      - op_point (op_tolerance_move), op_esr (op_esr_move)
    * - R16
      - The settle switches' n+ junctions hold ap 37 to 73 mV below vx, and the leakage grows
