@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""CLAIR trim bench: the production trim procedure run on the transistors, one mismatch sample.
-
-One ngspice session in pipe mode holds the sample. The procedure reads the in-phase output at
-27 C and 1.2 V from transients, the swept optimum over all 256 codes comes from .ac at 50 Hz at
-the same condition, and CMRR is then measured with the chosen code at the corner's own supply
-and temperature.
-"""
+"""CLAIR trim bench: the production trim procedure run on the transistors, one mismatch sample."""
 
 import math
 import os
@@ -25,6 +19,22 @@ TONE_AMPLITUDE = 0.025
 TONE_HZ = 50.0
 SETTLE_PERIODS = 2
 READ_PERIODS = 4
+TRAN_STEP = 20e-6
+READ_MAX_STEP = 100e-6
+
+# Gain transients
+# The common-mode gain is taken with a 10 mV tone, because at ss, 1.08 V and 0 C the
+# response to the tester's 25 mV is already nonlinear and reads about a tenth high. A 50 us
+# maximum step brings a common-mode gain of 5e-4 within 0.5 % of .ac, where 100 us leaves
+# 2 %, and the deck's reltol of 1e-4 halves the error of the superposition sweep.
+COMMON_AMPLITUDE = 0.01
+DIFFERENTIAL_AMPLITUDE = 1e-3
+GAIN_MAX_STEP = 50e-6
+
+# settle is high in the operating point and falls at the start of every transient
+SETTLE_RELEASE = 1e-6
+SETTLE_EDGE = 1e-9
+
 LEAF_CELLS = ("clair_ota", "clair_bias", "clair_caps", "clair_pseudo", "clair_trim", "clair_divider")
 MARK = "@@clair-trim-bench-done@@"
 ERROR_PATTERN = re.compile(
@@ -47,16 +57,24 @@ def top_cell_text():
     return "\n".join(kept)
 
 
-def fixture_text():
-    """The bench fixture with its supply, code and settle pins as plain DC sources.
+def settle_pulse(level):
+    """Pulse parameters of settle: at level until SETTLE_RELEASE, then low for 1 s."""
+    return f"{level:g} 0 {SETTLE_RELEASE:g} {SETTLE_EDGE:g} {SETTLE_EDGE:g} 1 2"
 
-    Alter can then set them, and settle stays low. A reset would undo the MIM
-    series-resistance alters of mim_esr.sp, so the bench never resets: code, supply and
-    temperature all change by alter and option."""
+
+def fixture_text():
+    """The bench fixture with its supply, code and settle pins as sources that alter can set.
+
+    A reset would undo the MIM series-resistance alters of mim_esr.sp, so the bench never
+    resets: code, supply, temperature, settle and the tones all change by alter and option."""
     lines = []
     for line in (ROOT / "benches" / "fixture.sp").read_text().splitlines():
         match = re.match(r"(Vcode\d|Vdd|Vsettle)\s+(\S+)\s+0\s", line)
-        lines.append(f"{match.group(1)} {match.group(2)} 0 dc 0" if match else line)
+        if match and match.group(1) == "Vsettle":
+            line = f"Vsettle {match.group(2)} 0 pulse({settle_pulse(0.0)})"
+        elif match:
+            line = f"{match.group(1)} {match.group(2)} 0 dc 0"
+        lines.append(line)
     return "\n".join(lines)
 
 
@@ -68,11 +86,11 @@ def write_deck(run_dir, header, netlist, extra="", name="trim.sp"):
 .include {netlist}
 {top_cell_text()}
 {fixture_text()}
-Vcm_tone cm vcm_src dc 0 ac 0 sin(0 {TONE_AMPLITUDE} {TONE_HZ})
-Vdm_p sp cm dc 0 ac 0
-Vdm_n sn cm dc 0 ac 0 180
+Vcm_tone cm vcm_src dc 0 sin(0 0 {TONE_HZ})
+Vdm_p sp cm dc 0 sin(0 0 {TONE_HZ})
+Vdm_n sn cm dc 0 sin(0 0 {TONE_HZ})
 {extra}
-.options method=gear
+.options method=gear reltol=1e-4
 {esr}
 .end
 """
@@ -137,36 +155,95 @@ class Session:
             self.log.close()
 
 
-def set_condition(session, code, vdd, temp, cm_ac=0.0, dm_ac=0.0):
-    commands = [f"alter vdd dc={vdd}", f"option temp={temp}"]
+def set_condition(session, code, vdd, temp, common=0.0, differential=0.0):
+    """Code, supply, temperature and tone amplitudes for the next transient.
+
+    The differential tone is split evenly between the two electrodes in antiphase."""
+    commands = [f"alter vdd dc={vdd}", f"option temp={temp}",
+                f"alter @vsettle[pulse] = [ {settle_pulse(vdd)} ]"]
     for bit in range(8):
         level = vdd if (code >> bit) & 1 else 0.0
         commands.append(f"alter vcode{bit} dc={level}")
-    commands += [f"alter vcm_tone acmag={cm_ac}", f"alter vdm_p acmag={dm_ac / 2}",
-                 f"alter vdm_n acmag={dm_ac / 2}"]
+    commands += [f"alter @vcm_tone[sin] = [ 0 {common:g} {TONE_HZ:g} ]",
+                 f"alter @vdm_p[sin] = [ 0 {differential / 2:g} {TONE_HZ:g} ]",
+                 f"alter @vdm_n[sin] = [ 0 {-differential / 2:g} {TONE_HZ:g} ]"]
     session.command(*commands)
 
 
-def ac_gain(session, code, vdd, temp, cm_ac, dm_ac):
-    set_condition(session, code, vdd, temp, cm_ac, dm_ac)
-    session.command(f"ac lin 1 {TONE_HZ} {TONE_HZ}")
-    gain = session.value("v(out)")
-    session.command("destroy all")
-    return gain
+def read_record(path):
+    """Times and values of a wrdata record of one vector."""
+    times, values = [], []
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            time, value = (float(field) for field in fields)
+        except ValueError as error:
+            raise BenchError(f"garbled line in {path}: {line!r}") from error
+        times.append(time)
+        values.append(value)
+    if not times:
+        raise BenchError(f"empty record {path}")
+    return times, values
 
 
-def swept_optimum(session):
+def record_transient(session, record, max_step):
+    """One transient from the settled state, with out written to record from the read start.
+
+    The operating point is solved with settle high, which ties ap to vx and an to fa, and
+    settle falls at SETTLE_RELEASE as it does on the tester. With settle low the operating
+    point of ap and an does not converge on every mismatch sample."""
+    period = 1.0 / TONE_HZ
+    stop = (SETTLE_PERIODS + READ_PERIODS + 0.25) * period
+    session.command(f"tran {TRAN_STEP:g} {stop:g} {SETTLE_PERIODS * period:g} {max_step:g}",
+                    f"wrdata {record} v(out)", "destroy all")
+    return read_record(record)
+
+
+def phasor(times, values):
+    """Output phasor of a record against the tone sin(2 pi f t), as in-phase plus j quadrature.
+
+    The quadrature is the in-phase reading of the same record a quarter period later, so a
+    tone A sin(wt) through a gain G reads A G, as .ac gives it."""
+    quarter = 0.25 / TONE_HZ
+    try:
+        in_phase = procedure.demodulate(times, values, TONE_HZ, periods=READ_PERIODS)
+        quadrature = procedure.demodulate([time + quarter for time in times], values, TONE_HZ,
+                                          periods=READ_PERIODS)
+    except procedure.TrimError as error:
+        raise BenchError(f"record cannot be demodulated: {error}") from error
+    return complex(in_phase, quadrature)
+
+
+def tone_gain(session, folder, code, vdd, temp, tone):
+    """Complex gain at 50 Hz from a transient with one tone, "common" or "differential"."""
+    if tone == "common":
+        amplitude = COMMON_AMPLITUDE
+        set_condition(session, code, vdd, temp, common=amplitude)
+    elif tone == "differential":
+        amplitude = DIFFERENTIAL_AMPLITUDE
+        set_condition(session, code, vdd, temp, differential=amplitude)
+    else:
+        raise BenchError(f"no tone {tone!r}, only common or differential")
+    record = Path(folder) / f"{tone}_{code}_{vdd:g}v_{temp:g}c.txt"
+    return phasor(*record_transient(session, record, GAIN_MAX_STEP)) / amplitude
+
+
+def swept_optimum(session, folder):
     """The code of least common-mode gain over all 256 codes at 27 C and 1.2 V.
 
     Each unit's bottom plate is switched to inp, which carries the common-mode tone, or to
     vcm, which is AC ground, and ap's total capacitance does not depend on the code, so the
-    common-mode gain is affine in the code bits. We take it at code 0 and at each one-bit
-    code by .ac, build all 256 codes from those nine, and then take the optimum and its
-    two neighbours by .ac directly. check_error is the largest difference there, in steps.
+    common-mode gain is affine in the code bits. We measure it at code 0 and at each one-bit
+    code, build all 256 codes from those nine, and then measure the optimum and its two
+    neighbours directly. check_error is the largest difference there, in steps.
     """
-    base = ac_gain(session, 0, TRIM_VDD, TRIM_TEMP, 1.0, 0.0)
-    bit_gains = [ac_gain(session, 1 << bit, TRIM_VDD, TRIM_TEMP, 1.0, 0.0) - base
-                 for bit in range(8)]
+    def common(code):
+        return tone_gain(session, folder, code, TRIM_VDD, TRIM_TEMP, "common")
+
+    base = common(0)
+    bit_gains = [common(1 << bit) - base for bit in range(8)]
     sweep = []
     for code in range(256):
         gain = base + sum(bit_gains[bit] for bit in range(8) if (code >> bit) & 1)
@@ -176,32 +253,22 @@ def swept_optimum(session):
     check_error = 0.0
     for code in (optimum - 1, optimum, optimum + 1):
         if 0 <= code <= 255:
-            direct = ac_gain(session, code, TRIM_VDD, TRIM_TEMP, 1.0, 0.0)
+            direct = common(code)
             check_error = max(check_error, abs(direct - sweep[code][2]) / step)
             sweep[code] = (abs(direct), code, direct)
     return min(sweep)[1], sweep, check_error
 
 
 def transient_reader(session, folder, readings_taken):
-    """read(code) for the procedure: a transient at 27 C and 1.2 V, demodulated.
+    """read(code) for the procedure: a transient at 27 C and 1.2 V, demodulated in phase.
 
     Each record is kept in folder as read_CODE.txt, and each reading is appended to
     readings_taken as (code, amplitude).
     """
-    period = 1.0 / TONE_HZ
-    stop = (SETTLE_PERIODS + READ_PERIODS + 0.25) * period
-
     def read(code):
-        set_condition(session, code, TRIM_VDD, TRIM_TEMP)
-        record = folder / f"read_{code}.txt"
-        session.command(f"tran 20u {stop} {SETTLE_PERIODS * period} 100u",
-                        f"wrdata {record} v(out)", "destroy all")
-        times, values = [], []
-        for line in record.read_text().split("\n"):
-            fields = line.split()
-            if fields:
-                times.append(float(fields[0]))
-                values.append(float(fields[1]))
+        set_condition(session, code, TRIM_VDD, TRIM_TEMP, common=TONE_AMPLITUDE)
+        times, values = record_transient(session, Path(folder) / f"read_{code}.txt",
+                                         READ_MAX_STEP)
         amplitude = procedure.demodulate(times, values, TONE_HZ, periods=READ_PERIODS)
         readings_taken.append((code, amplitude))
         return amplitude
@@ -235,10 +302,11 @@ def main():
     try:
         result = procedure.trim(read, TONE_AMPLITUDE)
 
-        optimum, sweep, check_error = swept_optimum(session)
-        differential = ac_gain(session, result.code, corner_vdd, corner_temp, 0.0, 1.0)
-        common_trimmed = ac_gain(session, result.code, corner_vdd, corner_temp, 1.0, 0.0)
-        common_untrimmed = ac_gain(session, 128, corner_vdd, corner_temp, 1.0, 0.0)
+        optimum, sweep, check_error = swept_optimum(session, run_dir)
+        corner = (corner_vdd, corner_temp)
+        differential = tone_gain(session, run_dir, result.code, *corner, "differential")
+        common_trimmed = tone_gain(session, run_dir, result.code, *corner, "common")
+        common_untrimmed = tone_gain(session, run_dir, 128, *corner, "common")
     except (BenchError, procedure.TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1

@@ -106,14 +106,15 @@ def run_case(session, name, side_um, folder, corner_vdd, corner_temp):
     readings_taken = []
     read = trim_bench.transient_reader(session, folder, readings_taken)
     result = procedure.trim(read, trim_bench.TONE_AMPLITUDE)
-    optimum, sweep, check_error = trim_bench.swept_optimum(session)
+    optimum, sweep, check_error = trim_bench.swept_optimum(session, folder)
 
     # The new size only reaches the capacitance when the next analysis sets up, so the
     # value that the analyses used is read back.
     capacitance = check_readback(session.value(f"@c.{DEVICE}.c1[capacitance]"), side_um)
 
-    differential = trim_bench.ac_gain(session, result.code, corner_vdd, corner_temp, 0.0, 1.0)
-    common = trim_bench.ac_gain(session, result.code, corner_vdd, corner_temp, 1.0, 0.0)
+    corner = (corner_vdd, corner_temp)
+    differential = trim_bench.tone_gain(session, folder, result.code, *corner, "differential")
+    common = trim_bench.tone_gain(session, folder, result.code, *corner, "common")
 
     with open(folder / "trim_readings.txt", "w") as handle:
         for code, amplitude in readings_taken:

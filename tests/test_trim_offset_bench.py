@@ -1,9 +1,12 @@
-"""Tests of the trim offset bench's sizes, device lines and worst-case figures."""
+"""Tests of the trim offset bench's sizes, device lines, cases and worst-case figures."""
 
+import math
 import sys
 from pathlib import Path
 
 import pytest
+
+from fake_ngspice import FakeSession, common_gain
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -103,3 +106,27 @@ def test_missing_case_fails():
 def test_non_finite_cmrr_fails():
     with pytest.raises(BenchError):
         bench.worst(all_results(ap_6f={"cmrr_db": float("nan")}))
+
+
+def test_case_takes_every_figure_from_settle_released_transients(tmp_path):
+    session = FakeSession(common=lambda code: common_gain(code, null=137.6),
+                          capacitance=bench.typical_capacitance(3.8, 3.8))
+    case = bench.run_case(session, "ap_22f", 3.8, tmp_path / "ap_22f", 1.08, 0.0)
+    assert (case.code, case.optimum, case.landing_steps) == (138, 138, 0)
+    assert case.null_code == pytest.approx(137.6, abs=1e-4)
+    assert case.sweep_check_steps == pytest.approx(0.0, abs=1e-5)
+    expected = 20 * math.log10(abs(98.6 - 1.0j) / abs(common_gain(138, null=137.6)))
+    assert case.cmrr_db == pytest.approx(expected, abs=1e-3)
+    assert (tmp_path / "ap_22f" / "trim_readings.txt").exists()
+
+    # Five readings, twelve sweep transients, then the two gains at the corner
+    assert len(session.transients) == 19
+    assert session.transients[-2]["tones"] == {"vcm_tone": 0.0, "vdm_p": 5e-4, "vdm_n": -5e-4}
+    assert session.transients[-1]["tones"]["vcm_tone"] == 0.01
+    assert session.vdd == 1.08
+
+
+def test_case_with_a_failed_resize_fails(tmp_path):
+    session = FakeSession(capacitance=bench.typical_capacitance(2.0, 2.0))
+    with pytest.raises(BenchError):
+        bench.run_case(session, "an_88f", 7.6, tmp_path / "an_88f", 1.2, 27.0)
