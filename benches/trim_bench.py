@@ -204,8 +204,9 @@ def record_transient(session, record, max_step):
 def phasor(times, values):
     """Output phasor of a record against the tone sin(2 pi f t), as in-phase plus j quadrature.
 
-    The quadrature is the in-phase reading of the same record a quarter period later, so a
-    tone A sin(wt) through a gain G reads A G, as .ac gives it."""
+    Shifting the record's times by a quarter period turns the demodulator's sine into a
+    cosine, which gives the quadrature. A tone A sin(wt) through a gain G then reads A G, as
+    .ac gives it."""
     quarter = 0.25 / TONE_HZ
     try:
         in_phase = procedure.demodulate(times, values, TONE_HZ, periods=READ_PERIODS)

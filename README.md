@@ -142,10 +142,14 @@ The project needs these tools on the machine:
   the gain changes sign, checks the slope per step against Cu/Cfn within 25 %, and takes a last
   reading at the chosen code, which must lie within one step of null. The transistor bench
   (benches/trim_bench.py) uses four periods, because ngspice transients are noiseless.
-- The trim bench finds the swept optimum over all 256 codes from nine .ac runs (code 0 and the
-  eight one-bit codes), since the common-mode gain is affine in the code bits, and checks the
-  optimum and its neighbours by direct .ac (sweep_check row: within 0.002 steps at every
-  corner).
+- The trim bench takes the procedure's readings, the swept optimum and both CMRR figures from
+  transients that start with settle released, as on the tester, because the DC operating point
+  with settle low does not converge on every mismatch sample. The settle input is high for the
+  operating point and falls 1 us into each transient, and the 50 Hz tone is demodulated in phase
+  and in quadrature after two settling periods. The swept optimum is built from code 0 and the
+  eight one-bit codes, since the common-mode gain is affine in the code bits, and checked by
+  direct transients at the optimum and its neighbours (sweep_check row: within 0.006 steps on
+  the schematic, `signoff sim signoff/clair.toml trim --samples 12` at each corner).
 - Because the schematic's null sits at mid-scale, the trim_offset bench
   (benches/trim_offset_bench.py) moves it with one kit cap_cmim from ap or from an to vss. It
   runs the same procedure, sweep and CMRR measurement as the trim bench for each case. The
