@@ -4,8 +4,8 @@ Crossings and mismatch
 The specification's three corners pair slow transistors with the low supply and wcs passives,
 and fast transistors with the high supply and bcs passives. Its ranges allow the other
 pairings too, so we run the shortest bench of each block, and the THD bench, at the crossings
-of those ranges. Every figure here comes from ngspice on the schematic (no layout is drawn
-yet), with the wire loads of the top cell.
+of those ranges. Every figure here comes from ngspice on the schematic (the whole amplifier is
+simulated on its schematic), with the wire loads of the top cell.
 
 Crossings
 ---------
@@ -279,8 +279,9 @@ ngspice processes at a time:
    python3 sweeps/mismatch_record.py build/mismatch/spec/trim --samples 200 --csv build/mismatch_tt.csv
 
 The second command writes one line a sample (code, swept optimum, landing, CMRR before and
-after trim, or the reason the sample failed) and prints the summary below. A sample that
-completes takes about 20 s, and all 200 took 16.5 minutes on this machine (a failed sample stops early). Every figure comes
+after trim, or the reason the sample failed) and prints the summary below. With the earlier
+bench a sample that completed took about 20 s, and all 200 took 16.5 minutes on this machine
+(a failed sample stops early). Every figure comes
 from the schematic.
 
 .. list-table::
@@ -338,6 +339,12 @@ samples are:
    126 129 132 133 134 136 144 147 149 150 152 153 155 157 161 162 163 164 166 168 172 177
    180 182 183 187 188 189 190 192 193 194 195 196 199
 
-Samples 3, 5, 6, 7 and 10 are among the 12 samples that the rows cmrr, cmrr_untrimmed and
-trim_landing draw, so those rows cannot be measured at tt until the operating point of a
-mismatched amplifier converges.
+This record was taken with the trim bench as it then was, which solved the DC operating
+point with settle low before each reading and each .ac. The bench now takes every reading,
+the swept optimum and both CMRR figures from transients that start with settle released, as
+on the tester, and with it all 12 samples of the trim rows complete at tt, ss and ff (worst
+CMRR after trim 89.2 dB at tt, 77.7 dB at ss and 87.5 dB at ff, every sample on its swept
+optimum; ``signoff sim signoff/clair.toml trim --corner tt --samples 12 -j 3`` and the same at
+ss and ff, schematic). A sample now takes 80 to 130 s, so 200 samples take about 1.5 hours
+with three processes. The 200-sample run has not been repeated with the new bench, so the
+table above still describes the earlier bench. ``make mismatch`` runs it again.

@@ -267,3 +267,13 @@ simulated figure comes from the schematic.
      - None. More Vsd for the mirror takes it from the top of the swing, where 25 mV is
        left at ss. THD at ss is 0.05 %, and the ss gain is the highest of the three.
      - thd at ss, ac (gain at ss)
+   * - K4
+     - Right after settle is released, ap sits at vx instead of 36 to 110 mV below it, and at
+       ss the tail then keeps 114 mV instead of 149 mV. The common-mode gain at 50 Hz rises
+       from 1.4e-3 to 3.8e-3 and bends with a 25 mV tone, so CMRR without mismatch falls
+       from 97.0 dB to 88.4 dB at ss (tt and ff move by under 1 dB).
+     - risk
+     - None yet; 77.7 dB is the worst of 12 samples at ss, above the 70 dB stretch row. The
+       trim benches read with a 10 mV tone for their gains and the procedure's own 25 mV for
+       its readings.
+     - trim (cmrr at ss), trim_offset
