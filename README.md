@@ -45,36 +45,41 @@ of the output, so Rn, a MOS-bipolar element that conducts exponentially one way,
 
 ## Results
 
-All figures below come from `signoff run signoff/clair.toml` on the schematic (no layout is
-drawn yet), at the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C,
-wcs passives) and ff (1.32 V, 70 C, bcs passives). The trim rows give the worst of 12
-fixed-seed mismatch samples at each corner.
+All figures below come from one run of `.ci/run` (`signoff run signoff/clair.toml`) on a clean
+clone at commit b5c21ed, on the schematic of the whole amplifier, at the three corners of the
+specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs
+passives). The trim rows give the worst of 12 fixed-seed mismatch samples at each corner. The
+drawn cells are not in these figures (see Status).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.62 dB | 39.70 dB | 39.40 dB | function |
-| Midband gain at 20 Hz | 39 to 41 dB | 39.63 dB | 39.72 dB | 39.40 dB | ac |
-| High-pass corner | at most 0.05 Hz | 0.0016 Hz | 0.0014 Hz | 0.0136 Hz | ac |
-| Low-pass corner, 5 pF load | at least 2 kHz | 5.51 kHz | 5.81 kHz | 4.91 kHz | ac |
-| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.63 uVrms | 4.42 uVrms | 5.11 uVrms | noise |
-| CMRR at 50 Hz after trim | at least 60 dB | 86.2 dB | 86.8 dB | 85.6 dB | trim |
-| CMRR at 50 Hz before trim | printed | 86.2 dB | 86.8 dB | 85.6 dB | trim |
+| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.88 dB | 39.96 dB | 39.65 dB | function |
+| Midband gain at 20 Hz | 39 to 41 dB | 39.88 dB | 39.96 dB | 39.65 dB | ac |
+| High-pass corner | at most 0.05 Hz | 0.00014 Hz | 0.00013 Hz | 0.0022 Hz | ac |
+| Low-pass corner, 5 pF load | at least 2 kHz | 5.39 kHz | 5.70 kHz | 4.80 kHz | ac |
+| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.56 uVrms | 4.36 uVrms | 5.02 uVrms | noise |
+| CMRR at 50 Hz after trim | at least 60 dB | 89.2 dB | 77.7 dB | 87.5 dB | trim |
+| CMRR at 50 Hz before trim | printed | 89.2 dB | 77.7 dB | 87.5 dB | trim |
 | Trim code against the swept optimum | at most 1 step | 0 | 0 | 0 | trim |
-| Trim code against the swept optimum, added input capacitor | at most 1 step | 0 | 0 | 0 | trim_offset |
-| CMRR at 50 Hz after trim, added input capacitor | at least 60 dB | 87.0 dB | 93.4 dB | 85.1 dB | trim_offset |
-| PSRR at 50 Hz | at least 55 dB | 69.9 dB | 70.9 dB | 67.4 dB | psrr |
-| Power, bias and reference included | at most 6 uW | 4.60 uW | | | power |
-| Loop phase margin, 5 pF load | at least 45 deg | 90.3 deg | 89.8 deg | 91.8 deg | stability |
+| PSRR at 50 Hz | at least 55 dB | 70.3 dB | 70.6 dB | 68.0 dB | psrr |
+| Power, bias and reference included | at most 6 uW | 4.72 uW | | | power |
+| Loop phase margin, 5 pF load | at least 45 deg | 89.6 deg | 89.2 deg | 91.2 deg | stability |
+| THD, 4 mVpp at 10 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.49 % | thd |
+| THD, 4 mVpp at 1 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.51 % | thd |
+| Trim landing, added input capacitor (own row) | at most 1 step | 0 | 0 | 0 | trim_offset |
+| CMRR after trim, added input capacitor (own row) | at least 60 dB | 87.9 dB | 86.0 dB | 86.4 dB | trim_offset |
+| Operating point move, tolerances 1000 times tighter (own row) | at most 2 mV | 0.0005 mV | 0.011 mV | 0.0003 mV | op_point |
+| Operating point move, MIM series resistance ten times (own row) | at most 2 mV | 707 mV, solver fallback | no operating point | 4.9 mV | op_esr |
+| ap - vx in the operating point (printed) | | -110 mV | -36 mV | -36 mV | op_point |
 | Model's common-mode gain per step | within 10 % | not built | | | model |
 
-Every mismatch sample lands on code 128, because the mismatch of the schematic leaves a
-common-mode gain well under one trim step (0.0107), so the trimmed and untrimmed figures are
-equal. The two trim_offset rows give the worst of six cases without mismatch (see the design
-notes). They come from `signoff sim signoff/clair.toml trim_offset --corner tt` (and ss, ff)
-on the schematic, not from the whole run. The high-pass corner at ff is lower than the
-pseudo-resistor alone gives with Cfn (0.036 Hz, pseudo bench), because the settle switches'
-junction leakage biases the element by about 70 mV there, which raises its incremental
-resistance.
+The smallest margins are the gain at ff (0.65 dB from 39 dB), the noise at ff (0.98 uVrms)
+and THD at ff (0.49 % against 1 %). Every mismatch sample lands on its swept optimum, which is
+code 128 on every sample, because the schematic's mismatch leaves a common-mode gain well
+under one trim step, so the trimmed and untrimmed figures are equal. The trim_offset rows give
+the worst of six cases with one added capacitor, without mismatch (see the design notes).
+The CMRR at ss is the lowest because the trim benches read right after settle is released,
+when the tail keeps only 114 mV there (design review, case K4).
 
 ## Getting started
 
@@ -84,7 +89,9 @@ make test    # unit tests, then signoff run on every configuration in signoff/
 ```
 
 Both commands install the Python packages that the project imports (numpy and pytest, from
-PyPI) before they start. `make sim BENCH=ac CORNER=ff` runs one bench at one corner.
+PyPI) before they start. `make test` first draws the three drawn cells (`make layout`, which
+writes build/layout/*.gds and the pictures doc/layout_*.png). `make sim BENCH=ac CORNER=ff`
+runs one bench at one corner.
 
 Two sweeps run by hand and outside CI, with three ngspice processes at a time:
 
@@ -98,6 +105,8 @@ The project needs these tools on the machine:
   to the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
   means that everything that failed stands in signoff/pending.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout 0.30 (for layout/draw.py and the kit's DRC deck) and Magic with netgen (for
+  signoff's LVS and extraction).
 - Python 3.11 and GNU make.
 
 ## Ports
@@ -161,24 +170,25 @@ The project needs these tools on the machine:
   |---|---|---|---|---|---|
   | 2 um square | 6.3 fF | ap | 131 | 131 | 131 |
   | 3.8 um square | 22 fF | ap | 138 | 138 | 138 |
-  | 7.6 um square | 88 fF | ap | 168 | 168 | 167 |
+  | 7.6 um square | 88 fF | ap | 168 | 168 | 168 |
   | 2 um square | 6.3 fF | an | 125 | 125 | 125 |
   | 3.8 um square | 22 fF | an | 118 | 118 | 118 |
   | 7.6 um square | 88 fF | an | 88 | 88 | 89 |
 
   Every code equals the swept optimum. The CMRR after trim is set by the rounding of the null
-  to a whole code (88 fF on ap at ff leaves 0.48 step, 85.1 dB).
+  to a whole code (worst 86.0 dB, at ss).
 
 ## Status
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason, and
-CI prints it. At the crossings of the ranges every row with a limit is met, though signoff
-leaves op_tolerance_move unjudged at five of the six, as it does at tt (Crossings and
-mismatch, section Crossings). ngspice finds no operating point for 91 of 200 mismatch samples
-of the trim bench at tt, five of them among the 12 samples of the trim rows, so those rows
-cannot be measured at tt (same document, section Mismatch). The real-number model, the
-layout, the planted faults and the datasheet are not built. doc/design_review.rst holds the
-review of the plan and doc/failures.rst the design failures met so far.
+CI prints it. In short: every locked row is met at tt, ss and ff on the schematic, with the
+trim rows on 12 mismatch samples a corner, and the 4 mVpp linear range holds there. The three
+drawn cells pass DRC, LVS and their own rows on their extracted netlists, and their two planted
+faults are caught. The whole amplifier still runs on the schematic, because with the extracted
+core ngspice finds no operating point for ap and an at ss and ff (doc/failures.rst). The
+real-number model, the trim-bus and procedure faults and the datasheet are not built.
+doc/design_review.rst holds the reviews of the plan, doc/failures.rst the design failures,
+and doc/crossings.rst the crossings and the mismatch record.
 
 ## Repository
 
