@@ -122,6 +122,26 @@ The project needs these tools on the machine:
 | settle | input | CMOS level; high shorts both pseudo-resistors, and it must be held high for about 5 ms after power-up and after electrode contact |
 | out | output | single-ended, DC about 0.5 V (one follower Vgs above vx), drives 5 pF, 0.4 Vpp linear (THD under 1 % at a 4 mVpp input) |
 
+## Layout
+
+layout/draw.py draws clair_ota, clair_bias and clair_pseudo from the kit's PCells, one PCell
+at a time, with straight wires of its own (`make layout`). The input pair is an ABBA/BAAB
+quad of split fingers with dummies at both ends, the nmos mirrors are interdigitated and
+common-centroid over four rows, and the two pseudo-resistor sides are mirror images, so the
+extracted loads on ap and an are equal. Every nmos row has its own substrate tie strip (LU.b).
+Each cell has its own configuration of kind analog, and the figures below come from the same
+CI run as the Results, on each cell's extracted netlist (parasitics c).
+
+| Cell | Area | DRC | LVS | Own row | tt | ss | ff |
+|---|---|---|---|---|---|---|---|
+| clair_bias | 1836 um2 | no marker | match | vx, at least 0.25 V | 0.362 V | 0.329 V | 0.406 V |
+| clair_ota | 16774 um2 | no marker | match | open-loop gain, at least 59.5 dB | 69.6 dB | 71.9 dB | 64.8 dB |
+| clair_pseudo | 2575 um2 | no marker | match | element with Cfn alone, at most 0.47 Hz | 0.0031 Hz | 0.0017 Hz | 0.070 Hz |
+
+The planted faults fault_layout_tie (an ntap strip where the cascode rows need a ptap, caught
+by LU.b) and fault_pseudo_gate (the an-side element's gate strap on the settle track, caught by
+the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/layout_*.png.
+
 ## Design notes
 
 - ap and an have no DC path but the pseudo-resistors, so after power-up or electrode contact
