@@ -270,19 +270,18 @@ Mismatch
 
 The trim bench runs the production trim procedure on one mismatch sample at tt, finds the
 swept optimum over all 256 codes and measures the CMRR at 50 Hz before trim (code 128) and
-after it. ``make mismatch`` runs it on samples 1 to 200, whose seeds are fixed, with three
-ngspice processes at a time:
+after it. Every reading is a transient that starts with settle released, as on the tester.
+``make mismatch`` runs it on samples 1 to 200, whose seeds are fixed:
 
 .. code-block:: text
 
-   signoff sim signoff/clair.toml trim --corner tt --samples 200 -j 3 --out build/mismatch
-   python3 sweeps/mismatch_record.py build/mismatch/spec/trim --samples 200 --csv build/mismatch_tt.csv
+   make mismatch JOBS=7 SAMPLES=200
+   # runs: signoff sim signoff/clair.toml trim --corner tt --samples 200 -j 7 --out build/mismatch
+   #       python3 sweeps/mismatch_record.py build/mismatch/spec/trim --samples 200 --csv build/mismatch_tt.csv
 
 The second command writes one line a sample (code, swept optimum, landing, CMRR before and
-after trim, or the reason the sample failed) and prints the summary below. With the earlier
-bench a sample that completed took about 20 s, and all 200 took 16.5 minutes on this machine
-(a failed sample stops early). Every figure comes
-from the schematic.
+after trim, or the reason the sample failed) and prints the summary below. The run took 53
+minutes with seven ngspice processes on this machine. Every figure comes from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -290,61 +289,24 @@ from the schematic.
    * - Figure
      - Limit
      - Result
-   * - Samples run
+   * - Samples run, completed, failed
      -
-     - 200
-   * - Samples completed
-     -
-     - 109
-   * - Samples failed
-     - none
-     - 91
-   * - Landing, code against the swept optimum, worst
+     - 200, 200, 0
+   * - Landing, code against the swept optimum, worst and median
      - at most 1 step
-     - 0 steps
-   * - Landing, median
-     -
-     - 0 steps
-   * - CMRR at 50 Hz before trim, worst
+     - 0 steps, 0 steps
+   * - CMRR at 50 Hz before trim, worst and median
      - printed
-     - 85.60 dB (sample 140)
-   * - CMRR at 50 Hz before trim, median
-     -
-     - 95.78 dB
-   * - CMRR at 50 Hz after trim, worst
+     - 85.64 dB (sample 140), 95.65 dB
+   * - CMRR at 50 Hz after trim, worst and median
      - at least 60 dB
-     - 86.23 dB (sample 77)
-   * - CMRR at 50 Hz after trim, median
-     -
-     - 95.78 dB
+     - 85.90 dB (sample 77), 95.65 dB
 
-Of the completed samples, 108 trim to code 128 and one (sample 140) to code 127, and every code
-equals its swept optimum. The procedure's interpolated null lies between 127.45 and 128.47,
-so the schematic's mismatch moves the null by at most about half a step and the trim rarely
-has anything to do. Sample 140 gains 1.4 dB from it.
+199 samples trim to code 128 and one (sample 140) to code 127, and every code equals its
+swept optimum. The procedure's interpolated null lies between 127.46 and 128.49, so the
+schematic's mismatch moves the null by at most about half a step and the trim rarely has
+anything to do. The trim_offset bench exercises it with an added capacitor instead.
 
-The 91 failed samples fail because ngspice finds no DC operating point. Gmin stepping and
-source stepping both fail, ngspice falls back to a transient operating point, and the bench
-refuses it. In 89 samples this happens at the first reading of the procedure (code 0, 27 C,
-1.2 V). In samples 35 and 177 the procedure completes and the failure comes in the swept
-optimum's .ac at code 2 and code 16. Every failure is at 27 C and 1.2 V. Sample 3 fails in the same
-way with the bench fixture as it was before the iref parameter (``signoff sim
-signoff/clair.toml trim --corner tt --samples 3``), so the parameter is not the cause. The failed
-samples are:
-
-.. code-block:: text
-
-   3 5 6 7 10 16 18 19 23 24 25 27 34 35 36 37 38 42 44 46 49 50 54 55 57 60 64 67 74 78
-   79 80 81 82 83 84 88 89 90 91 92 95 96 97 98 101 102 103 109 113 117 118 119 120 121 125
-   126 129 132 133 134 136 144 147 149 150 152 153 155 157 161 162 163 164 166 168 172 177
-   180 182 183 187 188 189 190 192 193 194 195 196 199
-
-This record was taken with the trim bench as it then was, which solved the DC operating
-point with settle low before each reading and each .ac. The bench now takes every reading,
-the swept optimum and both CMRR figures from transients that start with settle released, as
-on the tester, and with it all 12 samples of the trim rows complete at tt, ss and ff (worst
-CMRR after trim 89.2 dB at tt, 77.7 dB at ss and 87.5 dB at ff, every sample on its swept
-optimum; ``signoff sim signoff/clair.toml trim --corner tt --samples 12 -j 3`` and the same at
-ss and ff, schematic). A sample now takes 80 to 130 s, so 200 samples take about 1.5 hours
-with three processes. The 200-sample run has not been repeated with the new bench, so the
-table above still describes the earlier bench. ``make mismatch`` runs it again.
+An earlier run of the same target, with the bench solving the DC operating point with settle
+low before each reading, completed only 109 of the 200 samples: on the other 91 ngspice found
+no operating point (doc/failures.rst). That is why the bench now reads from the settled state.
