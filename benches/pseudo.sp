@@ -1,4 +1,4 @@
-* CLAIR pseudo-resistor stack with its feedback capacitor
+* CLAIR pseudo-resistor element with its feedback capacitor
 .include ../ip/clair_pseudo.sp
 
 * Element currents are under 1e-16 A at tt and ss, where the operating point
@@ -9,8 +9,8 @@ vsupply vdd 0 {vdd}
 vout out 0 {vcm}
 vprobe an 0 dc {vcm} ac 1
 
-* The stack and Cfn are sensed apart. Through the 55 mohm inside cap_cmim the
-* probe current has a floor near 1e-15 S, which is the stack's own size at tt.
+* The element and Cfn are sensed apart. Through the 55 mohm inside cap_cmim the
+* probe current has a floor near 1e-15 S, which is the element's own size at tt.
 vsense_r an an_r 0
 vsense_c an an_c 0
 xcfn an_c out cap_cmim w=11.5u l=11.5u
@@ -18,13 +18,15 @@ xpseudo out out an_r out 0 0 clair_pseudo
 
 .control
 set num_threads=1
-ac dec 20 1e-6 10
+* The sweep runs on to 100 kHz, so that an element that conducts still gives a corner.
+ac dec 20 1e-6 100k
+let top = length(frequency) - 1
 let g_stack = real(i(vsense_r))
-let c_total = imag(i(vsense_r))/(2*pi*frequency) + imag(i(vsense_c)[length(frequency)-1])/(2*pi*10)
+let cf_f = imag(i(vsense_c)[top])/(2*pi*real(frequency[top]))
+let c_total = imag(i(vsense_r))/(2*pi*frequency) + cf_f
 let y_ratio = 2*pi*frequency*c_total/g_stack
 meas ac f_cross when y_ratio=1
 meas ac g_low find g_stack at=1e-6
-let cf_f = imag(i(vsense_c)[length(frequency)-1])/(2*pi*10)
 let r_stack_ohm = 1/g_low
 let f_hp_rc_hz = g_low/(2*pi*cf_f)
 echo "f_hp_hz = $&f_cross"
