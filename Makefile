@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL_BENCHES := function ac thd noise psrr power stability trim supply_step code_step op_point devices
+TYPICAL_BENCHES := function ac thd noise psrr power stability trim supply_step code_step op_point startup devices
 
 .PHONY: all setup run test unit layout signoff sim crossings mismatch clean
 
@@ -16,8 +16,8 @@ build/.setup: requirements.txt
 	mkdir -p build
 	touch $@
 
-# The whole amplifier at the typical corner
-run: setup
+# The whole amplifier at the typical corner, on the drawn core
+run: setup layout
 	@for bench in $(TYPICAL_BENCHES); do \
 		$(SIGNOFF) sim signoff/clair.toml $$bench --corner tt || exit 1; \
 	done
@@ -41,16 +41,16 @@ signoff: setup layout
 # One bench at one corner while designing: make sim BENCH=ac CORNER=ss
 BENCH ?= function
 CORNER ?= tt
-sim: setup
+sim: setup layout
 	$(SIGNOFF) sim signoff/clair.toml $(BENCH) --corner $(CORNER)
 
-# Crossings of the specification's ranges on the schematic, by hand and outside CI.
+# Crossings of the specification's ranges, by hand and outside CI.
 # Each run keeps its printout in build/crossings/NAME.txt, and a missed row does not
 # stop the runs after it.
 CROSSING_BENCHES := ota pseudo trim_array op_point ac thd
 IREF_BENCHES := ota op_point ac thd
 JOBS ?= 3
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	@run() { name=$$1; shift; \
 		echo "== $$name: $(SIGNOFF) sim $$* -j $(JOBS) --out build/crossings/$$name"; \
@@ -66,7 +66,7 @@ crossings: setup
 # The trim bench on fixed-seed mismatch samples at tt (seeds 1 to SAMPLES), then the
 # record of every sample. The record is written even when a sample fails.
 SAMPLES ?= 200
-mismatch: setup
+mismatch: setup layout
 	-$(SIGNOFF) sim signoff/clair.toml trim --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 	$(PYTHON) sweeps/mismatch_record.py build/mismatch/spec/trim --samples $(SAMPLES) --csv build/mismatch_tt.csv
 

@@ -3,6 +3,7 @@ CLAIR ac response
 .include ../ip/clair_amp.sp
 .include fixture.sp
 .include mim_esr.sp
+.include hold.sp
 
 Vdm_p sp vcm_src dc 0 ac 0.5
 Vdm_n sn vcm_src dc 0 ac -0.5

@@ -1,13 +1,17 @@
 CLAIR common-mode range at the slow corner
 * A 200 mVpp common-mode tone at 50 Hz with a 2 mVpp differential tone at 10 Hz, then a
 * 0.3 V common-mode step at 0.3 s, as at electrode contact. The second run repeats it with a
-* 5 ms settle pulse right after the step. A third run without tones follows the step for a
-* day with settle low, because ap then returns to vx only through Rp.
+* 5 ms settle pulse right after the step. Each run starts from the operating point with
+* settle high and releases it after 1 us, as the system does, because with settle low that
+* point is not resolved (see hold.sp).
 .include ../ip/clair_amp.sp
 .include fixture.sp
 .include mim_esr.sp
 
-Vcm_step cm_step vcm_src dc 0 pwl(0 0 0.3 0 {0.3+10u} 0.3)
+.param settle_level=vdd
+.param t_settle=1u
+
+Vcm_step cm_step vcm_src dc 0 pwl(0 0 0.3 0 {0.3+100u} 0.3)
 Vcm_tone cm cm_step dc 0 sin(0 0.1 50)
 Vdm_p sp cm dc 0 sin(0 0.5m 10)
 Vdm_n sn cm dc 0 sin(0 -0.5m 10)
@@ -44,7 +48,7 @@ echo "phase_after_step_deg = $&phase_after_step_deg"
 
 * the same with a settle pulse after the step
 * The pulse is 1.08 V, the lowest supply, so it drives the switches at every corner.
-alter @vsettle[pwl] = [ 0 0 0.3001 0 0.300101 1.08 0.3051 1.08 0.305101 0 ]
+alter @vsettle[pwl] = [ 0 1.08 1u 1.08 1.001u 0 0.3001 0 0.300101 1.08 0.3051 1.08 0.305101 0 ]
 tran 20u 0.55 0.05 50u
 let dm_sin = v(out)*sin(2*pi*10*time)
 let dm_cos = v(out)*cos(2*pi*10*time)
@@ -54,23 +58,5 @@ let settled_step_gain_db = 20*log10(10*sqrt(settled_i^2 + settled_q^2)/1m)
 let settled_step_phase_deg = 180/pi*ph(settled_i + j(settled_q))
 echo "settled_step_gain_db = $&settled_step_gain_db"
 echo "settled_step_phase_deg = $&settled_step_phase_deg"
-alter @vsettle[pwl] = [ 0 0 1 0 ]
-
-* recovery of ap after the step, no tones
-* The tones are switched off by alter, since a reset would undo the alters of mim_esr.sp.
-alter @vcm_tone[sin] = [ 0 0 50 ]
-alter @vdm_p[sin] = [ 0 0 10 ]
-alter @vdm_n[sin] = [ 0 0 10 ]
-tran 1m 86400 0 600
-let shift = v(xdut.ap) - v(xdut.vx)
-meas tran shift_start find shift at=0.31
-meas tran shift_hour find shift at=3600
-meas tran shift_day find shift at=86400
-let ap_step_mv = shift_start*1e3
-let ap_after_hour_mv = shift_hour*1e3
-let ap_after_day_mv = shift_day*1e3
-echo "ap_step_mv = $&ap_step_mv"
-echo "ap_after_hour_mv = $&ap_after_hour_mv"
-echo "ap_after_day_mv = $&ap_after_day_mv"
 .endc
 .end

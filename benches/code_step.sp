@@ -5,6 +5,10 @@ CLAIR code step with the inputs at vcm
 .include fixture.sp
 .include mim_esr.sp
 
+* operating point with settle high, released after 1 us as on the tester (see hold.sp)
+.param settle_level=vdd
+.param t_settle=1u
+
 .param code=127
 .param code_after=128
 .param t_code=5m

@@ -5,6 +5,10 @@ CLAIR whole amplifier in a transient
 .include fixture.sp
 .include mim_esr.sp
 
+* operating point with settle high, released after 1 us as on the tester (see hold.sp)
+.param settle_level=vdd
+.param t_settle=1u
+
 Vcm_tone cm vcm_src dc 0 sin(0 25m 50)
 Vdm_p sp cm dc 0 sin(0 0.5m 10)
 Vdm_n sn cm dc 0 sin(0 -0.5m 10)

@@ -3,6 +3,7 @@ CLAIR input noise
 .include ../ip/clair_amp.sp
 .include fixture.sp
 .include mim_esr.sp
+.include hold.sp
 
 Vdm_p sp vcm_src dc 0 ac 1
 Vdm_n sn vcm_src dc 0

@@ -1,47 +1,104 @@
 CLAIR operating point of the input nodes
-* ap and an have no dc path but the pseudo-resistors and junction leakage, so their
-* operating point is solved again with tolerances a thousand times tighter. A real
-* operating point does not move. benches/op_esr.sp does the same for the MIM series
-* resistance.
+* The amplifier is solved at the settle point, where hold.sp holds ap and an. The level
+* that each drifts to with settle low is where the pseudo cell's leakage is zero, so a
+* second copy of the cell, with its ends driven, is swept on its own: in the whole circuit
+* the choke's current of about 1e-16 A is lost in rounding. The OTA's gates draw under
+* 2e-17 A and are left out. The settle point is solved again with tolerances a thousand
+* times tighter, and again with ten times the MIM series resistance of mim_esr.sp, and the
+* largest move of out, the tail's Vsd and the two rest levels is printed.
 .include ../ip/clair_amp.sp
 .include fixture.sp
 .include mim_esr.sp
+.include hold.sp
 
 Vdm_p sp vcm_src dc 0
 Vdm_n sn vcm_src dc 0
 
+* pseudo cell alone, both driven ends at vx and each input end offset from them
+Vx_copy x_copy 0 dc 0.36
+Vrest_p ap_copy x_copy dc 0
+Vrest_n an_copy x_copy dc 0
+Xpseudo_copy ap_copy x_copy an_copy x_copy 0 0 clair_pseudo
+
 .control
 set num_threads=1
 
-* as every bench solves it
-op
-let ap_vx_mv = (v(xdut.ap) - v(xdut.vx))*1e3
-let an_fa_mv = (v(xdut.an) - v(xdut.fa))*1e3
-let tail_vsd_mv = (v(vdd) - v(xdut.xota.tail))*1e3
-let out_v = v(out)
-echo "ap_vx_mv = $&ap_vx_mv"
-echo "an_fa_mv = $&an_fa_mv"
-echo "tail_vsd_mv = $&tail_vsd_mv"
-echo "out_dc_v = $&out_v"
-set ap_ref = $&ap_vx_mv
-set an_ref = $&an_fa_mv
-set tail_ref = $&tail_vsd_mv
+* passes: as every bench solves it, tighter tolerances, MIM series resistance
+foreach pass 1 2 3
+  if $pass = 2
+    option abstol=1e-15 vntol=1e-9
+  end
+  if $pass = 3
+    option abstol=1e-12 vntol=1e-6
+    foreach side p n
+      let bit = 0
+      while bit < 8
+        let unit = 0
+        let count = 2^bit
+        while unit < count
+          alter @r.xdut.xtrim.xcu{$side}{$&bit}_{$&unit}.r1[resistance] = 1e7
+          let unit = unit + 1
+        end
+        let bit = bit + 1
+      end
+    end
+    foreach piece xc1p1 xc1p2 xc1p3 xc1p4 xc1n1 xc1n2 xc1n3 xc1n4
+      alter @r.xdut.xcaps.{$piece}.r1[resistance] = 1e6
+    end
+    foreach piece xcfp xcfn
+      alter @r.xdut.xcaps.{$piece}.r1[resistance] = 1e7
+    end
+  end
 
-* tolerances a thousand times tighter
-option abstol=1e-15 vntol=1e-9
-op
-let tol_ap = abs((v(xdut.ap) - v(xdut.vx))*1e3 - $ap_ref)
-let tol_an = abs((v(xdut.an) - v(xdut.fa))*1e3 - $an_ref)
-let tol_tail = abs((v(vdd) - v(xdut.xota.tail))*1e3 - $tail_ref)
-let tol_move_mv = tol_ap
-if tol_an > tol_move_mv
-  let tol_move_mv = tol_an
-end
-if tol_tail > tol_move_mv
-  let tol_move_mv = tol_tail
-end
-echo "tol_move_mv = $&tol_move_mv"
-option abstol=1e-12 vntol=1e-6
+  * settle point
+  op
+  let out_mv = v(out)*1e3
+  let tail_mv = (v(vdd) - v(xdut.xota.tail))*1e3
+  set out_now = $&out_mv
+  set tail_now = $&tail_mv
+  let vx = v(xdut.vx)
+  alter vx_copy dc = $&vx
 
+  * rest levels, where the current into each input end changes sign
+  dc vrest_p -0.3 0.1 0.002
+  meas dc rest_p when i(vrest_p)=0 cross=1
+  set rest_p_now = $&rest_p
+  dc vrest_n -0.3 0.1 0.002
+  meas dc rest_n when i(vrest_n)=0 cross=1
+  set rest_n_now = $&rest_n
+
+  if $pass = 1
+    let ap_vx_mv = $rest_p_now*1e3
+    let an_fa_mv = $rest_n_now*1e3
+    let tail_vsd_mv = $tail_now
+    let out_dc_v = $out_now/1e3
+    echo "ap_vx_mv = $&ap_vx_mv"
+    echo "an_fa_mv = $&an_fa_mv"
+    echo "tail_vsd_mv = $&tail_vsd_mv"
+    echo "out_dc_v = $&out_dc_v"
+    set ap_ref = $&ap_vx_mv
+    set an_ref = $&an_fa_mv
+    set tail_ref = $tail_now
+    set out_ref = $out_now
+  else
+    let move = abs($rest_p_now*1e3 - $ap_ref)
+    if abs($rest_n_now*1e3 - $an_ref) > move
+      let move = abs($rest_n_now*1e3 - $an_ref)
+    end
+    if abs($tail_now - $tail_ref) > move
+      let move = abs($tail_now - $tail_ref)
+    end
+    if abs($out_now - $out_ref) > move
+      let move = abs($out_now - $out_ref)
+    end
+    if $pass = 2
+      let tol_move_mv = move
+      echo "tol_move_mv = $&tol_move_mv"
+    else
+      let esr_move_mv = move
+      echo "esr_move_mv = $&esr_move_mv"
+    end
+  end
+end
 .endc
 .end

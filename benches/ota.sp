@@ -1,4 +1,4 @@
-* clair_ota and clair_bias, open loop, closed-loop stability and start-up
+* clair_ota and clair_bias, open loop and closed-loop stability
 .include ../ip/clair_ota.sp
 .include ../ip/clair_bias.sp
 
@@ -46,19 +46,6 @@ vinjv fb inj dc 0 ac 1
 vinja inj outc dc 0 ac 0
 iinj 0 inj dc 0 ac 0
 
-* start-up, supply ramped from 0 over 100 us
-* Resistors matched to the capacitor ratio hold out near vx at DC without
-* the minutes-long pseudo-resistor settling.
-vdds vdds 0 pwl(0 0 100u {vdd})
-irefs irefs 0 {iref}
-rrefs irefs 0 1g
-xbiass vdds 0 irefs vcm vbps vcns vcps vxs clair_bias
-xotas vdds 0 vxs ans outs fbs vbps vcns vcps clair_ota
-cfs outs ans 200f
-rfs outs ans 100meg
-c1s ans vxs 20p
-r1s ans vxs 1meg
-cls outs 0 5p
 
 .control
 set num_threads=1
@@ -107,17 +94,11 @@ echo "loop_dc_db = $&loop_dc_db"
 echo "crossover_hz = $&crossover_hz"
 echo "phase_margin_deg = $&phase_margin_deg"
 
-dc vdd 1.08 1.32 0.24
-let vx_shift_mv = abs(v(vx)[1] - v(vx)[0])*1e3
+* in 20 mV steps, since the extracted bias loses the second point of one 0.24 V step at ss
+dc vdd 1.08 1.32 0.02
+let last = length(v(vx)) - 1
+let vx_shift_mv = abs(v(vx)[last] - v(vx)[0])*1e3
 echo "vx_shift_mv = $&vx_shift_mv"
 
-tran 0.5u 400u
-meas tran vdds_current avg i(vdds) from=350u to=400u
-meas tran startup_vx_v find v(vxs) at=400u
-meas tran startup_out_v find v(outs) at=400u
-let idd_ua = -vdds_current*1e6
-echo "idd_ua = $&idd_ua"
-echo "startup_vx_v = $&startup_vx_v"
-echo "startup_out_v = $&startup_out_v"
 .endc
 .end

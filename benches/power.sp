@@ -4,6 +4,10 @@ CLAIR power
 .include fixture.sp
 .include mim_esr.sp
 
+* operating point with settle high, released after 1 us as on the tester (see hold.sp)
+.param settle_level=vdd
+.param t_settle=1u
+
 Vdm_p sp vcm_src dc 0
 Vdm_n sn vcm_src dc 0
 

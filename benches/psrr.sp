@@ -2,6 +2,7 @@ CLAIR supply rejection at 50 Hz
 .include ../ip/clair_amp.sp
 .include fixture.sp
 .include mim_esr.sp
+.include hold.sp
 
 Vdm_p sp vcm_src dc 0 ac 0.5
 Vdm_n sn vcm_src dc 0 ac -0.5

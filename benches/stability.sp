@@ -4,6 +4,7 @@ CLAIR loop stability
 * current source into out, so the feedback path closes through the injection point.
 .include ../ip/clair_amp.sp
 .include mim_esr.sp
+.include hold.sp
 
 Vdd vdd 0 {vdd}
 Vref vcm_src 0 {vcm}
@@ -31,9 +32,6 @@ Xwire_out out vss cparasitic c=12f
 Xwire_vx vx vss cparasitic c=6f
 Xwire_fb fb vss cparasitic c=4f
 Xwire_fa fa vss cparasitic c=4f
-Xwire_vbp vbp vss cparasitic c=5f
-Xwire_vcn vcn vss cparasitic c=5f
-Xwire_vcp vcp vss cparasitic c=5f
 Xwire_inp inp vss cparasitic c=10f
 Xwire_inn inn vss cparasitic c=10f
 Vinj out ota_out dc 0 ac 1

@@ -5,6 +5,10 @@ CLAIR supply step from 1.32 V to 1.08 V
 .include fixture.sp
 .include mim_esr.sp
 
+* operating point with settle high, released after 1 us as on the tester (see hold.sp)
+.param settle_level=vdd
+.param t_settle=1u
+
 .param vdd_before=1.32
 .param vdd_after=1.08
 .param t_supply=20m

@@ -6,6 +6,10 @@ CLAIR linear range
 .include fixture.sp
 .include mim_esr.sp
 
+* operating point with settle high, released after 1 us as on the tester (see hold.sp)
+.param settle_level=vdd
+.param t_settle=1u
+
 Vdm_p sp vcm_src dc 0 sin(0 1m 10)
 Vdm_n sn vcm_src dc 0 sin(0 -1m 10)
 

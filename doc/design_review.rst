@@ -173,16 +173,16 @@ simulated figure comes from the schematic.
      - The operating point of ap and an is fragile: it moved with the MIM series resistance,
        and 0.6 um settle switches lost it. abstol of 1 pA is 100 V across 1e14 ohm.
      - risk
-     - The op_point bench solves it again with abstol and vntol a thousand times tighter,
-       and moves by under 0.02 mV at every corner. With ten times the MIM series resistance
-       (op_esr) the solver does not converge at tt and ss and falls back to a transient
-       operating point, so that row is listed as unmet. The rhigh divider needs gmin of
-       1e-12 S to converge, which reaches only that resistor here. With settle low the
-       solver also loses the operating point on about 40 % of mismatch samples and on the
-       extracted core at ss and ff (see doc/failures.rst), so the trim benches read from
-       transients that start with settle released, and the whole amplifier is still
-       simulated on the schematic.
-     - op_point (op_tolerance_move), op_esr (op_esr_move)
+     - The leakage that sets ap and an with settle low is about 1e-16 A, so the solver's
+       1 pA tolerance accepts any point within about 0.2 V of vx at tt and ss. It lost the
+       point on 40 % of mismatch samples and on the extracted core, and found a false one
+       118 mV above vx at tt. The benches now hold ap at vx and an at fa at dc with a
+       1e25 H choke each (the settle point, open above 1e-8 Hz), or start their transients
+       from settle high, and op_point finds the level that ap and an drift to from a driven
+       copy of the pseudo cell. With that, the moves with tighter tolerances and with ten
+       times the MIM series resistance are 0 to 0.001 mV at every corner on the extracted
+       core.
+     - op_point (op_tolerance_move, op_esr_move)
    * - R16
      - The settle switches' n+ junctions hold ap 37 to 73 mV below vx, and the leakage grows
        steeply with temperature.
@@ -191,8 +191,10 @@ simulated figure comes from the schematic.
        but with its gate at vdd it injects current into ap (32 mV above vx at ss) and the
        operating point then needs gmin of 1e-12 S. Minimum nmos switches (0.3 um by 0.45 um
        and 1 um by 1 um) cut the offset to 4 and 15 mV at ff but lost the operating point
-       at tt and ss. The 2 um by 1 um nmos switches stay. The offset is printed at every
-       corner: 110 mV at tt, 36 mV at ss and ff, equal on both sides within 0.06 mV.
+       at tt and ss. The 2 um by 1 um nmos switches stay. The level that ap drifts to is
+       printed at every corner on the extracted cell: 130 mV below vx at tt, 66 mV at ss
+       and 38 mV at ff, equal on both sides. Below vx the elements conduct less, so the
+       high-pass corner read at the settle point is the higher one.
      - op_point (ap_offset, an_offset)
    * - R17
      - The gain at ff was 39.40 dB, 0.4 dB from its limit before any extraction.

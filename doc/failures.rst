@@ -127,14 +127,14 @@ which mim_esr.sp does not alter. It was removed (see the design review, case R22
 
 Operating point does not converge with ten times the MIM series resistance
 ---------------------------------------------------------------------------
-The op_esr bench solves the operating point again with the MIM series resistance of
-mim_esr.sp raised ten times. At tt the solver falls back to a transient operating point,
-which prints a move of 707 mV, and at ss the fallback itself fails, while at ff the move is
+The op_esr bench solved the operating point again with the MIM series resistance of
+mim_esr.sp raised ten times. At tt the solver fell back to a transient operating point, which
+printed a move of 707 mV, and at ss the fallback itself failed, while at ff the move was
 4.9 mV. Three attempts were recorded: the 2 um by 1 um switches (as above), minimum switches
 (0.3 um by 0.45 um, worse), and 200 gmin and source steps (no convergence at any corner).
-The tightened-tolerance solve moves by under 0.02 mV at every corner, so the operating point
-itself is well defined at the series resistance the benches use. The row op_esr_move stays
-open in signoff/pending.
+The cause was the solver's, not the circuit's (see the next note but one). With ap and an
+held at the settle point the move is 0 to 0.001 mV at every corner, and the row is now part of
+the op_point bench.
 
 THD bench lost its operating point after a reset
 ------------------------------------------------
@@ -147,7 +147,10 @@ Common-mode step too fast for the slow corner's transient
 ---------------------------------------------------------
 With the level-shifted feedback path, cm_range at ss stopped with "timestep too small" on
 the 0.3 V common-mode step, which rose in 1 us. The step now rises in 10 us, still far
-faster than the electrodes' 2.4 ms time constant. Shown by the cm_range bench at ss.
+faster than the electrodes' 2.4 ms time constant. On the extracted core it failed again at the
+step, and the step now rises in 100 us. The third run of that bench, which followed ap for a
+day after the step with settle low, did not finish in 17 minutes of CPU at ss on the extracted
+core and was taken out (signoff/pending, cm_recovery). Shown by the cm_range bench at ss.
 
 Operating point of ap and an not found on mismatch samples and on the extracted core
 ------------------------------------------------------------------------------------
@@ -155,17 +158,43 @@ With the level-shifted feedback path, ngspice found no operating point with sett
 about 40 % of the mismatch samples (op_point at tt with 12 samples: samples 3, 5, 6, 7 and
 10; the trim bench: 5 of 12 at tt; make mismatch: 91 of 200), and with the extracted
 clair_ota, clair_bias and clair_pseudo in the whole amplifier it found none at ss and ff and
-a point 118 mV off at tt. Where it converges, the samples agree within 1 mV on the offsets
-and 12 mV on out, so the circuit's own operating point is well defined; the solver loses it
-because ap and an hang from about 1e15 ohm (the PSP card's fixed channel conductance of
-1e-15 S dominates the pseudo-resistor at tt and ss). With settle high it converges on every
-sample. Attempts recorded, none of which helped on the failing samples: starting values
+a point 118 mV above vx at tt. Attempts recorded, none of which helped: starting values
 (nodeset of the five feedback nodes, and of every node from the settle-high solution);
 solver settings (abstol down to 1e-18, vntol 1e-9, reltol down to 1e-6, itl1 5000, gmin
-stepping factors, 200 gmin and 2000 source steps, KLU); the pseudo-transient operating
-point (optran with steps up to 1000 s, 1e7 s of run and a supply ramp); and circuit changes
-within the limits (elements of 50 um and 20 um, switches of 0.3 um and 1 um, an ideal
-follower in place of the level shift, which mended two of four failing samples). The
-trim benches now take every reading from a transient that starts with settle released, as
-on the tester. The whole amplifier in signoff/clair.toml still simulates the schematic, and
-the extracted core stays listed in signoff/pending.
+stepping factors, 200 gmin and 2000 source steps, KLU, pivtol 1e-22, pivrel 1e-6, node
+damping); the pseudo-transient operating point (optran with steps up to 1000 s, 1e7 s of run
+and a supply ramp); a dc sweep of settle from vdd down (lost at 0.53 V at ss); and circuit
+changes within the limits (elements of 50 um and 20 um, switches of 0.3 um and 1 um, an ideal
+follower in place of the level shift).
+
+The cause is the size of the currents. A dc sweep of one element and one settle switch with
+ap driven shows that the current into ap stays under 0.1 pA from 200 mV below vx to 200 mV
+above it at tt and ss, with a slope of about 3e-15 S, and the op_point bench's driven copy of
+the extracted cell crosses zero at 130 mV below vx (tt) and 66 mV below (ss). The solver's absolute current tolerance is 1 pA, so any point in that range passes
+its test: the extracted core's 118 mV above vx at tt is such a false solution, and whether the
+solver converges at all turns on details as small as 32 fingers drawn as 32 devices in place
+of one device with 32 fingers (tried on the extracted OTA at ss). The point that ap and an
+drift to is real, but it takes hours to reach and ngspice cannot find it.
+
+The fix is in the benches. The ac, noise, psrr, stability and op_point decks hold ap at vx
+and an at fa at dc with a 1e25 H choke each (benches/hold.sp), which is the settle point, where
+the tester trims, and the chokes are open above 1e-8 Hz. The transient decks solve their
+operating point with settle high and release it after 1 us, as the trim benches do. The
+op_point bench finds the level that ap and an drift to from a driven copy of the pseudo cell.
+That level is below vx at every corner, where the elements conduct less than at the settle
+point, so the high-pass corner read at the settle point is the higher of the two. The whole
+amplifier now runs on the extracted core at every corner. Shown by every bench at ss.
+
+Hold chokes stall the transients
+--------------------------------
+The first cut of the hold included benches/hold.sp in the transient decks too. A 1e25 H choke
+puts L/dt of some 1e30 ohm into the matrix, and every transient stopped at its first time
+point with "timestep too small" at ss. The transient decks now start from the settle-high
+operating point instead. Shown by function, thd, power, code_step and supply_step at ss.
+
+OTA bench lost its supply sweep and start-up on the extracted core
+------------------------------------------------------------------
+With the extracted clair_bias, the 0.24 V step of the ota bench's supply sweep (1.08 V to
+1.32 V in one step) lost the second point at ss, and the start-up transient stalled, because
+the open-loop copy's 1e12 H choke is in the same deck. The sweep now takes 20 mV steps, and
+the start-up runs in its own deck (benches/startup.sp). Shown by ota and startup at ss.

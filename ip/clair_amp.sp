@@ -24,9 +24,6 @@ Xwire_out out vss cparasitic c=12f
 Xwire_vx vx vss cparasitic c=6f
 Xwire_fb fb vss cparasitic c=4f
 Xwire_fa fa vss cparasitic c=4f
-Xwire_vbp vbp vss cparasitic c=5f
-Xwire_vcn vcn vss cparasitic c=5f
-Xwire_vcp vcp vss cparasitic c=5f
 Xwire_inp inp vss cparasitic c=10f
 Xwire_inn inn vss cparasitic c=10f
 
