@@ -4,8 +4,10 @@ Crossings and mismatch
 The specification's three corners pair slow transistors with the low supply and wcs passives,
 and fast transistors with the high supply and bcs passives. Its ranges allow the other
 pairings too, so we run the shortest bench of each block, and the THD bench, at the crossings
-of those ranges. Every figure here comes from ngspice on the schematic (the whole amplifier is
-simulated on its schematic), with the wire loads of the top cell.
+of those ranges. The crossings below come from ngspice on the extracted core: clair_ota,
+clair_bias and clair_pseudo from their layouts (parasitics c), and the capacitors, the trim
+array and the divider from their schematics with the wire loads of the top cell. The mismatch
+record at the end was made earlier, on the schematic of the whole amplifier.
 
 Crossings
 ---------
@@ -73,7 +75,7 @@ parameter iref (200n by default) in the bench fixture and in the OTA bench, whic
 own bias. The pseudo-resistor and trim array benches contain no bias, so the iref crossings
 leave them out.
 
-``make crossings`` runs all six and takes about 3 minutes with three ngspice processes. Each
+``make crossings`` runs all six and takes about 6 minutes with three ngspice processes. Each
 run leaves its printout in build/crossings/NAME.txt. The commands are:
 
 .. list-table::
@@ -97,9 +99,9 @@ run leaves its printout in build/crossings/NAME.txt. The commands are:
 Results
 ~~~~~~~
 
-The first eight lines are rows of the specification or of signoff/clair.toml with a limit.
+The first nine lines are rows of the specification or of signoff/clair.toml with a limit.
 The rest are printed rows and bench figures without one. A dash marks a bench that the
-crossing does not reach.
+crossing does not reach. These figures come from ``make crossings`` at commit e58aea6.
 
 .. list-table::
    :header-rows: 1
@@ -115,42 +117,42 @@ crossing does not reach.
    * - Midband gain at 20 Hz (ac)
      - 39 to 41 dB
      - 39.98 dB
-     - 39.63 dB
+     - 39.64 dB
      - 39.95 dB
-     - 39.66 dB
-     - 39.86 dB
+     - 39.67 dB
+     - 39.87 dB
      - 39.90 dB
-   * - High-pass corner (ac)
+   * - High-pass corner at the settle point (ac)
      - at most 0.05 Hz
      - 0.00013 Hz
-     - 0.0022 Hz
+     - 0.0049 Hz
      - 0.00015 Hz
-     - 0.0020 Hz
-     - 0.00014 Hz
-     - 0.00015 Hz
+     - 0.0046 Hz
+     - 0.00021 Hz
+     - 0.00023 Hz
    * - Low-pass corner, 5 pF load (ac)
      - at least 2 kHz
-     - 5.81 kHz
+     - 5.74 kHz
+     - 4.69 kHz
+     - 5.57 kHz
      - 4.75 kHz
-     - 5.70 kHz
-     - 4.81 kHz
-     - 4.35 kHz
-     - 6.42 kHz
+     - 4.28 kHz
+     - 6.31 kHz
    * - THD, 4 mVpp at 10 Hz (thd)
      - at most 1 %
-     - 0.120 %
-     - 0.382 %
-     - 0.051 %
-     - 0.491 %
-     - 0.230 %
+     - 0.121 %
+     - 0.380 %
+     - 0.049 %
+     - 0.489 %
+     - 0.229 %
      - 0.164 %
    * - THD, 4 mVpp at 1 Hz (thd)
      - at most 1 %
-     - 0.120 %
-     - 0.396 %
-     - 0.051 %
-     - 0.492 %
-     - 0.230 %
+     - 0.122 %
+     - 0.589 %
+     - 0.047 %
+     - 0.571 %
+     - 0.228 %
      - 0.164 %
    * - Trim array span each way (trim_array)
      - at least 1 %
@@ -170,28 +172,36 @@ crossing does not reach.
      - \-
    * - Operating point move, tolerances 1000 times tighter (op_point)
      - at most 2 mV
-     - 0.012 mV, not judged
-     - 0.061 mV, not judged
-     - 0.013 mV, not judged
-     - 0.132 mV
-     - 0.021 mV, not judged
-     - 0.029 mV, not judged
+     - 0.001 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+   * - Operating point move, MIM series resistance ten times (op_point)
+     - at most 2 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
+     - 0.000 mV
    * - OTA open-loop gain at 1 Hz (ota)
      - printed
-     - 70.7 dB
-     - 63.7 dB
-     - 70.6 dB
-     - 63.8 dB
-     - 67.4 dB
-     - 68.5 dB
+     - 72.6 dB
+     - 64.6 dB
+     - 71.9 dB
+     - 64.8 dB
+     - 69.0 dB
+     - 70.1 dB
    * - OTA loop phase margin, 1e13 ohm feedback (ota)
      - none
-     - 88.2 deg
-     - 89.7 deg
-     - 87.8 deg
-     - 89.6 deg
-     - 88.9 deg
      - 88.0 deg
+     - 89.1 deg
+     - 87.6 deg
+     - 88.7 deg
+     - 88.4 deg
+     - 87.6 deg
    * - OTA and bias supply current, iref included (ota)
      - none
      - 3.89 uA
@@ -199,71 +209,70 @@ crossing does not reach.
      - 3.78 uA
      - 3.99 uA
      - 3.14 uA
-     - 4.68 uA
+     - 4.69 uA
    * - Shift of vx between 1.08 V and 1.32 V (ota)
      - printed
      - 3.64 mV
-     - 1.38 mV
+     - 1.37 mV
      - 3.60 mV
-     - 1.59 mV
+     - 1.58 mV
      - 1.67 mV
      - 2.39 mV
    * - High-pass corner of Rn with Cfn alone (pseudo)
      - printed
-     - 0.0017 Hz
-     - 0.070 Hz
-     - 0.0020 Hz
+     - 0.0016 Hz
+     - 0.07 Hz
+     - 0.002 Hz
      - 0.057 Hz
      - \-
      - \-
-   * - ap - vx in the operating point (op_point)
+   * - Rest level of ap - vx (op_point)
      - printed
-     - -36.2 mV
-     - -35.7 mV
-     - -35.8 mV
-     - -36.0 mV
-     - -109.7 mV
-     - -111.7 mV
-   * - an - fa in the operating point (op_point)
+     - -66.7 mV
+     - -38.2 mV
+     - -66.1 mV
+     - -38.4 mV
+     - -128.9 mV
+     - -131.3 mV
+   * - Rest level of an - fa (op_point)
      - printed
-     - -36.2 mV
-     - -35.7 mV
-     - -35.8 mV
-     - -36.0 mV
-     - -109.6 mV
-     - -111.7 mV
-   * - OTA tail Vsd in the operating point (op_point)
+     - -66.7 mV
+     - -38.2 mV
+     - -66.1 mV
+     - -38.4 mV
+     - -128.9 mV
+     - -131.3 mV
+   * - OTA tail Vsd at the settle point (op_point)
      - printed
-     - 385 mV
-     - 288 mV
-     - 149 mV
-     - 526 mV
-     - 415 mV
-     - 393 mV
+     - 349 mV
+     - 252 mV
+     - 114 mV
+     - 490 mV
+     - 305 mV
+     - 281 mV
 
-Every row with a limit is met at every crossing, with one exception in how it is judged. At
-five of the six crossings signoff does not judge op_tolerance_move. It reports the row as not
-measured, because a move of 0.012 mV to 0.061 mV against a limit of 2 mV looks to it like a
-figure printed without its unit's prefix. The figures themselves are far inside the limit,
-and the row is judged and met at ff with wcs passives (0.132 mV). The same happens at tt
-(0.00047 mV, ``signoff sim signoff/clair.toml op_point --corner tt``), so it is a matter of the
-row, not of the crossings. We left the row and its bench as they are.
+Every row with a limit is met at every crossing.
 
 Notes on the figures:
 
-- The tightest headroom is slow transistors with bcs passives, where the OTA tail's Vsd falls
-  to 149 mV in the amplifier's operating point (114 mV in the OTA bench). No row sees it,
-  because the gain is 39.95 dB there and the THD the lowest of the six (0.051 %).
+- The ac bench holds ap and an at the settle point for dc (benches/hold.sp). The rest level
+  that they drift to is below vx and fa at every crossing, where the elements conduct less, so
+  the high-pass corner at rest is lower than the one in the table.
+- The tightest headroom is slow transistors with bcs passives, where the OTA tail keeps
+  114 mV at the settle point. No row sees it, because the gain is 39.95 dB there and the THD
+  the lowest of the six (0.049 %).
 - The pseudo-resistor bench gives 0.070 Hz and 0.057 Hz with fast transistors, above the
   amplifier's 0.05 Hz limit. That bench is the element with Cfn alone, whose resistance at ff
   and 70 C is 1.25e13 ohm at both supplies, so the figure belongs to the fast corner and not
   to the crossing. In the amplifier the eight-to-one divider lowers that corner eight times,
-  and the ac bench's high-pass corner stays at 0.0022 Hz.
-- The low-pass corner follows iref, from 4.35 kHz at 160 nA to 6.42 kHz at 240 nA. The power
+  and the ac bench's high-pass corner stays under 0.005 Hz.
+- The low-pass corner follows iref, from 4.28 kHz at 160 nA to 6.31 kHz at 240 nA. The power
   row is held at tt and 200 nA only and was not run here. The OTA bench's supply current at
-  240 nA (4.68 uA, 5.6 uW at 1.2 V) gives an idea of it.
-- ap and an sit about 36 mV below vx and fa at the four process crossings and about 110 mV
-  below at both iref crossings, as they do at tt with 200 nA (-110.2 mV in the run above).
+  240 nA (4.69 uA, 5.6 uW at 1.2 V) gives an idea of it.
+- THD at 1 Hz with fast transistors (0.59 % at 1.08 V, 0.57 % with wcs passives) is above
+  THD at 10 Hz, where on the schematic at rest the two were equal. That fits Rn's element
+  conducting more at the settle point than at rest (a high-pass corner of 0.0049 Hz here
+  against 0.0022 Hz on the schematic at rest), but no run separates the two causes.
 
 Mismatch
 --------
@@ -281,7 +290,9 @@ after it. Every reading is a transient that starts with settle released, as on t
 
 The second command writes one line a sample (code, swept optimum, landing, CMRR before and
 after trim, or the reason the sample failed) and prints the summary below. The run took 53
-minutes with seven ngspice processes on this machine. Every figure comes from the schematic.
+minutes with seven ngspice processes on this machine. Every figure comes from the schematic,
+before the drawn core was extracted back into the amplifier. It was not run again on the
+extracted core, whose 12 samples a corner run in CI.
 
 .. list-table::
    :header-rows: 1

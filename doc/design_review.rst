@@ -167,7 +167,8 @@ simulated figure comes from the schematic.
        Vgs above vx (0.51 V at tt, 0.54 V at ss, 0.47 V at ff). The pmos output mirror was
        widened to 16 um by 40 um and its cascode bias moved up, so its saturation voltage
        fits the top of the swing at 1.08 V. THD at 4 mVpp is now 0.19 % (tt), 0.05 % (ss)
-       and 0.49 % (ff) at 10 Hz and the same at 1 Hz.
+       and 0.49 % (ff) at 10 Hz, and 0.19 %, 0.05 % and 0.68 % at 1 Hz, on the extracted
+       core.
      - thd (thd_10hz, thd_1hz at every corner)
    * - R15
      - The operating point of ap and an is fragile: it moved with the MIM series resistance,
@@ -199,8 +200,8 @@ simulated figure comes from the schematic.
    * - R17
      - The gain at ff was 39.40 dB, 0.4 dB from its limit before any extraction.
      - risk
-     - C1 is 2.5 % larger, which puts the midband gain at 39.88 dB (tt), 39.96 dB (ss) and
-       39.65 dB (ff) on the schematic.
+     - C1 is 2.5 % larger, which puts the midband gain at 39.89 dB (tt), 39.96 dB (ss) and
+       39.65 dB (ff) on the extracted core.
      - ac (gain), function
    * - R18
      - The trim is never exercised: the kit's MIM mismatch leaves the null within half a
@@ -227,8 +228,9 @@ simulated figure comes from the schematic.
      - Rn now hangs from fa, the tap of an eight-to-one rhigh divider (3.5 Mohm over
        0.5 Mohm) from the follower's output to vx, so it sees an eighth of the output swing.
        The divider also lowers the high-pass corner about nine times, so the element is
-       shortened from 800 um to 200 um. THD at 1 Hz equals THD at 10 Hz within 0.02 % at
-       every corner.
+       shortened from 800 um to 200 um. THD at 1 Hz equals THD at 10 Hz within 0.01 % at tt
+       and ss; at ff it is 0.68 % against 0.49 %, read at the settle point, where the element
+       conducts more than at rest.
      - thd (thd_1hz)
    * - R21
      - The divider multiplies any difference between the leakage offsets of ap and an by
@@ -275,7 +277,8 @@ simulated figure comes from the schematic.
        from 1.4e-3 to 3.8e-3 and bends with a 25 mV tone, so CMRR without mismatch falls
        from 97.0 dB to 88.4 dB at ss (tt and ff move by under 1 dB).
      - risk
-     - None yet; 77.7 dB is the worst of 12 samples at ss, above the 70 dB stretch row. The
-       trim benches read with a 10 mV tone for their gains and the procedure's own 25 mV for
-       its readings.
+     - None yet. Every bench now reads at the settle point, so the tail's 114 mV at ss is the
+       figure of every row there. The worst of 12 samples at ss is 81.7 dB on the extracted
+       core, above the 70 dB stretch row. The trim benches read with a 10 mV tone for their
+       gains and the procedure's own 25 mV for its readings.
      - trim (cmrr at ss), trim_offset
