@@ -48,7 +48,7 @@ feedback capacitors and to 100 kohm on the C1 pieces, moving its poles above 300
 same op then puts ap within 20 uV of its source. Shown by the ac and function benches at tt.
 
 Transient bench lost its operating point at reltol 1e-4
---------------------------------------------------------
+-------------------------------------------------------
 The function deck set reltol=1e-4, and its operating point then failed to converge and fell
 back to a transient start with out at 0.09 V, so it measured 16 dB. With the default reltol
 and gear integration it measures 39.6 dB. Shown by the function bench at tt.
@@ -104,7 +104,7 @@ whose nodes are driven, and the op of the ac bench at ss moved by under 0.01 mV 
 two values. Shown by the ac bench at tt, ss and ff.
 
 Thick-oxide pmos settle switch injects current into ap
--------------------------------------------------------
+------------------------------------------------------
 A pmos settle switch with its well on the driven end puts no junction bias on ap. With its
 gate at vdd when off, it held ap 32 mV above vx at ss (0 C) and 16 mV with the gate at
 vx + 0.25 V, which points at gate-induced drain leakage, and the operating point converged
@@ -112,7 +112,7 @@ only with gmin of 1e-12 S. At ss, 1.08 V and 0 C its on-resistance is about 1.3 
 4 um by 0.45 um, far too slow for a 5 ms settle. The 2 um by 1 um nmos switches stay.
 
 Minimum settle switches lose the operating point
--------------------------------------------------
+------------------------------------------------
 nmos settle switches of 0.3 um by 0.45 um and of 1 um by 1 um cut the leakage offset of ap
 at ff from 36 mV to 4 and 15 mV, but the operating point failed at tt (and at ss for the
 smaller), because the junction leakage is the stiffest dc path that ap has. Raising gmin
@@ -126,7 +126,7 @@ the operating point at ss and ff, because its 55 mohm series resistance sits on 
 which mim_esr.sp does not alter. It was removed (see the design review, case R22).
 
 Operating point does not converge with ten times the MIM series resistance
----------------------------------------------------------------------------
+--------------------------------------------------------------------------
 The op_esr bench solved the operating point again with the MIM series resistance of
 mim_esr.sp raised ten times. At tt the solver fell back to a transient operating point, which
 printed a move of 707 mV, and at ss the fallback itself failed, while at ff the move was
@@ -170,8 +170,8 @@ follower in place of the level shift).
 The cause is the size of the currents. A dc sweep of one element and one settle switch with
 ap driven shows that the current into ap stays under 0.1 pA from 200 mV below vx to 200 mV
 above it at tt and ss, with a slope of about 3e-15 S, and the op_point bench's driven copy of
-the extracted cell crosses zero at 130 mV below vx (tt) and 66 mV below (ss). The solver's absolute current tolerance is 1 pA, so any point in that range passes
-its test: the extracted core's 118 mV above vx at tt is such a false solution, and whether the
+the extracted cell crosses zero at 130 mV below vx (tt) and 66 mV below (ss). The solver's
+absolute current tolerance is 1 pA, so any point in that range passes its test: the extracted core's 118 mV above vx at tt is such a false solution, and whether the
 solver converges at all turns on details as small as 32 fingers drawn as 32 devices in place
 of one device with 32 fingers (tried on the extracted OTA at ss). The point that ap and an
 drift to is real, but it takes hours to reach and ngspice cannot find it.
