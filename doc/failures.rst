@@ -171,8 +171,9 @@ The cause is the size of the currents. A dc sweep of one element and one settle 
 ap driven shows that the current into ap stays under 0.1 pA from 200 mV below vx to 200 mV
 above it at tt and ss, with a slope of about 3e-15 S, and the op_point bench's driven copy of
 the extracted cell crosses zero at 130 mV below vx (tt) and 66 mV below (ss). The solver's
-absolute current tolerance is 1 pA, so any point in that range passes its test: the extracted core's 118 mV above vx at tt is such a false solution, and whether the
-solver converges at all turns on details as small as 32 fingers drawn as 32 devices in place
+absolute current tolerance is 1 pA, so any point in that range passes its test: the
+extracted core's 118 mV above vx at tt is such a false solution, and whether the solver
+converges at all turns on details as small as 32 fingers drawn as 32 devices in place
 of one device with 32 fingers (tried on the extracted OTA at ss). The point that ap and an
 drift to is real, but it takes hours to reach and ngspice cannot find it.
 
