@@ -7,7 +7,7 @@ pairings too, so we run the shortest bench of each block, and the THD bench, at 
 of those ranges. The crossings below come from ngspice on the extracted core: clair_ota,
 clair_bias and clair_pseudo from their layouts (parasitics c), and the capacitors, the trim
 array and the divider from their schematics with the wire loads of the top cell. The mismatch
-record at the end was made earlier, on the schematic of the whole amplifier.
+record at the end is on the extracted core too.
 
 Crossings
 ---------
@@ -289,10 +289,9 @@ after it. Every reading is a transient that starts with settle released, as on t
    #       python3 sweeps/mismatch_record.py build/mismatch/spec/trim --samples 200 --csv build/mismatch_tt.csv
 
 The second command writes one line a sample (code, swept optimum, landing, CMRR before and
-after trim, or the reason the sample failed) and prints the summary below. The run took 53
-minutes with seven ngspice processes on this machine. Every figure comes from the schematic,
-before the drawn core was extracted back into the amplifier. It was not run again on the
-extracted core, whose 12 samples a corner run in CI.
+after trim, or the reason the sample failed) and prints the summary below. The run was made
+at commit c0ca267, on the extracted core like the crossings above, and took 71 minutes with
+seven ngspice processes on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -305,19 +304,23 @@ extracted core, whose 12 samples a corner run in CI.
      - 200, 200, 0
    * - Landing, code against the swept optimum, worst and median
      - at most 1 step
-     - 0 steps, 0 steps
+     - 1 step (sample 72), 0 steps
    * - CMRR at 50 Hz before trim, worst and median
      - printed
-     - 85.64 dB (sample 140), 95.65 dB
+     - 84.38 dB (sample 72), 94.85 dB
    * - CMRR at 50 Hz after trim, worst and median
      - at least 60 dB
-     - 85.90 dB (sample 77), 95.65 dB
+     - 84.38 dB (sample 72), 94.85 dB
 
-199 samples trim to code 128 and one (sample 140) to code 127, and every code equals its
-swept optimum. The procedure's interpolated null lies between 127.46 and 128.49, so the
-schematic's mismatch moves the null by at most about half a step and the trim rarely has
-anything to do. The trim_offset bench exercises it with an added capacitor instead.
+199 samples trim to code 128 and one (sample 160) to code 127. The procedure's interpolated
+null lies between 127.45 and 128.33, so the kit's MIM mismatch moves the null by at most about
+half a step and the trim rarely has anything to do. The trim_offset bench exercises it with an
+added capacitor instead. Sample 72 is the one landing off its optimum: its interpolated null is
+127.54, so the procedure keeps 128, while the swept optimum is 127. That is within the one
+step that the specification allows, and its CMRR at 128 is 84.38 dB.
 
-An earlier run of the same target, with the bench solving the DC operating point with settle
-low before each reading, completed only 109 of the 200 samples: on the other 91 ngspice found
-no operating point (doc/failures.rst). That is why the bench now reads from the settled state.
+An earlier run of the same target on the schematic, with the bench solving the DC operating
+point with settle low before each reading, completed only 109 of the 200 samples: on the other
+91 ngspice found no operating point (doc/failures.rst). That is why the bench reads from the
+settled state. A later run on the schematic with the settled-state bench completed all 200
+samples, every one on its swept optimum, with a worst CMRR after trim of 85.90 dB.

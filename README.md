@@ -79,6 +79,8 @@ The smallest margins are the gain at ff (0.65 dB from 39 dB), THD at 1 Hz at ff 
 against 1 %) and the noise at ff (0.97 uVrms). Every mismatch sample lands on its swept
 optimum, which is code 128 on every sample, because the kit's MIM mismatch leaves a
 common-mode gain well under one trim step, so the trimmed and untrimmed figures are equal. The
+200-sample run at tt (doc/crossings.rst) lands one sample one step off its optimum, within the
+specification's one step. The
 trim_offset rows give the worst of six cases with one added capacitor, without mismatch (see
 the design notes). The CMRR at ss is the lowest because the trim benches read right after
 settle is released, when the tail keeps only 114 mV there (design review, case K4).
