@@ -47,8 +47,8 @@ of the output, so Rn, a MOS-bipolar element that conducts exponentially one way,
 
 All figures below come from a run of `.ci/run` (`signoff run signoff/clair.toml`) on a clean
 clone at commit e58aea6, and a second run at d16d224 printed the same figures. They are at
-the three corners of the specification: tt (1.2 V, 27 C), ss
-(1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). The OTA, the bias and the
+the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and
+ff (1.32 V, 70 C, bcs passives). The OTA, the bias and the
 pseudo-resistors are simulated from their extracted layouts (parasitics c). The capacitors,
 the trim array and the divider are not drawn and stay schematic with their estimated wire
 loads, which is why signoff's own table says "on the schematic" for the whole amplifier. The
