@@ -46,7 +46,6 @@ vinjv fb inj dc 0 ac 1
 vinja inj outc dc 0 ac 0
 iinj 0 inj dc 0 ac 0
 
-
 .control
 set num_threads=1
 

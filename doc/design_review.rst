@@ -168,7 +168,7 @@ simulated figure comes from the schematic.
        widened to 16 um by 40 um and its cascode bias moved up, so its saturation voltage
        fits the top of the swing at 1.08 V. THD at 4 mVpp is now 0.19 % (tt), 0.05 % (ss)
        and 0.49 % (ff) at 10 Hz, and 0.19 %, 0.05 % and 0.68 % at 1 Hz, on the extracted
-       core.
+       core (CI run at d16d224).
      - thd (thd_10hz, thd_1hz at every corner)
    * - R15
      - The operating point of ap and an is fragile: it moved with the MIM series resistance,
@@ -182,7 +182,7 @@ simulated figure comes from the schematic.
        from settle high, and op_point finds the level that ap and an drift to from a driven
        copy of the pseudo cell. With that, the moves with tighter tolerances and with ten
        times the MIM series resistance are 0 to 0.001 mV at every corner on the extracted
-       core.
+       core (CI run at d16d224).
      - op_point (op_tolerance_move, op_esr_move)
    * - R16
      - The settle switches' n+ junctions hold ap 37 to 73 mV below vx, and the leakage grows
@@ -194,14 +194,14 @@ simulated figure comes from the schematic.
        and 1 um by 1 um) cut the offset to 4 and 15 mV at ff but lost the operating point
        at tt and ss. The 2 um by 1 um nmos switches stay. The level that ap drifts to is
        printed at every corner on the extracted cell: 130 mV below vx at tt, 66 mV at ss
-       and 38 mV at ff, equal on both sides. Below vx the elements conduct less, so the
+       and 38 mV at ff, equal on both sides (CI run at d16d224). Below vx the elements conduct less, so the
        high-pass corner read at the settle point is the higher one.
      - op_point (ap_offset, an_offset)
    * - R17
      - The gain at ff was 39.40 dB, 0.4 dB from its limit before any extraction.
      - risk
      - C1 is 2.5 % larger, which puts the midband gain at 39.89 dB (tt), 39.96 dB (ss) and
-       39.65 dB (ff) on the extracted core.
+       39.65 dB (ff) on the extracted core (CI run at d16d224).
      - ac (gain), function
    * - R18
      - The trim is never exercised: the kit's MIM mismatch leaves the null within half a
@@ -229,8 +229,8 @@ simulated figure comes from the schematic.
        0.5 Mohm) from the follower's output to vx, so it sees an eighth of the output swing.
        The divider also lowers the high-pass corner about nine times, so the element is
        shortened from 800 um to 200 um. THD at 1 Hz equals THD at 10 Hz within 0.01 % at tt
-       and ss; at ff it is 0.68 % against 0.49 %, read at the settle point, where the element
-       conducts more than at rest.
+       and ss; at ff it is 0.68 % against 0.49 %, read at the settle point on the extracted
+       core (CI run at d16d224).
      - thd (thd_1hz)
    * - R21
      - The divider multiplies any difference between the leakage offsets of ap and an by
@@ -279,6 +279,6 @@ simulated figure comes from the schematic.
      - risk
      - None yet. Every bench now reads at the settle point, so the tail's 114 mV at ss is the
        figure of every row there. The worst of 12 samples at ss is 81.7 dB on the extracted
-       core, above the 70 dB stretch row. The trim benches read with a 10 mV tone for their
+       core (CI run at d16d224), above the 70 dB stretch row. The trim benches read with a 10 mV tone for their
        gains and the procedure's own 25 mV for its readings.
      - trim (cmrr at ss), trim_offset

@@ -152,13 +152,16 @@ the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/l
 ## Design notes
 
 - ap and an have no DC path but the pseudo-resistors, so after power-up or electrode contact
-  they take hours to return to vx, and meanwhile the tail can be starved (power_up and cm_range
-  benches at ss: 4 mV of tail, 29 dB at 2 kHz). The settle input closes two thick-oxide nmos
-  switches (2 um by 1 um, about 0.2 Mohm at ss) across the pseudo-resistors, ap to vx and an to
-  fa. With settle low, the switches' n+ junctions leak to the substrate, and over hours ap and
-  an drift to a rest level 130 mV (tt), 66 mV (ss) and 38 mV (ff) below vx and fa, equally on
-  both sides. Note that the divider multiplies a difference between the two offsets by about 9
-  at out, so the two switches are drawn as mirror images (see the design review, case R21).
+  they take hours to return to vx, and meanwhile the tail can be starved (at ss on the
+  extracted core, CI run at d16d224: 4 mV of tail and 29 dB at 2 kHz after power-up with
+  settle left low, power_up bench, and 1.4 mV of tail after a 0.3 V common-mode step,
+  cm_range bench). The settle input closes two thick-oxide nmos switches (2 um by 1 um,
+  about 0.2 Mohm at ss) across the pseudo-resistors, ap to vx and an to fa. With settle low,
+  the switches' n+ junctions leak to the substrate, and over hours ap and an drift to a rest
+  level 130 mV (tt), 66 mV (ss) and 38 mV (ff) below vx and fa, equally on both sides
+  (op_point on the extracted core, CI run at d16d224). Note that the divider multiplies a
+  difference between the two offsets by about 9 at out, so the two switches are drawn as
+  mirror images (see the design review, case R21).
 - The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 200 um), with gate, source and
   well on the driven end. A stack of elements with wells on interior nodes was tried first. The
   kit's n-well diode leaks about 0.5 pA a well at ff and 70 C, which pulled the middle of that
@@ -173,7 +176,7 @@ the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/l
   their operating point with settle high and release it 1 us into the run. benches/op_point.sp
   finds the rest level from a copy of the pseudo cell with its ends driven, and solves the
   settle point again with tolerances a thousand times tighter and with ten times the MIM series
-  resistance (moves of 0.001 mV or less).
+  resistance (moves of 0.001 mV or less in the same run).
 - The kit's cap_cmim puts 55 mohm in series with its plate. With some 260 capacitors on each
   input node that series resistance leaves the operating point of ap and an to rounding, so every
   deck includes benches/mim_esr.sp, which raises it to 1 Mohm (trim units, Cf) or 100 kohm (C1
