@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function ac thd noise psrr power stability trim supply_step code_step op_point startup devices
 
-.PHONY: all setup run test unit layout signoff sim crossings mismatch clean
+.PHONY: all setup run test unit layout signoff sim crossings mismatch plots clean
 
 all: run
 
@@ -69,6 +69,16 @@ SAMPLES ?= 200
 mismatch: setup layout
 	-$(SIGNOFF) sim signoff/clair.toml trim --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 	$(PYTHON) sweeps/mismatch_record.py build/mismatch/spec/trim --samples $(SAMPLES) --csv build/mismatch_tt.csv
+
+# Datasheet plots in doc/ from the model bench's run folders. matplotlib has its own
+# requirements file, because CI never draws the plots.
+plots: build/.plots_setup
+	$(PYTHON) doc/plots/make_plots.py build/signoff/clair/spec/model
+
+build/.plots_setup: doc/plots/requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r doc/plots/requirements.txt
+	mkdir -p build
+	touch $@
 
 clean:
 	rm -rf build
