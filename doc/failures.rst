@@ -199,3 +199,42 @@ With the extracted clair_bias, the 0.24 V step of the ota bench's supply sweep (
 1.32 V in one step) lost the second point at ss, and the start-up transient stalled, because
 the open-loop copy's 1e12 H choke is in the same deck. The sweep now takes 20 mV steps, and
 the start-up runs in its own deck (benches/startup.sp). Shown by ota and startup at ss.
+
+Model's high-pass corner twice the transistors'
+-----------------------------------------------
+The first parameter fit put the model's high-pass corner at 3.5e-4 Hz at tt against the
+transistors' 2.2e-4 Hz, and a second cut at 6.7e-4 Hz. Two couplings were missing. The OTA's
+follower drives the 4 Mohm divider, and the block deck had measured its gain unloaded. The
+bias cell's vx output has an admittance of about 1 uS, so the divider's signal current moves
+vx by about 15 % of out in the amplifier, and vx reaches ap through Rp as positive feedback.
+In the block deck the divider on fb had also moved the shared vx open loop. The block deck
+now loads the follower with the divider, holds vx at ac ground for the OTA copies, measures
+the bias cell's vx admittance on a second bias cell, and the model's node equations carry vx
+as a fourth node. The corner is then 2.7e-4 Hz at tt, 1.5e-4 Hz at ss and 5.1e-3 Hz at ff,
+against 2.2e-4, 1.3e-4 and 5.0e-3 Hz on the transistors (signoff sim of the model bench,
+extracted core). The 23 % left at tt is not explained, and the row is printed only. Shown by
+the model bench at tt, ss and ff.
+
+Divider on the follower stops the block deck's operating point at ss
+--------------------------------------------------------------------
+With the divider tied from fb to vx at DC in the open-loop OTA copy, whose DC loop runs
+through a 1e12 H choke from fb, the operating point failed at ss (gmin and source stepping
+both failed). The divider now loads fb through 1 F, so it sets the follower's ac gain and
+draws no DC current, as in the amplifier at DC. Shown by the model bench at ss.
+
+Model's THD doubled by the knee at the bottom of the swing
+----------------------------------------------------------
+The output's compression is a tanh fitted to the closed-loop transfer that the OTA's DC
+transfer gives. Fitted over 0.3 V either side of rest, the fit took in the knee where the
+NMOS side leaves saturation (out near 0.23 V at ff) and gave 0.82 % at 4 mVpp at ff, against
+0.44 % from the transfer itself and 0.49 % on the transistors (thd bench). Fitted over the
+0.2 V that 4 mVpp reaches, it gives 0.19 % at tt and 0.44 % at ff. The model's THD over
+amplitude therefore stops at 4 mVpp. Shown by the model bench at tt and ff.
+
+Model's gain read half from its impulse
+---------------------------------------
+The impulse run first started its record on the impulse's own step, so the response's first
+point was taken as rest and the gain read 34 dB at tt. The record now starts one step before
+the impulse. The model's low-pass pole is also placed so that the discrete filter is 3 dB down
+at the fitted corner, because the plain exp(-2 pi f T) pole reads 3.5 % high at 5 kHz with a
+20 us step. Shown by tests/test_model.py (impulse response of one pole).

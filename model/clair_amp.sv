@@ -73,6 +73,13 @@ module clair_amp #(
         second = radius * $sin(angle);
     endtask
 
+    // Pole a of y = a y + (1 - a) x with |H| = 1/sqrt(2) at angle theta
+    function automatic real lp_pole(input real theta);
+        real b;
+        b = 2.0 - $cos(theta);
+        lp_pole = b - $sqrt(b * b - 1.0);
+    endfunction
+
     // Unity slope at rest, and zero there
     function automatic real compress(input real ideal);
         real scale;
@@ -84,7 +91,8 @@ module clair_amp #(
     initial begin
         seed_state = SEED;
         hp_alpha = 1.0 - $exp(-2.0 * PI * F_HP * STEP);
-        lp_alpha = 1.0 - $exp(-2.0 * PI * F_LP * STEP);
+        // The low-pass pole is placed so that the discrete filter is 3 dB down at F_LP.
+        lp_alpha = 1.0 - lp_pole(2.0 * PI * F_LP * STEP);
         // a white sequence of sigma s has a one-sided density of 2 T s^2
         white_sigma = NOISE_WHITE / $sqrt(2.0 * STEP);
 

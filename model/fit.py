@@ -22,9 +22,10 @@ def _value(text):
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
     if not match:
         raise FitError(f"not a number: {text!r}")
-    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
-             "p": 1e-12, "f": 1e-15, None: 1.0}[match.group(2)]
-    return float(match.group(1)) * scale
+    exponent = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15,
+                None: 0}[match.group(2)]
+    return float(f"{match.group(1)}e{exponent}") if "e" not in match.group(1).lower() \
+        else float(match.group(1)) * 10.0 ** exponent
 
 
 def subcircuit(text, name):
