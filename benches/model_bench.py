@@ -34,8 +34,16 @@ COMPRESSION_SPAN = 0.2
 THD_AMPLITUDES_MVPP = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
 NOISE_SECONDS = 8.0
 NOISE_SEGMENT = 2.0
+
+# Return of ap after a common-mode step at electrode contact, with settle low, over a day at
+# 0.1 s a step
+RECOVERY_STEP_US = 1e5
+RECOVERY_VOLTS = 0.3
+RECOVERY_AT = 0.3
+RECOVERY_SECONDS = 86400.0
 IREF = 200e-9
 SHIFT_SPAN = 0.4
+IV_SPAN = 0.35
 CAP_PROBE_HZ = 1e3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 ERROR_PATTERN = re.compile(
@@ -78,7 +86,7 @@ def complex_lines(label, expression):
 
 
 def blocks_deck(header, netlist, sizes, vdd):
-    """OTA with its bias in two copies, the pseudo-resistor cell, the divider,
+    """OTA with its bias in two copies, the divider,
     a second bias cell and one cap_cmim of each size used, every source a probe that alter
     can drive."""
     caps = []
@@ -117,19 +125,6 @@ def blocks_deck(header, netlist, sizes, vdd):
         *complex_lines("yin_p", "-i(vin2)"),
         *complex_lines("yin_n", "-i(van2)"),
         "alter vin1 ac=0", "alter van1 ac=0", "alter vin2 ac=0", "alter van2 ac=0",
-
-        "* pseudo-resistors and their node capacitance",
-        "alter vps_ap ac=1",
-        "ac lin 1 1m 1m",
-        *complex_lines("yps_p_low", "-i(vps_ap)"),
-        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
-        *complex_lines("yps_p", "-i(vps_ap)"),
-        "alter vps_ap ac=0", "alter vps_an ac=1",
-        "ac lin 1 1m 1m",
-        *complex_lines("yps_n_low", "-i(vps_an)"),
-        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
-        *complex_lines("yps_n", "-i(vps_an)"),
-        "alter vps_an ac=0",
 
         "* divider, the bias's vx output and the capacitors",
         "alter vdiv ac=1", "alter vxprobe ac=1",
@@ -191,13 +186,6 @@ cac2 ac2 vx 1
 vprobe out2 os2 dc 0 ac 0
 cshort os2 0 1
 
-* pseudo-resistors at the settle point, settle low
-xpseudo pap vx pan pfa psettle 0 clair_pseudo
-vps_fa pfa vx dc 0
-vps_settle psettle 0 dc 0
-vps_ap pap vx dc 0 ac 0
-vps_an pan pfa dc 0 ac 0
-
 * divider alone, its far end on vx
 xdivider dfb dfa vx 0 clair_divider
 vdiv dfb vx dc 0 ac 0
@@ -211,6 +199,51 @@ cxq vxq 0 1
 
 * capacitors
 {chr(10).join(caps)}
+
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def pseudo_deck(header, netlist, vdd):
+    """The pseudo-resistor cell at the settle point with settle low: each side's conductance
+    and node capacitance, and the ap side's current law about vx.
+
+    It has a deck of its own because beside the OTA copies' 1 F capacitors and chokes an
+    element's 4e-15 S read a third low at 1 mHz at tt."""
+    control = [
+        "set num_threads=1",
+        "alter vps_ap ac=1",
+        "ac lin 1 1 1",
+        *complex_lines("yps_p_low", "-i(vps_ap)"),
+        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        *complex_lines("yps_p", "-i(vps_ap)"),
+        "alter vps_ap ac=0", "alter vps_an ac=1",
+        "ac lin 1 1 1",
+        *complex_lines("yps_n_low", "-i(vps_an)"),
+        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        *complex_lines("yps_n", "-i(vps_an)"),
+        "alter vps_an ac=0",
+        f"dc vps_ap {-IV_SPAN:g} {IV_SPAN:g} 0.01",
+        "wrdata pseudo_iv.txt -i(vps_ap)",
+    ]
+    return f"""CLAIR model bench, pseudo-resistors
+.include {header}
+.include {netlist}
+.option itl1=500
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {{vcm}}
+iref iref 0 {IREF:g}
+rref iref 0 1g
+xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
+
+xpseudo pap vx pan vx psettle 0 clair_pseudo
+vps_settle psettle 0 dc 0
+vps_ap pap vx dc 0 ac 0
+vps_an pan vx dc 0 ac 0
 
 .control
 {chr(10).join(control)}
@@ -294,12 +327,12 @@ class Model:
         (run_dir / "clair_params.svh").write_text(fit.parameter_file(parameters))
         self.binaries = {}
 
-    def binary(self, noise, seed):
-        key = (noise, seed)
+    def binary(self, noise, seed, step_us):
+        key = (noise, seed, step_us)
         if key not in self.binaries:
-            path = self.run_dir / f"clair_amp_{'noise' if noise else 'quiet'}_{seed}.vvp"
+            path = self.run_dir / f"clair_amp_{'noise' if noise else 'quiet'}_{seed}_{step_us:g}.vvp"
             command = ["iverilog", "-g2012", f"-I{self.run_dir}", f"-DNOISE_ON={int(noise)}",
-                       f"-DSEED={seed}", "-o", str(path),
+                       f"-DSEED={seed}", f"-DSTEP_US={step_us:g}", "-o", str(path),
                        str(ROOT / "model" / "clair_amp.sv"), str(ROOT / "model" / "clair_amp_tb.sv")]
             result = subprocess.run(command, capture_output=True, text=True)
             if result.returncode != 0 or result.stderr.strip():
@@ -307,9 +340,9 @@ class Model:
             self.binaries[key] = path
         return self.binaries[key]
 
-    def run(self, name, noise=False, seed=MODEL_SEED, **stimulus):
+    def run(self, name, noise=False, seed=MODEL_SEED, step_us=MODEL_STEP * 1e6, **stimulus):
         record = self.run_dir / f"{name}.txt"
-        command = ["vvp", "-n", str(self.binary(noise, seed)), f"+record={record}"]
+        command = ["vvp", "-n", str(self.binary(noise, seed, step_us)), f"+record={record}"]
         command += [f"+{key}={value}" for key, value in stimulus.items()]
         result = subprocess.run(command, capture_output=True, text=True, cwd=self.run_dir)
         if result.returncode != 0 or "clair_amp_tb: done" not in result.stdout:
@@ -358,7 +391,18 @@ def model_figures(model, amplitudes_mvpp):
     figures["cm_mid"] = sweep[fit.MID_CODE].real
     figures["cm_quadrature"] = sweep[fit.MID_CODE].imag
     figures["optimum_code"] = min(range(256), key=lambda code: abs(sweep[code]))
-    return figures, thd, (noise_frequencies, input_density), sweep
+
+    # ap after a common-mode step, with settle low
+    _, times, values = model.run("recovery", step_us=RECOVERY_STEP_US, step=RECOVERY_VOLTS,
+                                 step_s=RECOVERY_AT, wait_s=0.2, probe_ap=1, decimate=10,
+                                 record_s=RECOVERY_SECONDS + RECOVERY_AT - 0.1)
+    after = times >= RECOVERY_AT - 1e-6
+    if not after.any() or times[-1] < RECOVERY_AT + RECOVERY_SECONDS - 1:
+        raise BenchError("the recovery record does not cover a day after the step")
+    figures["ap_step_mv"] = values[after][0] * 1e3
+    figures["ap_after_hour_mv"] = float(np.interp(RECOVERY_AT + 3600, times, values)) * 1e3
+    figures["ap_after_day_mv"] = values[-1] * 1e3
+    return figures, thd, (noise_frequencies, input_density), sweep, (times, values)
 
 
 def model_trim(model):
@@ -404,7 +448,9 @@ def main():
         blocks_path.write_text(blocks_deck(header, netlist, sizes, vdd))
         amp_path = run_dir / "amplifier.sp"
         amp_path.write_text(amplifier_deck(header, netlist, vdd))
-        values = run_ngspice(blocks_path)
+        pseudo_path = run_dir / "pseudo_iv.sp"
+        pseudo_path.write_text(pseudo_deck(header, netlist, vdd))
+        values = {**run_ngspice(blocks_path), **run_ngspice(pseudo_path)}
         amp = run_ngspice(amp_path)
         require(amp, ["amp_gain_db", "amp_f_hp_hz", "amp_f_lp_hz", "amp_noise_uv"]
                 + [f"amp_cm_{code}_{part}" for code in (fit.MID_CODE, *fit.STEP_CODES)
@@ -414,13 +460,15 @@ def main():
         blocks, capacitance = fit.block_figures(values, sizes, LOAD_CAPACITANCE)
         noise_frequencies, noise_densities = read_columns(run_dir / "ota_noise.txt", 1)
         _, transfer_outputs, transfer_inputs = read_columns(run_dir / "ota_transfer.txt", 2)
+        iv_volts, iv_amps = read_columns(run_dir / "pseudo_iv.txt", 1)
         parameters, checks = fit.model_parameters(
             network, capacitance, blocks, replica, noise_frequencies, noise_densities,
             transfer_outputs, transfer_inputs, COMPRESSION_SPAN)
+        parameters.update(fit.pseudo_law(iv_volts, iv_amps))
 
         # Model
         model = Model(run_dir, parameters)
-        figures, thd, noise_spectrum, sweep = model_figures(model, THD_AMPLITUDES_MVPP)
+        figures, thd, noise_spectrum, sweep, recovery = model_figures(model, THD_AMPLITUDES_MVPP)
         result, read_codes = model_trim(model)
     except (BenchError, fit.FitError, analysis.RecordError, procedure.TrimError,
             trim_bench.BenchError) as error:
@@ -463,6 +511,9 @@ def main():
         "loop_gain": checks["loop_gain"],
         "pseudo_p_tohm": 1e-12 / blocks["g_p"],
         "pseudo_n_tohm": 1e-12 / blocks["g_n"],
+        "ap_step_mv": figures["ap_step_mv"],
+        "ap_after_hour_mv": figures["ap_after_hour_mv"],
+        "ap_after_day_mv": figures["ap_after_day_mv"],
         "swing_v": parameters["SWING"],
         "swing_centre_v": parameters["SWING_CENTRE"],
     }
@@ -484,6 +535,9 @@ def main():
     trim_rows.append((result.code, result.final_gain, "final"))
     write_csv(run_dir / "model_trim.csv", ("code", "in_phase_gain", "kind"), trim_rows)
     write_csv(run_dir / "model_thd.csv", ("amplitude_mvpp", "thd_pct"), thd)
+    minute = np.arange(0, recovery[0].size, 60)
+    write_csv(run_dir / "model_recovery.csv", ("time_s", "ap_minus_vx_mv"),
+              zip(recovery[0][minute], recovery[1][minute] * 1e3))
     with open(run_dir / "model.json", "w") as handle:
         json.dump({"parameters": parameters, "figures": printed,
                    "trim": {"code": result.code, "null_code": result.null_code}},

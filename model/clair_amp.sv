@@ -5,7 +5,9 @@
 // one-pole low-pass at F_LP with midband gain GAIN. The common mode adds an in-phase gain
 // that is linear in the trim code and a quadrature gain that falls as 1/f, and the output
 // compresses as a tanh of its swing about the middle of its range, which lies above rest.
-// Settle high ties ap and an to their DC levels, which empties the high-pass states.
+// Settle high ties ap and an to their DC levels, which empties the high-pass states. The
+// input node ap is also kept as its own state, offset from vx, for the slow return after a
+// common-mode step, through the pseudo-resistor's measured current law.
 
 `timescale 1us / 1ns
 
@@ -22,6 +24,12 @@ module clair_amp #(
     parameter real    OUT_REST      = 0.5,      // V
     parameter real    SWING         = 1.9,      // V, half-width of the tanh
     parameter real    SWING_CENTRE  = 0.075,    // V, the tanh's centre above rest
+    parameter real    AP_COUPLING   = 0.97,     // C1p over the total capacitance on ap
+    parameter real    AP_CAPACITANCE = 21e-12,  // F, total on ap
+    parameter real    PSEUDO_LEAK   = 1e-16,    // A, element current at zero bias
+    parameter real    PSEUDO_SLOPE  = 2.5e-15,  // S, element conductance about zero
+    parameter real    PSEUDO_SCALE  = 1e-18,    // A, forward exponential's scale
+    parameter real    PSEUDO_VOLTAGE = 0.025,   // V, forward exponential's slope voltage
     parameter integer NOISE_ON      = 1,
     parameter integer SEED          = 1,
     parameter real    STEP_US       = 20.0
@@ -57,6 +65,8 @@ module clair_amp #(
     real shaping_power, white, flicker;
     real differential, common, noise;
     real differential_dc, common_dc;     // high-pass states, the DC that the pseudo-resistors hold
+    real common_last;
+    real ap_offset;                      // ap - vx
     real linear, filtered;
     integer seed_state;
 
@@ -72,6 +82,17 @@ module clair_amp #(
         first = radius * $cos(angle);
         second = radius * $sin(angle);
     endtask
+
+    // Element current from ap to vx
+    function automatic real pseudo_current(input real voltage);
+        pseudo_current = PSEUDO_LEAK + PSEUDO_SLOPE * voltage
+                         + PSEUDO_SCALE * ($exp(voltage / PSEUDO_VOLTAGE) - 1.0);
+    endfunction
+
+    function automatic real pseudo_conductance(input real voltage);
+        pseudo_conductance = PSEUDO_SLOPE
+                             + PSEUDO_SCALE / PSEUDO_VOLTAGE * $exp(voltage / PSEUDO_VOLTAGE);
+    endfunction
 
     // Pole a of y = a y + (1 - a) x with |H| = 1/sqrt(2) at angle theta
     function automatic real lp_pole(input real theta);
@@ -91,8 +112,12 @@ module clair_amp #(
     initial begin
         seed_state = SEED;
         hp_alpha = 1.0 - $exp(-2.0 * PI * F_HP * STEP);
-        // The low-pass pole is placed so that the discrete filter is 3 dB down at F_LP.
-        lp_alpha = 1.0 - lp_pole(2.0 * PI * F_LP * STEP);
+        // The low-pass pole is placed so that the discrete filter is 3 dB down at F_LP. A step
+        // too long to resolve F_LP, as in a day-long record, passes the signal straight on.
+        if (F_LP * STEP < 0.25)
+            lp_alpha = 1.0 - lp_pole(2.0 * PI * F_LP * STEP);
+        else
+            lp_alpha = 1.0;
         // a white sequence of sigma s has a one-sided density of 2 T s^2
         white_sigma = NOISE_WHITE / $sqrt(2.0 * STEP);
 
@@ -113,6 +138,8 @@ module clair_amp #(
 
         differential_dc = 0.0;
         common_dc = 0.0;
+        common_last = 0.0;
+        ap_offset = 0.0;
         filtered = 0.0;
         out = OUT_REST;
     end
@@ -143,6 +170,23 @@ module clair_amp #(
             differential_dc += hp_alpha * (differential - differential_dc);
             common_dc += hp_alpha * (common - common_dc);
         end
+
+        // Input node ap
+        // C AP dV = C1p d(common) - I(V) dt, by backward Euler with Newton steps, because at
+        // a long step the element's forward conduction is far faster than the step.
+        if (settle)
+            ap_offset = 0.0;
+        else begin
+            real start, residual;
+            start = ap_offset + AP_COUPLING * (common - common_last);
+            for (int iteration = 0; iteration < 30; iteration++) begin
+                residual = ap_offset - start + STEP / AP_CAPACITANCE * pseudo_current(ap_offset);
+                if (residual < 1e-12 && residual > -1e-12)
+                    break;
+                ap_offset -= residual / (1.0 + STEP / AP_CAPACITANCE * pseudo_conductance(ap_offset));
+            end
+        end
+        common_last = common;
 
         // Gain paths
         // common_dc is common at F_HP / (j f) above the corner, so scaling it by

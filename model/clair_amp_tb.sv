@@ -8,12 +8,15 @@
 `ifndef SEED
 `define SEED 1
 `endif
+`ifndef STEP_US
+`define STEP_US 20.0
+`endif
 
 module clair_amp_tb;
 
     `include "clair_params.svh"
 
-    localparam real STEP_US = 20.0;
+    localparam real STEP_US = `STEP_US;
     localparam real PI = 3.14159265358979;
 
     real inp, inn, vcm, out;
@@ -25,6 +28,8 @@ module clair_amp_tb;
         .CM_MID(CM_MID), .CM_STEP(CM_STEP), .CM_QUADRATURE(CM_QUADRATURE), .F_CM(F_CM),
         .NOISE_WHITE(NOISE_WHITE), .NOISE_FLICKER(NOISE_FLICKER),
         .OUT_REST(OUT_REST), .SWING(SWING), .SWING_CENTRE(SWING_CENTRE),
+        .AP_COUPLING(AP_COUPLING), .AP_CAPACITANCE(AP_CAPACITANCE), .PSEUDO_LEAK(PSEUDO_LEAK),
+        .PSEUDO_SLOPE(PSEUDO_SLOPE), .PSEUDO_SCALE(PSEUDO_SCALE), .PSEUDO_VOLTAGE(PSEUDO_VOLTAGE),
         .NOISE_ON(`NOISE_ON), .SEED(`SEED), .STEP_US(STEP_US)
     ) dut (
         .inp(inp), .inn(inn), .vcm(vcm), .code(code), .settle(settle), .out(out)
@@ -36,6 +41,9 @@ module clair_amp_tb;
     real frequency = 10.0;       // Hz
     real impulse = 0.0;          // V, one step of inp - inn at impulse_s
     real impulse_s = 0.01;
+    real step = 0.0;             // V, common-mode step at step_s
+    real step_s = 0.3;
+    integer probe_ap = 0;        // record ap - vx in place of out
     real wait_s = 0.1;           // before each record
     real record_s = 0.1;
     integer decimate = 1;
@@ -57,13 +65,18 @@ module clair_amp_tb;
             phase = 2.0 * PI * frequency * time_s;
             inp = vcm + common * $sin(phase) + 0.5 * differential * $sin(phase);
             inn = vcm + common * $sin(phase) - 0.5 * differential * $sin(phase);
+            if (time_s >= step_s) begin
+                inp += step;
+                inn += step;
+            end
             if (impulse != 0.0 && step_index == longint'(impulse_s / (STEP_US * 1e-6))) begin
                 inp += 0.5 * impulse;
                 inn -= 0.5 * impulse;
             end
             #2;
             if (write && (k % decimate == 0))
-                $fwrite(handle, "%0d %.9e %.9e\n", write_code, time_s, out);
+                $fwrite(handle, "%0d %.9e %.9e\n", write_code, time_s,
+                        probe_ap != 0 ? dut.ap_offset : out);
             #(STEP_US - 2.0);
         end
     endtask
@@ -74,6 +87,9 @@ module clair_amp_tb;
         void'($value$plusargs("frequency=%f", frequency));
         void'($value$plusargs("impulse=%f", impulse));
         void'($value$plusargs("impulse_s=%f", impulse_s));
+        void'($value$plusargs("step=%f", step));
+        void'($value$plusargs("step_s=%f", step_s));
+        void'($value$plusargs("probe_ap=%d", probe_ap));
         void'($value$plusargs("wait_s=%f", wait_s));
         void'($value$plusargs("record_s=%f", record_s));
         void'($value$plusargs("decimate=%d", decimate));

@@ -335,13 +335,42 @@ def model_parameters(network, capacitance, blocks, replica, noise_frequencies, n
     swing, centre, slope = compression_fit(
         transfer_outputs, transfer_inputs, blocks["rest"], total_n / mid_caps["cfn"], span)
 
+    total_p = mid_caps["c1p"] + mid_caps["other_p"]
     return {
         "GAIN": gain, "F_HP": f_hp, "F_LP": f_lp,
+        "AP_COUPLING": mid_caps["c1p"] / total_p, "AP_CAPACITANCE": total_p,
         "CM_MID": mid.real, "CM_STEP": step, "CM_QUADRATURE": mid.imag, "F_CM": CM_FREQUENCY,
         "NOISE_WHITE": white, "NOISE_FLICKER": flicker,
         "OUT_REST": blocks["rest"], "SWING": swing, "SWING_CENTRE": centre,
     }, {"compression_slope": slope, "noise_referral": referral,
         "loop_gain": abs(blocks["gain_1hz"]) * mid_caps["cfn"] / total_n}
+
+
+def pseudo_law(voltages, currents, linear=(-0.2, 0.05), forward_from=0.2):
+    """PSEUDO_LEAK + PSEUDO_SLOPE V + PSEUDO_SCALE (exp(V / PSEUDO_VOLTAGE) - 1), the element's
+    current from a DC sweep of its drain about its source.
+
+    The forward exponential is fitted first to the log of the current above forward_from,
+    where it is all there is, and the leak and slope then to what is left over the linear
+    range, which holds the rest level where the current is zero."""
+    voltages = np.asarray(voltages, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    forward = voltages >= forward_from
+    middle = (voltages >= linear[0]) & (voltages <= linear[1])
+    if middle.sum() < 5 or forward.sum() < 5:
+        raise FitError("the element's sweep has too few points")
+    if np.any(currents[forward] <= 0):
+        raise FitError(f"the element does not conduct forward above {forward_from:g} V")
+    inverse, log_scale = np.polyfit(voltages[forward], np.log(currents[forward]), 1)
+    if not 1 / 0.2 < inverse < 1 / 0.005:
+        raise FitError(f"the element's forward slope is {1 / inverse:g} V")
+    scale = math.exp(log_scale)
+    rest = currents[middle] - scale * (np.exp(voltages[middle] * inverse) - 1)
+    slope, leak = np.polyfit(voltages[middle], rest, 1)
+    if slope <= 0:
+        raise FitError(f"the element's conductance about zero is {slope:g} S")
+    return {"PSEUDO_LEAK": float(leak), "PSEUDO_SLOPE": float(slope),
+            "PSEUDO_SCALE": scale, "PSEUDO_VOLTAGE": float(1 / inverse)}
 
 
 def parameter_file(parameters):

@@ -244,7 +244,9 @@ def test_response_of_a_near_ideal_amplifier():
 
 PARAMETERS = {"GAIN": 100.0, "F_HP": 1e-3, "F_LP": 5e3, "CM_MID": 0.0, "CM_STEP": 0.01,
               "CM_QUADRATURE": 0.0, "F_CM": 50.0, "NOISE_WHITE": 40e-9, "NOISE_FLICKER": 2e-12,
-              "OUT_REST": 0.5, "SWING": 1.0, "SWING_CENTRE": 0.1}
+              "OUT_REST": 0.5, "SWING": 1.0, "SWING_CENTRE": 0.1, "AP_COUPLING": 0.97,
+              "AP_CAPACITANCE": 21e-12, "PSEUDO_LEAK": 1.5e-16, "PSEUDO_SLOPE": 2.5e-15,
+              "PSEUDO_SCALE": 3e-21, "PSEUDO_VOLTAGE": 0.025}
 
 
 @pytest.fixture(scope="module")
@@ -290,3 +292,36 @@ def test_model_common_mode_gain_is_signed(model_binary, code, expected):
                                  frequency=50, wait_s=0.02, record_s=0.08 + 1e-5)
     gain = trim_bench.phasor(times, values) / 0.025
     assert gain.real == pytest.approx(expected * abs(1 / (1 + 1j * 50 / 5e3)), rel=2e-3)
+
+
+def test_pseudo_law_known_answer():
+    voltages = np.linspace(-0.35, 0.35, 71)
+    law = {"PSEUDO_LEAK": 4e-16, "PSEUDO_SLOPE": 3e-15, "PSEUDO_SCALE": 3e-17,
+           "PSEUDO_VOLTAGE": 0.026}
+    currents = (law["PSEUDO_LEAK"] + law["PSEUDO_SLOPE"] * voltages
+                + law["PSEUDO_SCALE"] * (np.exp(voltages / law["PSEUDO_VOLTAGE"]) - 1))
+    fitted = fit.pseudo_law(voltages, currents)
+    assert fitted["PSEUDO_VOLTAGE"] == pytest.approx(0.026, rel=0.01)
+    assert fitted["PSEUDO_SLOPE"] == pytest.approx(3e-15, rel=0.05)
+    rest = -fitted["PSEUDO_LEAK"] / fitted["PSEUDO_SLOPE"]
+    assert rest == pytest.approx(-4e-16 / 3e-15, abs=0.005)
+
+
+def test_pseudo_law_refuses_an_element_that_does_not_conduct():
+    voltages = np.linspace(-0.35, 0.35, 71)
+    with pytest.raises(fit.FitError):
+        fit.pseudo_law(voltages, 2e-15 * voltages)
+
+
+def test_model_ap_returns_to_its_rest_level(model_binary):
+    folder, _ = model_binary
+    binary = folder / "recovery.vvp"
+    subprocess.run(["iverilog", "-g2012", f"-I{folder}", "-DNOISE_ON=0", "-DSTEP_US=1e6",
+                    "-o", str(binary), str(ROOT / "model" / "clair_amp.sv"),
+                    str(ROOT / "model" / "clair_amp_tb.sv")], check=True)
+    _, times, values = run_model((folder, binary), "recovery", step=0.3, step_s=1.0, wait_s=0.0,
+                                 probe_ap=1, record_s=86400.1, decimate=10)
+    assert values[0] == pytest.approx(0.97 * 0.3, rel=0.05)
+    rest = -1.5e-16 / 2.5e-15
+    assert values[-1] == pytest.approx(rest, rel=0.02)
+    assert np.all(np.diff(values) <= 1e-9)
