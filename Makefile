@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function ac thd noise psrr power stability trim supply_step code_step op_point startup devices
 
-.PHONY: all setup run test unit layout signoff sim crossings mismatch plots clean
+.PHONY: all setup run test unit layout signoff sim crossings mismatch records plots clean
 
 all: run
 
@@ -70,10 +70,22 @@ mismatch: setup layout
 	-$(SIGNOFF) sim signoff/clair.toml trim --corner tt --samples $(SAMPLES) -j $(JOBS) --out build/mismatch
 	$(PYTHON) sweeps/mismatch_record.py build/mismatch/spec/trim --samples $(SAMPLES) --csv build/mismatch_tt.csv
 
-# Datasheet plots in doc/ from the model bench's run folders. matplotlib has its own
+# The model's records too long for CI, by hand: the model bench at each corner with THD
+# over amplitude, the common-mode gain at every code, the production procedure with the
+# model's noise and ap's return over a day after a common-mode step. Each corner's run
+# folder is linked as build/records/model/CORNER.
+records: setup layout
+	@mkdir -p build/records/model
+	@for corner in tt ss ff; do \
+		CLAIR_MODEL_RECORDS=1 $(SIGNOFF) sim signoff/clair.toml model --corner $$corner \
+			--out build/records/$$corner || exit 1; \
+		ln -sfn ../$$corner/spec/model/$$corner build/records/model/$$corner; \
+	done
+
+# Datasheet plots in doc/ from the records' run folders. matplotlib has its own
 # requirements file, because CI never draws the plots.
 plots: build/.plots_setup
-	$(PYTHON) doc/plots/make_plots.py build/signoff/clair/spec/model
+	$(PYTHON) doc/plots/make_plots.py build/records/model
 
 build/.plots_setup: doc/plots/requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r doc/plots/requirements.txt

@@ -27,6 +27,9 @@ MODEL_STEP = 20e-6
 IMPULSE_HEIGHT = 20e-6
 THD_HZ = 10.0
 THD_MVPP = 4.0
+# The long records run only when CLAIR_MODEL_RECORDS is 1 (make records), not in CI.
+RECORDS = os.environ.get("CLAIR_MODEL_RECORDS") == "1"
+
 # The compression is fitted over the 0.2 V either side of rest that 4 mVpp reaches. Wider,
 # the fit takes in the knee where the output's NMOS side leaves saturation (0.25 V under
 # rest at ff), which a tanh cannot follow, and it doubles the THD at 4 mVpp.
@@ -350,8 +353,8 @@ class Model:
         return analysis.read_record(record)
 
 
-def model_figures(model, amplitudes_mvpp):
-    """The model's gain, low-pass corner, THD, noise and common-mode gains from its runs."""
+def model_figures(model):
+    """The model's gain, low-pass corner, THD at 4 mVpp, noise and common-mode gains."""
     figures = {}
 
     # Gain and low-pass corner from an impulse
@@ -362,14 +365,7 @@ def model_figures(model, amplitudes_mvpp):
     frequencies, gains = analysis.impulse_response(times, values, IMPULSE_HEIGHT * step)
     figures["gain_db"] = 20 * math.log10(abs(np.interp(20.0, frequencies, np.abs(gains))))
     figures["f_lp_hz"] = analysis.low_pass_corner(frequencies, gains, 20.0)
-
-    # THD over amplitude at 10 Hz
-    thd = []
-    for amplitude in amplitudes_mvpp:
-        _, times, values = model.run(f"thd_{amplitude:g}mvpp", differential=amplitude * 0.5e-3,
-                                     frequency=THD_HZ, wait_s=0.2, record_s=0.5, decimate=10)
-        thd.append((amplitude, analysis.thd_percent(times, values, THD_HZ)))
-    figures["thd_pct"] = dict(thd)[THD_MVPP]
+    figures["thd_pct"] = model_thd(model, THD_MVPP)
 
     # Input noise, referred through the model's own transfer
     _, times, values = model.run("noise", noise=True, wait_s=1.0, record_s=NOISE_SECONDS)
@@ -378,31 +374,76 @@ def model_figures(model, amplitudes_mvpp):
     input_density = densities / transfer
     figures["noise_uv"] = analysis.band_rms(noise_frequencies, input_density, 0.5, 1e3) * 1e6
 
-    # Common-mode gain at 50 Hz over every code
+    # Common-mode gain at 50 Hz
+    common = {code: model_common(model, code) for code in (fit.MID_CODE, *fit.STEP_CODES)}
+    low, high = fit.STEP_CODES
+    figures["cm_step"] = (common[high] - common[low]).real / (high - low)
+    figures["cm_mid"] = common[fit.MID_CODE].real
+    figures["cm_quadrature"] = common[fit.MID_CODE].imag
+    return figures, (noise_frequencies, input_density)
+
+
+def model_thd(model, amplitude_mvpp):
+    """THD of a differential tone at THD_HZ, noise off."""
+    _, times, values = model.run(f"thd_{amplitude_mvpp:g}mvpp",
+                                 differential=amplitude_mvpp * 0.5e-3, frequency=THD_HZ,
+                                 wait_s=0.2, record_s=0.5, decimate=10)
+    return analysis.thd_percent(times, values, THD_HZ)
+
+
+def model_common(model, code):
+    """Complex common-mode gain at 50 Hz at one code, noise off, over four periods."""
+    _, times, values = model.run(f"common_{code}", code=code, common=procedure.TONE_AMPLITUDE,
+                                 frequency=fit.CM_FREQUENCY, wait_s=0.02,
+                                 record_s=0.08 + 0.5 * MODEL_STEP, decimate=20)
+    return trim_bench.phasor(times, values) / procedure.TONE_AMPLITUDE
+
+
+def model_records(model, run_dir):
+    """The records too long for CI: THD over amplitude, the common-mode gain at every code,
+    the production procedure with the model's noise, and ap's return over a day after a
+    common-mode step with settle low. Returns the figures and the procedure's result."""
+    thd = [(amplitude, model_thd(model, amplitude)) for amplitude in THD_AMPLITUDES_MVPP]
+    write_csv(run_dir / "model_thd.csv", ("amplitude_mvpp", "thd_pct"), thd)
+
     codes, times, values = model.run("cm_sweep", common=procedure.TONE_AMPLITUDE,
-                                     frequency=fit.CM_FREQUENCY, sweep=1, code=0,
-                                     wait_s=0.02, record_s=0.08 + 0.5 * step, decimate=20)
+                                     frequency=fit.CM_FREQUENCY, sweep=1, code=0, wait_s=0.02,
+                                     record_s=0.08 + 0.5 * MODEL_STEP, decimate=20)
     sweep = {}
     for code in range(256):
         mask = codes == code
         sweep[code] = trim_bench.phasor(times[mask], values[mask]) / procedure.TONE_AMPLITUDE
-    low, high = fit.STEP_CODES
-    figures["cm_step"] = (sweep[high] - sweep[low]).real / (high - low)
-    figures["cm_mid"] = sweep[fit.MID_CODE].real
-    figures["cm_quadrature"] = sweep[fit.MID_CODE].imag
-    figures["optimum_code"] = min(range(256), key=lambda code: abs(sweep[code]))
+    write_csv(run_dir / "model_cm_sweep.csv", ("code", "in_phase", "quadrature"),
+              ((code, gain.real, gain.imag) for code, gain in sweep.items()))
+    optimum = min(range(256), key=lambda code: abs(sweep[code]))
 
-    # ap after a common-mode step, with settle low
+    result, read_codes = model_trim(model)
+    rows = [(code, result.readings[code] / procedure.TONE_AMPLITUDE, "reading")
+            for code in read_codes[:-1]]
+    rows.append((result.code, result.final_gain, "final"))
+    write_csv(run_dir / "model_trim.csv", ("code", "in_phase_gain", "kind"), rows)
+
+    # The first point after the step is 0.1 s in.
     _, times, values = model.run("recovery", step_us=RECOVERY_STEP_US, step=RECOVERY_VOLTS,
                                  step_s=RECOVERY_AT, wait_s=0.2, probe_ap=1, decimate=10,
                                  record_s=RECOVERY_SECONDS + RECOVERY_AT - 0.1)
     after = times >= RECOVERY_AT - 1e-6
     if not after.any() or times[-1] < RECOVERY_AT + RECOVERY_SECONDS - 1:
         raise BenchError("the recovery record does not cover a day after the step")
-    figures["ap_step_mv"] = values[after][0] * 1e3
-    figures["ap_after_hour_mv"] = float(np.interp(RECOVERY_AT + 3600, times, values)) * 1e3
-    figures["ap_after_day_mv"] = values[-1] * 1e3
-    return figures, thd, (noise_frequencies, input_density), sweep, (times, values)
+    minute = np.arange(0, times.size, 60)
+    write_csv(run_dir / "model_recovery.csv", ("time_s", "ap_minus_vx_mv"),
+              zip(times[minute], values[minute] * 1e3))
+
+    figures = {
+        "trim_code": result.code,
+        "trim_null_code": result.null_code,
+        "optimum_code": optimum,
+        "trim_landing_steps": abs(result.code - optimum),
+        "ap_step_mv": values[after][0] * 1e3,
+        "ap_after_hour_mv": float(np.interp(RECOVERY_AT + 3600, times, values)) * 1e3,
+        "ap_after_day_mv": values[-1] * 1e3,
+    }
+    return figures, result
 
 
 def model_trim(model):
@@ -468,8 +509,8 @@ def main():
 
         # Model
         model = Model(run_dir, parameters)
-        figures, thd, noise_spectrum, sweep, recovery = model_figures(model, THD_AMPLITUDES_MVPP)
-        result, read_codes = model_trim(model)
+        figures, noise_spectrum = model_figures(model)
+        records, trim = model_records(model, run_dir) if RECORDS else ({}, None)
     except (BenchError, fit.FitError, analysis.RecordError, procedure.TrimError,
             trim_bench.BenchError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
@@ -504,18 +545,14 @@ def main():
         "noise_uv": figures["noise_uv"],
         "amp_noise_uv": amp["amp_noise_uv"],
         "noise_white_nv": parameters["NOISE_WHITE"] * 1e9,
-        "trim_code": result.code,
-        "trim_landing_steps": abs(result.code - figures["optimum_code"]),
         "ota_gain_db": 20 * math.log10(abs(blocks["gain_1hz"])),
         "ota_gm_us": blocks["gm"] * 1e6,
         "loop_gain": checks["loop_gain"],
         "pseudo_p_tohm": 1e-12 / blocks["g_p"],
         "pseudo_n_tohm": 1e-12 / blocks["g_n"],
-        "ap_step_mv": figures["ap_step_mv"],
-        "ap_after_hour_mv": figures["ap_after_hour_mv"],
-        "ap_after_day_mv": figures["ap_after_day_mv"],
         "swing_v": parameters["SWING"],
         "swing_centre_v": parameters["SWING_CENTRE"],
+        **records,
     }
 
     # Records for the datasheet
@@ -528,20 +565,13 @@ def main():
     band = (noise_spectrum[0] >= 0.5) & (noise_spectrum[0] <= 1e3)
     write_csv(run_dir / "model_noise.csv", ("frequency_hz", "density_nv_rthz"),
               zip(noise_spectrum[0][band], noise_spectrum[1][band] * 1e9))
-    write_csv(run_dir / "model_cm_sweep.csv", ("code", "in_phase", "quadrature"),
-              ((code, gain.real, gain.imag) for code, gain in sweep.items()))
-    trim_rows = [(code, result.readings[code] / procedure.TONE_AMPLITUDE, "reading")
-                 for code in read_codes[:-1]]
-    trim_rows.append((result.code, result.final_gain, "final"))
-    write_csv(run_dir / "model_trim.csv", ("code", "in_phase_gain", "kind"), trim_rows)
-    write_csv(run_dir / "model_thd.csv", ("amplitude_mvpp", "thd_pct"), thd)
-    minute = np.arange(0, recovery[0].size, 60)
-    write_csv(run_dir / "model_recovery.csv", ("time_s", "ap_minus_vx_mv"),
-              zip(recovery[0][minute], recovery[1][minute] * 1e3))
     with open(run_dir / "model.json", "w") as handle:
-        json.dump({"parameters": parameters, "figures": printed,
-                   "trim": {"code": result.code, "null_code": result.null_code}},
-                  handle, indent=1)
+        record = {"parameters": parameters, "figures": printed,
+                  "blocks": {name: [value.real, value.imag] if isinstance(value, complex)
+                             else value for name, value in blocks.items()}}
+        if trim is not None:
+            record["trim"] = {"code": trim.code, "null_code": trim.null_code}
+        json.dump(record, handle, indent=1)
 
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
