@@ -289,11 +289,11 @@ at 27 C and 1.2 V and kept at every corner.
    * - model_cm_step
      - Model's common-mode gain per trim step against the transistors
      - within 10 %
-     - model bench
-     - model bench
-     - model bench
+     - 0.21 %
+     - 0.14 %
+     - 0.41 %
      - model
-     - model
+     - model and extracted core
    * - cmrr_stretch
      - CMRR at 50 Hz after trim (stretch)
      - at least 70 dB
@@ -305,9 +305,9 @@ at 27 C and 1.2 V and kept at every corner.
    * - thd_stretch
      - THD for a 4 mVpp input (stretch)
      - at most 1 %
-     - model bench
-     - model bench
-     - model bench
+     - 0.19 %
+     - 0.045 %
+     - 0.44 %
      - model
      - model
 
@@ -318,7 +318,8 @@ and area), so C1 is 2.5 % larger than a gain of 100 needs.
 
 .. figure:: datasheet_gain_phase.png
 
-   Gain and phase of the extracted core at tt, ss and ff (run: model bench).
+   Gain and phase of the extracted core at tt, ss and ff, from the model bench's own run of
+   the whole amplifier (make records at 7c49da7, extracted core).
 
 Common-mode rejection and trim
 ------------------------------
@@ -489,7 +490,8 @@ Such a change strands charge on ap that decays over hours (0.66 mV on ap for a 6
 .. figure:: datasheet_cm_trim.png
 
    Model's common-mode gain at 50 Hz against trim code at tt, in phase and in quadrature, with
-   the procedure's four readings and its last reading at the chosen code (run: model bench).
+   the procedure's four readings and its last reading at the chosen code, the readings taken
+   with the model's noise (make records at 7c49da7, model).
 
 .. list-table:: Model's common-mode gain per trim step
    :header-rows: 1
@@ -500,12 +502,24 @@ Such a change strands charge on ap that decays over hours (0.66 mV on ap for a 6
      - ss
      - ff
      - Source
-   * - Model's gain per step against the transistors' (model_cm_step)
-     - within 10 %
-     - model bench
-     - model bench
-     - model bench
+   * - Model's signed in-phase gain per step, codes 144 to 176
+     -
+     - 0.010376
+     - 0.010383
+     - 0.010208
      - model
+   * - Transistors' signed in-phase gain per step, codes 144 to 176
+     -
+     - 0.010355
+     - 0.010368
+     - 0.010166
+     - extracted core
+   * - Model against the transistors (model_cm_step)
+     - within 10 %
+     - 0.21 %
+     - 0.14 %
+     - 0.41 %
+     -
 
 Noise
 -----
@@ -527,8 +541,8 @@ resistors in place, at the settle point:
 
 .. figure:: datasheet_noise.png
 
-   Input-referred noise density of the extracted core at tt, ss and ff, and of the model at tt
-   (dashed) (run: model bench).
+   Input-referred noise density of the extracted core at tt, ss and ff from .noise, and of the
+   model at tt (dashed) from a Welch estimate of one 8 s record (make records at 7c49da7).
 
 Noise efficiency factor
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -571,6 +585,13 @@ BW is the band over which the noise row integrates, not the amplifier's -3 dB ba
 current included, and Vn,rms includes the noise of the electrode model's 51 kohm resistors, so
 the figure is somewhat pessimistic for the amplifier alone.
 
+Most of that band's noise is flicker, so the figure above says more about the 1/f corner than
+about the current's use. From the white floor alone, with the noise bandwidth of a first-order
+roll-off, the same definition reduces to NEF = e_w sqrt(I_total / (U_T 4kT)). The white floor
+e_w is the model's, fitted to the OTA's own input noise from 0.5 Hz to 10 kHz and referred to
+the amplifier's input by the capacitive divider: 61.7 nV/rtHz at tt (model bench, CI run at
+7c49da7, block simulation of the extracted OTA). That gives a white-floor NEF of 5.9.
+
 Linear range
 ------------
 
@@ -601,9 +622,9 @@ The THD rows run on the transistors:
      - extracted core
    * - THD from the model (thd_stretch)
      - at most 1 %
-     - model bench
-     - model bench
-     - model bench
+     - 0.19 %
+     - 0.045 %
+     - 0.44 %
      - model
 
 THD at 1 Hz at ff (0.68 % against 1 %) is the smallest margin. It is above THD at 10 Hz,
@@ -615,7 +636,8 @@ from other causes. Rn also rectifies the 25 mV on fa, and the DC shift that this
 .. figure:: datasheet_thd.png
 
    Model's THD against differential input amplitude at tt, ss and ff, with the
-   specification's 1 % limit (run: model bench).
+   specification's 1 % limit (make records at 7c49da7, model). The model's compression is
+   fitted over the 0.2 V either side of rest that 4 mVpp reaches, so the curve stops there.
 
 Power
 -----
@@ -644,41 +666,137 @@ and ac benches at tt, make crossings at e58aea6, extracted core).
 Real-number model
 -----------------
 
-A SystemVerilog real-number model with its parameters fitted from block simulations is to
-carry the long records that ngspice cannot, and its bench is to hold it against the
-transistors. Its figures are:
+model/clair_amp.sv is a SystemVerilog real-number model at a fixed step of 20 us. The
+differential input, with an input-referred white and 1/f noise from a fixed seed, passes a
+one-pole high-pass and a one-pole low-pass with the midband gain. The common mode adds an
+in-phase gain that is linear in the trim code and a quadrature gain that falls as 1/f, and
+the output compresses as a tanh of its swing about a centre above rest. The input node ap is
+kept as a state of its own, which returns to vx through the pseudo-resistor's measured
+current law, for records of hours. It runs in Icarus Verilog.
 
-.. list-table:: Model figures (run: model bench)
+Its parameters come from block simulations at the same corner, on the same extracted cells
+(benches/model_bench.py, the model bench): the OTA's gain, transconductance, output
+admittance, input capacitance, common-mode transconductance, DC transfer and input noise,
+the follower's gain into the divider, the divider, the bias cell's vx admittance, the
+pseudo-resistors' conductance, node capacitance and current law, and the capacitor values
+read from the netlist and simulated at the corner. Node equations of the amplifier (ap, an,
+out and vx) give the gain, both corners, the common-mode gains and the noise's referral to
+the input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
+common-mode analyses side by side.
+
+.. list-table:: Model against the transistors. Model bench in the CI run at 7c49da7 (same
+   figures from make records at 7c49da7). Transistor figures are the whole amplifier on the
+   extracted core, in the same run
    :header-rows: 1
 
    * - Figure
+     - tt model
+     - tt transistors
+     - ss model
+     - ss transistors
+     - ff model
+     - ff transistors
+   * - Midband gain at 20 Hz
+     - 39.91 dB
+     - 39.89 dB
+     - 39.98 dB
+     - 39.96 dB
+     - 39.69 dB
+     - 39.65 dB
+   * - High-pass corner
+     - 0.00027 Hz
+     - 0.00022 Hz
+     - 0.00015 Hz
+     - 0.00013 Hz
+     - 0.0051 Hz
+     - 0.0050 Hz
+   * - Low-pass corner, 5 pF load
+     - 5.36 kHz
+     - 5.30 kHz
+     - 5.60 kHz
+     - 5.57 kHz
+     - 4.82 kHz
+     - 4.75 kHz
+   * - Input noise, 0.5 Hz to 1 kHz
+     - 4.23 uVrms
+     - 4.57 uVrms
+     - 4.08 uVrms
+     - 4.38 uVrms
+     - 4.59 uVrms
+     - 5.03 uVrms
+   * - THD, 4 mVpp at 10 Hz
+     - 0.19 %
+     - 0.19 %
+     - 0.045 %
+     - 0.05 %
+     - 0.44 %
+     - 0.49 %
+   * - Common-mode gain per step, codes 144 to 176
+     - 0.010376
+     - 0.010355
+     - 0.010383
+     - 0.010368
+     - 0.010208
+     - 0.010166
+   * - Common-mode gain at code 128, in phase
+     - 0.00134
+     - 0.00133
+     - 0.00435
+     - 0.00447
+     - 0.00090
+     - 0.00085
+   * - Common-mode gain at code 128, in quadrature
+     - 0.00047
+     - 0.00050
+     - 0.00155
+     - 0.00165
+     - 0.00041
+     - 0.00045
+
+The model's gain and low-pass corner are read from its impulse response, its noise from an
+8 s record, its THD from a 4 mVpp tone and its common-mode gains from 50 Hz tones. Its
+high-pass corner lies far below what a record can resolve, so it is the corner of the node
+equations that set the model's pole. The transistors' THD is the thd bench's, in the same run.
+
+Where they differ, we know why in part. The transistors' noise includes the electrode
+model's 51 kohm resistors and the raised series resistance that every deck puts in the MIM
+capacitors for the operating point (100 kohm in each C1 piece, about 0.9 uVrms in quadrature),
+which the model leaves out. The model's high-pass corner is 23 % above the transistors' at
+tt, and the rest of that gap is not explained.
+
+Records through the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+make records runs the model bench at each corner with the records that are too long for CI
+(make records at 7c49da7):
+
+.. list-table:: Records through the model
+   :header-rows: 1
+
+   * - Record
      - tt
      - ss
      - ff
-   * - Midband gain
-     - model bench
-     - model bench
-     - model bench
-   * - High-pass corner
-     - model bench
-     - model bench
-     - model bench
-   * - Low-pass corner, 5 pF load
-     - model bench
-     - model bench
-     - model bench
-   * - Input noise, 0.5 Hz to 1 kHz
-     - model bench
-     - model bench
-     - model bench
-   * - THD for a 4 mVpp input
-     - model bench
-     - model bench
-     - model bench
-   * - Common-mode gain per trim step
-     - model bench
-     - model bench
-     - model bench
+   * - Production procedure with the model's noise: null, code
+     - 127.78, 128
+     - 127.50, 127
+     - 127.82, 128
+   * - Swept optimum over 256 codes, and the procedure's landing
+     - 128, 0 steps
+     - 128, 1 step
+     - 128, 0 steps
+   * - ap - vx after a 0.3 V common-mode step with settle low: 0.1 s, 1 hour, 1 day later
+     - 279, -7, -128 mV
+     - 290, 82, -65 mV
+     - 233, -25, -25 mV
+
+At ss the model's null sits at 127.50, on the rounding boundary, and the procedure's noisy
+readings round it to 127 against a swept optimum of 128, which is within the one step that
+the specification allows. After a common-mode step, ap returns fast while the element
+conducts forward and then settles on the rest level over hours, which agrees with the rest
+level that the op_point bench finds on the extracted core (-130, -66 and -38 mV). These
+records cover what the model carries. The OTA's tail during the step, which the model does
+not carry, is in the settle sequence above.
 
 Layout and area
 ---------------
@@ -845,18 +963,16 @@ What is not measured
 
 No run covers the following, and the datasheet gives no figure for them:
 
-- The real-number model and its bench are not built, so every cell marked "model bench" is
-  open, and so are the model's rows model_cm_step and thd_stretch.
-- The return of ap to vx over a day after a 0.3 V common-mode step with settle low. On the
-  extracted core that transient did not finish in 17 minutes of CPU at ss, so it waits for the
-  model's long records. So does the slow DC shift that Rn builds at out, which is known from
-  the schematic only (design review, case R23).
+- The model's output compression beyond 4 mVpp, and the pseudo-resistors' own distortion.
+  The model carries THD from the output's transfer alone.
+- The return of ap to vx over a day after a 0.3 V common-mode step with settle low, on the
+  transistors. On the extracted core that transient did not finish in 17 minutes of CPU at
+  ss, so the record comes from the model only (see Records through the model). The slow DC
+  shift that Rn builds at out is known from the schematic only (design review, case R23).
 - A mismatch between the leakage of the two settle switches. The divider multiplies any
   difference between the rest levels of ap and an by about 9 at out, and on the schematic a
   10 % imbalance moved out by 49 to 89 mV against a bottom margin of about 28 mV at ff (design
   review, case R21). The kit's models carry no junction mismatch, so no run shows it.
-- The planted faults aimed at the trim: a code bus wired in reversed order, and a swapped sign,
-  a factor of two and a dropped reading in the production procedure. They are not built.
 - The capacitors, the trim array and the divider are not drawn. Their parasitics are estimated
   wire loads, they have no DRC or LVS, and the macro has no outline or area.
 - Power at ss and ff, and power at iref of 160 nA and 240 nA.
@@ -865,7 +981,8 @@ No run covers the following, and the datasheet gives no figure for them:
   THD are simulated without mismatch.
 - Mismatch beyond 12 samples a corner at ss and ff. Only tt has the 200-sample record.
 - Noise in the trim readings on the transistors. ngspice transients are noiseless, so the
-  reading noise and the false-reject rate come from synthetic records only.
+  false-reject rate comes from synthetic records, and the procedure with noise runs on the
+  model only.
 - The gain and the high-pass corner at the rest level after hours with settle low. Every
   small-signal figure is at the settle point, and the transients read within a second of
   settle being released.

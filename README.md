@@ -74,7 +74,8 @@ trim rows give the worst of 12 fixed-seed mismatch samples at each corner.
 | Settle point move, tolerances 1000 times tighter (own row) | at most 2 mV | 0 mV | 0 mV | 0.001 mV | op_point |
 | Settle point move, MIM series resistance ten times (own row) | at most 2 mV | 0 mV | 0 mV | 0.001 mV | op_point |
 | Rest level of ap - vx with settle low (printed) | | -130 mV | -66 mV | -38 mV | op_point |
-| Model's common-mode gain per step | within 10 % | not built | | | model |
+| Model's common-mode gain per step against the transistors, codes 144 to 176 | within 10 % | 0.21 % | 0.14 % | 0.41 % | model |
+| THD, 4 mVpp, from the model (stretch) | at most 1 % | 0.19 % | 0.045 % | 0.44 % | model |
 
 The smallest margins are the gain at ff (0.65 dB from 39 dB), THD at 1 Hz at ff (0.68 %
 against 1 %) and the noise at ff (0.97 uVrms). Every mismatch sample lands on its swept
@@ -104,6 +105,8 @@ Two sweeps run by hand and outside CI, with three ngspice processes at a time:
 ```
 make crossings   # each block's shortest bench and the THD bench at the crossings of the ranges
 make mismatch    # the trim bench on 200 fixed-seed mismatch samples at tt (SAMPLES=N for fewer)
+make records     # the model bench at tt, ss and ff with the model's long records
+make plots       # the datasheet's plots in doc/ from those records (installs matplotlib)
 ```
 
 The project needs these tools on the machine:
@@ -113,6 +116,7 @@ The project needs these tools on the machine:
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 (for layout/draw.py and the kit's DRC deck) and Magic with netgen (for
   signoff's LVS and extraction).
+- Icarus Verilog 13 (iverilog and vvp), for the real-number model.
 - Python 3.11 and GNU make.
 
 ## Ports
@@ -212,15 +216,29 @@ the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/l
   Every code equals the swept optimum. The CMRR after trim is set by the rounding of the null
   to a whole code (worst 84.3 dB, at ss).
 
+- The real-number model is model/clair_amp.sv, with its testbench model/clair_amp_tb.sv and
+  its parameter fit model/fit.py. The model bench (benches/model_bench.py) simulates the
+  blocks on the extracted core at each corner, writes the model's parameters into its run
+  folder, runs the model in Icarus and runs the whole amplifier's own ac, noise and 50 Hz
+  common-mode analyses beside it. The main figure is the signed in-phase common-mode gain per
+  step between codes 144 and 176, both on one side of the null, and the model comes within
+  0.21, 0.14 and 0.41 % of the transistors at tt, ss and ff. doc/datasheet.rst compares the
+  rest, and doc/failures.rst keeps what the first fits got wrong. The records too long for CI
+  (THD over amplitude, the common-mode gain at every code, the procedure with the model's
+  noise, and ap over a day after a common-mode step) run with `make records`.
+
 ## Status
 
 signoff/pending lists every row and part that is not met or not built yet, with its reason, and
 CI prints it. In short: every locked row is met at tt, ss and ff with the OTA, the bias and the
 pseudo-resistors extracted from their layouts, with the trim rows on 12 mismatch samples a
-corner, and the 4 mVpp linear range holds there. The three drawn cells pass DRC, LVS and
-their own rows, and their two planted faults are caught. The real-number model (and with it
-model_cm_step), the trim-bus and procedure faults and the datasheet are not built, and the
-day-long recovery after a common-mode step waits for the model's records.
+corner, and the 4 mVpp linear range holds there. The model agrees with the transistors on its
+common-mode step at every corner. The three drawn cells pass DRC, LVS and their own rows.
+Six planted faults are listed and caught in CI: the pseudo-resistor's gate strap (f_hp of the
+pseudo cell), the missing substrate tie (LU.b), the trim bus wired in reversed order
+(model_cm_step), and a swapped sign, a factor of 2 and a dropped reading in trim/procedure.py
+(tests/test_procedure.py). What stays open is the leakage match of the two settle switches,
+which no model on this kit can show. doc/datasheet.rst is the datasheet.
 doc/design_review.rst holds the reviews of the plan, doc/failures.rst the design failures,
 and doc/crossings.rst the crossings and the mismatch record.
 
@@ -230,9 +248,10 @@ and doc/crossings.rst the crossings and the mismatch record.
 |---|---|
 | ip/ | one leaf cell a file, and the top clair_amp.sp, which wires them |
 | layout/ | draw.py, the KLayout script that draws clair_ota, clair_bias and clair_pseudo |
-| benches/ | ngspice decks, the trim bench and the bench fixture |
+| benches/ | ngspice decks, the trim and model benches and the bench fixture |
 | trim/ | production trim procedure |
 | signoff/ | clair.toml, the locked clair.limits.toml, one configuration per drawn cell, and pending |
+| model/ | the real-number model, its testbench and its parameter fit |
 | sweeps/ | the crossing corners and the mismatch record |
-| tests/ | unit tests of the procedure and the trim benches |
-| doc/ | design review, failure notes, crossings and mismatch record, pictures of the layout |
+| tests/ | unit tests of the procedure, the benches, the model and the plots, and the planted faults |
+| doc/ | datasheet and its plot script, design review, failure notes, crossings and mismatch record, plots and pictures of the layout |
