@@ -88,6 +88,20 @@ def complex_lines(label, expression):
             f'echo "{label}_re = $&{label}_re"', f'echo "{label}_im = $&{label}_im"']
 
 
+def deck_head(title, header, netlist, vdd):
+    """Title, models and cells, supply, reference and the bias cell that makes vx."""
+    return f"""CLAIR model bench, {title}
+.include {header}
+.include {netlist}
+.option itl1=500
+
+vdd vdd 0 {vdd}
+vcm vcm 0 {{vcm}}
+iref iref 0 {IREF:g}
+rref iref 0 1g
+xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias"""
+
+
 def blocks_deck(header, netlist, sizes, vdd):
     """OTA with its bias in two copies, the divider,
     a second bias cell and one cap_cmim of each size used, every source a probe that alter
@@ -153,16 +167,7 @@ def blocks_deck(header, netlist, sizes, vdd):
         f"dc vshift {-SHIFT_SPAN:g} {SHIFT_SPAN:g} 0.01",
         "wrdata ota_transfer.txt v(out1) v(ap1)-v(an1)",
     ]
-    return f"""CLAIR model bench, blocks
-.include {header}
-.include {netlist}
-.option itl1=500
-
-vdd vdd 0 {vdd}
-vcm vcm 0 {{vcm}}
-iref iref 0 {IREF:g}
-rref iref 0 1g
-xbias vdd 0 iref vcm {ota_nodes} vx clair_bias
+    return f"""{deck_head("blocks", header, netlist, vdd)}
 * vx is held at ac ground here, because open loop the OTA's output would move it through
 * the divider. Its own output admittance is measured on a second bias cell below.
 cvx vx 0 1
@@ -232,16 +237,7 @@ def pseudo_deck(header, netlist, vdd):
         f"dc vps_ap {-IV_SPAN:g} {IV_SPAN:g} 0.01",
         "wrdata pseudo_iv.txt -i(vps_ap)",
     ]
-    return f"""CLAIR model bench, pseudo-resistors
-.include {header}
-.include {netlist}
-.option itl1=500
-
-vdd vdd 0 {vdd}
-vcm vcm 0 {{vcm}}
-iref iref 0 {IREF:g}
-rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
+    return f"""{deck_head("pseudo-resistors", header, netlist, vdd)}
 
 xpseudo pap vx pan vx psettle 0 clair_pseudo
 vps_settle psettle 0 dc 0
