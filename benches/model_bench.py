@@ -115,7 +115,6 @@ def blocks_deck(header, netlist, sizes, vdd):
         "set num_threads=1",
         "op",
         "let rest_v = v(out1)", 'echo "rest_v = $&rest_v"',
-        "let vx_v = v(vx)", 'echo "vx_v = $&vx_v"',
 
         "* differential gain, transconductance and follower",
         "alter vin1 ac=1", "alter vin2 ac=1",
@@ -148,7 +147,6 @@ def blocks_deck(header, netlist, sizes, vdd):
         *[f"alter vcap{index} ac=1" for index in range(len(sizes))],
         "ac lin 1 1 1",
         *complex_lines("ydiv", "-i(vdiv)"),
-        *complex_lines("divider_tap", "v(dfa)"),
         *complex_lines("yvx_1hz", "-i(vxprobe)"),
         f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
         *complex_lines("yvx", "-i(vxprobe)"),

@@ -95,8 +95,8 @@ def band_rms(frequencies, densities, low, high):
 
 
 def impulse_response(times, values, area):
-    """Transfer function from an impulse of the given area (V s) at the record's first
-    point, with the output's value before it taken as rest. Returns (frequencies, gains)."""
+    """Transfer function from an impulse of the given area (V s) one step after the record's
+    first point, which is taken as rest. Returns (frequencies, gains)."""
     values = np.asarray(values, dtype=float)
     step = _uniform_step(times)
     if area == 0:

@@ -1,13 +1,10 @@
 // CLAIR real-number model
 //
-// A fixed-step model of the capacitive-feedback amplifier at STEP_US. The differential
-// input, with the input-referred noise added, passes a one-pole high-pass at F_HP and a
-// one-pole low-pass at F_LP with midband gain GAIN. The common mode adds an in-phase gain
-// that is linear in the trim code and a quadrature gain that falls as 1/f, and the output
-// compresses as a tanh of its swing about the middle of its range, which lies above rest.
-// Settle high ties ap and an to their DC levels, which empties the high-pass states. The
-// input node ap is also kept as its own state, offset from vx, for the slow return after a
-// common-mode step, through the pseudo-resistor's measured current law.
+// The differential input, with the input-referred noise added, passes a one-pole high-pass
+// at F_HP and a one-pole low-pass at F_LP with midband gain GAIN. The common mode adds an
+// in-phase gain that is linear in the trim code and a quadrature gain that falls as 1/f, and
+// the output compresses as a tanh about a fitted centre above rest. Settle high loads the
+// high-pass states with the present input, so the output returns to rest.
 
 `timescale 1us / 1ns
 
@@ -70,7 +67,7 @@ module clair_amp #(
     real linear, filtered;
     integer seed_state;
 
-    // Gaussian samples by Box-Muller from the seeded uniform generator
+    // Box-Muller Gaussian pairs
     function automatic real uniform();
         uniform = ($unsigned($random(seed_state)) + 0.5) / 4294967296.0;
     endfunction
@@ -94,14 +91,14 @@ module clair_amp #(
                              + PSEUDO_SCALE / PSEUDO_VOLTAGE * $exp(voltage / PSEUDO_VOLTAGE);
     endfunction
 
-    // Pole a of y = a y + (1 - a) x with |H| = 1/sqrt(2) at angle theta
+    // Low-pass pole at 3 dB
     function automatic real lp_pole(input real theta);
         real b;
         b = 2.0 - $cos(theta);
         lp_pole = b - $sqrt(b * b - 1.0);
     endfunction
 
-    // Unity slope at rest, and zero there
+    // Unity-slope compression
     function automatic real compress(input real ideal);
         real scale;
         scale = $cosh(SWING_CENTRE / SWING);
@@ -118,10 +115,10 @@ module clair_amp #(
             lp_alpha = 1.0 - lp_pole(2.0 * PI * F_LP * STEP);
         else
             lp_alpha = 1.0;
-        // a white sequence of sigma s has a one-sided density of 2 T s^2
+        // White drive sigma
         white_sigma = NOISE_WHITE / $sqrt(2.0 * STEP);
 
-        // Sections y = a_p y + g (x - a_z x'), matched to their poles and zeros, unity at DC
+        // Flicker sections
         shaping_power = 1.0;
         for (int k = 0; k < SECTIONS; k++) begin
             real pole, zero;
@@ -172,6 +169,8 @@ module clair_amp #(
         end
 
         // Input node ap
+        // ap is kept as its own state, offset from vx, for its slow return after a
+        // common-mode step through the pseudo-resistor's measured current law.
         // C AP dV = C1p d(common) - I(V) dt, by backward Euler with Newton steps, because at
         // a long step the element's forward conduction is far faster than the step.
         if (settle)

@@ -1,4 +1,4 @@
-// CLAIR model testbench: tones, an impulse, noise or a code sweep, recorded to a file
+// CLAIR model testbench
 
 `timescale 1us / 1ns
 
@@ -54,11 +54,11 @@ module clair_amp_tb;
     integer handle;
     longint step_index;
 
-    // Inputs for the model's step at step_index, set just before it; out just after
+    // Inputs set before each step, out read after
     task automatic run(input real seconds, input integer write_code, input bit write);
         longint steps;
         real time_s, phase;
-        steps = longint'(seconds / (STEP_US * 1e-6) + 0.5);
+        steps = longint'(seconds / (STEP_US * 1e-6));
         for (longint k = 0; k < steps; k++) begin
             step_index++;
             time_s = step_index * STEP_US * 1e-6;

@@ -8,7 +8,6 @@ import numpy as np
 CM_FREQUENCY = 50.0
 MID_CODE = 128
 STEP_CODES = (144, 176)
-BOLTZMANN = 1.380649e-23
 
 
 class FitError(ValueError):
@@ -211,11 +210,6 @@ def noise_fit(frequencies, densities, low=0.5, high=1e3):
     return math.sqrt(white_power), float(flicker)
 
 
-def noise_rms(white, flicker, low=0.5, high=1e3):
-    """rms of density^2 = white^2 + flicker/f from low to high."""
-    return math.sqrt(white ** 2 * (high - low) + flicker * math.log(high / low))
-
-
 def compression(swing, centre, ideal):
     """out - rest for an ideal output, a tanh of half-width swing about a centre that lies
     centre above rest, scaled to unity slope at rest."""
@@ -342,34 +336,44 @@ def model_parameters(network, capacitance, blocks, replica, noise_frequencies, n
         "CM_MID": mid.real, "CM_STEP": step, "CM_QUADRATURE": mid.imag, "F_CM": CM_FREQUENCY,
         "NOISE_WHITE": white, "NOISE_FLICKER": flicker,
         "OUT_REST": blocks["rest"], "SWING": swing, "SWING_CENTRE": centre,
-    }, {"compression_slope": slope, "noise_referral": referral,
-        "loop_gain": abs(blocks["gain_1hz"]) * mid_caps["cfn"] / total_n}
+    }, {"loop_gain": abs(blocks["gain_1hz"]) * mid_caps["cfn"] / total_n}
 
 
-def pseudo_law(voltages, currents, linear=(-0.2, 0.05), forward_from=0.2):
+def pseudo_law(voltages, currents, span=0.1, forward_from=0.2):
     """PSEUDO_LEAK + PSEUDO_SLOPE V + PSEUDO_SCALE (exp(V / PSEUDO_VOLTAGE) - 1), the element's
     current from a DC sweep of its drain about its source.
 
     The forward exponential is fitted first to the log of the current above forward_from,
-    where it is all there is, and the leak and slope then to what is left over the linear
-    range, which holds the rest level where the current is zero."""
+    where it is all there is. The slope is then fitted to what is left within span of the
+    sweep's own zero crossing, the rest level, and the leak is set so that the law crosses
+    zero exactly there."""
     voltages = np.asarray(voltages, dtype=float)
     currents = np.asarray(currents, dtype=float)
     forward = voltages >= forward_from
-    middle = (voltages >= linear[0]) & (voltages <= linear[1])
-    if middle.sum() < 5 or forward.sum() < 5:
-        raise FitError("the element's sweep has too few points")
+    if forward.sum() < 5:
+        raise FitError("the element's sweep has too few forward points")
     if np.any(currents[forward] <= 0):
         raise FitError(f"the element does not conduct forward above {forward_from:g} V")
     inverse, log_scale = np.polyfit(voltages[forward], np.log(currents[forward]), 1)
     if not 1 / 0.2 < inverse < 1 / 0.005:
         raise FitError(f"the element's forward slope is {1 / inverse:g} V")
     scale = math.exp(log_scale)
-    rest = currents[middle] - scale * (np.exp(voltages[middle] * inverse) - 1)
-    slope, leak = np.polyfit(voltages[middle], rest, 1)
+
+    crossings = np.nonzero((currents[:-1] < 0) & (currents[1:] >= 0))[0]
+    if crossings.size != 1:
+        raise FitError(f"the element's current crosses zero {crossings.size} times, not once")
+    index = crossings[0]
+    rest = float(voltages[index] - currents[index] * (voltages[index + 1] - voltages[index])
+                 / (currents[index + 1] - currents[index]))
+    window = np.abs(voltages - rest) <= span
+    if window.sum() < 5:
+        raise FitError("the element's sweep has too few points about its rest level")
+    excess = currents[window] - scale * (np.exp(voltages[window] * inverse) - 1)
+    slope = float(np.polyfit(voltages[window], excess, 1)[0])
     if slope <= 0:
-        raise FitError(f"the element's conductance about zero is {slope:g} S")
-    return {"PSEUDO_LEAK": float(leak), "PSEUDO_SLOPE": float(slope),
+        raise FitError(f"the element's conductance about rest is {slope:g} S")
+    leak = -slope * rest - scale * (math.exp(rest * inverse) - 1)
+    return {"PSEUDO_LEAK": float(leak), "PSEUDO_SLOPE": slope,
             "PSEUDO_SCALE": scale, "PSEUDO_VOLTAGE": float(1 / inverse)}
 
 

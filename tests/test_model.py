@@ -132,8 +132,6 @@ def test_noise_fit_known_answer():
     fitted_white, fitted_flicker = fit.noise_fit(frequencies, densities, 0.5, 1e4)
     assert fitted_white == pytest.approx(white, rel=1e-6)
     assert fitted_flicker == pytest.approx(flicker, rel=1e-6)
-    assert fit.noise_rms(white, flicker) == pytest.approx(
-        math.sqrt(white ** 2 * 999.5 + flicker * math.log(2000)), rel=1e-12)
 
 
 def test_noise_fit_refuses_a_rising_density():
@@ -304,13 +302,29 @@ def test_pseudo_law_known_answer():
     assert fitted["PSEUDO_VOLTAGE"] == pytest.approx(0.026, rel=0.01)
     assert fitted["PSEUDO_SLOPE"] == pytest.approx(3e-15, rel=0.05)
     rest = -fitted["PSEUDO_LEAK"] / fitted["PSEUDO_SLOPE"]
-    assert rest == pytest.approx(-4e-16 / 3e-15, abs=0.005)
+    assert rest == pytest.approx(-4e-16 / 3e-15, abs=0.002)
+
+
+def test_pseudo_law_crosses_zero_where_the_sweep_does():
+    voltages = np.linspace(-0.35, 0.35, 71)
+    currents = 1e-15 * np.sinh((voltages + 0.04) / 0.05) + 3e-17 * np.exp(voltages / 0.026)
+    fitted = fit.pseudo_law(voltages, currents)
+    law = (fitted["PSEUDO_LEAK"] + fitted["PSEUDO_SLOPE"] * voltages
+           + fitted["PSEUDO_SCALE"] * (np.exp(voltages / fitted["PSEUDO_VOLTAGE"]) - 1))
+    zero = np.interp(0, law, voltages)
+    assert zero == pytest.approx(np.interp(0, currents, voltages), abs=1e-3)
 
 
 def test_pseudo_law_refuses_an_element_that_does_not_conduct():
     voltages = np.linspace(-0.35, 0.35, 71)
     with pytest.raises(fit.FitError):
         fit.pseudo_law(voltages, 2e-15 * voltages)
+
+
+def test_pseudo_law_refuses_a_current_that_never_crosses_zero():
+    voltages = np.linspace(-0.35, 0.35, 71)
+    with pytest.raises(fit.FitError):
+        fit.pseudo_law(voltages, 1e-16 + 3e-17 * np.exp(voltages / 0.026))
 
 
 def test_model_ap_returns_to_its_rest_level(model_binary):
