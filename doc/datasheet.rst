@@ -6,7 +6,7 @@ SG13G2 for a wearable patch chip. Each electrode input drives 20.2 pF of MIM cap
 into one input node of an OTA, and 200 fF (Cf) closes the loop, so the midband gain is C1/Cf,
 or 40 dB. The OTA is a PMOS-input current-mirror OTA with cascoded outputs, biased in weak
 inversion from a 200 nA reference current, and the whole macro draws 4.70 uW from 1.2 V at the
-typical corner (CI run at d16d224, extracted core).
+typical corner (CI run at 7c49da7, extracted core).
 
 .. code-block:: text
 
@@ -119,7 +119,7 @@ contact, C1 carries the step onto ap and an, and the pseudo-resistors (1e13 ohm 
 hours to bring them back. Meanwhile the OTA's tail can be starved. At ss on the extracted core
 with settle left low, the tail keeps 4 mV and the gain at 2 kHz falls to 29 dB from 150 ms to
 350 ms after power-up (power_up bench), and a 0.3 V common-mode step leaves the tail 1.4 mV
-(cm_range bench), both from the CI run at d16d224. On the schematic the gain at 10 Hz held at
+(cm_range bench), both from the CI run at 7c49da7. On the schematic the gain at 10 Hz held at
 39.7 dB in both cases, because the OTA's gain does not depend on its current in weak
 inversion, but its bandwidth was gone (design review, cases R4 and S1).
 
@@ -152,7 +152,7 @@ with 23 to 27 degrees of margin, and out rings (schematic, design review, case R
 With settle low, the switches' n+ junctions leak to the substrate, and over hours ap and an
 drift to a rest level below vx and fa, equal on both sides:
 
-.. list-table:: Rest level of ap - vx with settle low, op_point bench, CI run at d16d224, extracted core
+.. list-table:: Rest level of ap - vx with settle low, op_point bench, CI run at 7c49da7, extracted core
    :header-rows: 1
 
    * - tt
@@ -177,8 +177,9 @@ wire loads. The sign-off printout therefore labels these rows "on the schematic"
 rows give the worst of 12 fixed-seed mismatch samples at each corner, and the code is chosen
 at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: Locked rows of the specification, from the CI run at d16d224 (signoff run of
-   the whole amplifier), which printed the same figures as the run at e58aea6
+.. list-table:: Locked rows of the specification, from the CI run at 7c49da7 (signoff run of
+   the whole amplifier). The runs at e58aea6 and d16d224 printed the same figures for every
+   row on the transistors, and model_cm_step and thd_stretch come from the model bench
    :header-rows: 1
    :widths: 12 26 12 10 10 10 9 11
 
@@ -319,7 +320,7 @@ and area), so C1 is 2.5 % larger than a gain of 100 needs.
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase of the extracted core at tt, ss and ff, from the model bench's own run of
-   the whole amplifier (make records at 7c49da7, extracted core).
+   the whole amplifier (make records at 9bc1ca6, extracted core).
 
 Common-mode rejection and trim
 ------------------------------
@@ -329,7 +330,7 @@ with matched electrodes that start right after settle is released. The code is c
 production procedure at 27 C and 1.2 V and kept at every corner.
 
 .. list-table:: CMRR at 50 Hz, worst of 12 fixed-seed mismatch samples at each corner, CI run
-   at d16d224, extracted core
+   at 7c49da7, extracted core
    :header-rows: 1
 
    * - Figure
@@ -364,7 +365,7 @@ which moves the null by about 3, 10 and 40 steps. Extra capacitance on ap needs 
 inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in every
 case:
 
-.. list-table:: Trim with one added capacitor, trim_offset bench, CI run at d16d224, extracted
+.. list-table:: Trim with one added capacitor, trim_offset bench, CI run at 7c49da7, extracted
    core, no mismatch
    :header-rows: 1
 
@@ -491,9 +492,9 @@ Such a change strands charge on ap that decays over hours (0.66 mV on ap for a 6
 
    Model's common-mode gain at 50 Hz against trim code at tt, in phase and in quadrature, with
    the procedure's four readings and its last reading at the chosen code, the readings taken
-   with the model's noise (make records at 7c49da7, model).
+   with the model's noise (make records at 9bc1ca6, model).
 
-.. list-table:: Model's common-mode gain per trim step
+.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 7c49da7
    :header-rows: 1
 
    * - Figure
@@ -527,7 +528,7 @@ Noise
 The input-referred noise is integrated from 0.5 Hz to 1 kHz by .noise with the electrodes'
 resistors in place, at the settle point:
 
-.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, CI run at d16d224, extracted core
+.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, CI run at 7c49da7, extracted core
    :header-rows: 1
 
    * - Limit
@@ -542,7 +543,7 @@ resistors in place, at the settle point:
 .. figure:: datasheet_noise.png
 
    Input-referred noise density of the extracted core at tt, ss and ff from .noise, and of the
-   model at tt (dashed) from a Welch estimate of one 8 s record (make records at 7c49da7).
+   model at tt (dashed) from a Welch estimate of one 8 s record (make records at 9bc1ca6).
 
 Noise efficiency factor
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -553,7 +554,7 @@ We give the noise efficiency factor as
 
    \mathrm{NEF} = V_{n,\mathrm{rms}} \sqrt{\frac{2 I_\mathrm{total}}{\pi \, U_T \, 4kT \, \mathrm{BW}}}
 
-and compute it at tt from the CI run at d16d224 on the extracted core:
+and compute it at tt from the CI run at 7c49da7 on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -589,8 +590,9 @@ Most of that band's noise is flicker, so the figure above says more about the 1/
 about the current's use. From the white floor alone, with the noise bandwidth of a first-order
 roll-off, the same definition reduces to NEF = e_w sqrt(I_total / (U_T 4kT)). The white floor
 e_w is the model's, fitted to the OTA's own input noise from 0.5 Hz to 10 kHz and referred to
-the amplifier's input by the capacitive divider: 61.7 nV/rtHz at tt (model bench, CI run at
-7c49da7, block simulation of the extracted OTA). That gives a white-floor NEF of 5.9.
+the amplifier's input by the capacitive divider. It is 61.7 nV/rtHz at tt (model bench in
+the CI run at 7c49da7 and in make records at 9bc1ca6, block simulation of the extracted
+OTA). That gives a white-floor NEF of 5.9.
 
 Linear range
 ------------
@@ -599,7 +601,7 @@ At 4 mVpp the output swings 0.4 Vpp around its DC level of about 0.5 V, and Rn s
 25 mV on fa.
 The THD rows run on the transistors:
 
-.. list-table:: THD for a 4 mVpp differential input, thd bench, CI run at d16d224, extracted core
+.. list-table:: THD for a 4 mVpp differential input, thd bench, CI run at 7c49da7, extracted core
    :header-rows: 1
 
    * - Figure
@@ -627,7 +629,7 @@ The THD rows run on the transistors:
      - 0.44 %
      - model
 
-THD at 1 Hz at ff (0.68 % against 1 %) is the smallest margin. It is above THD at 10 Hz,
+THD at 1 Hz at ff (0.68 % against 1 %) is the tightest of the THD rows. It is above THD at 10 Hz,
 which fits Rn conducting more at the settle point than at rest, but no run separates that
 from other causes. Rn also rectifies the 25 mV on fa, and the DC shift that this builds at out
 (upward, up to 20 mV at ff) settles over 61 s to half an hour, far longer than the thd bench
@@ -636,7 +638,7 @@ from other causes. Rn also rectifies the 25 mV on fa, and the DC shift that this
 .. figure:: datasheet_thd.png
 
    Model's THD against differential input amplitude at tt, ss and ff, with the
-   specification's 1 % limit (make records at 7c49da7, model). The model's compression is
+   specification's 1 % limit (make records at 9bc1ca6, model). The model's compression is
    fitted over the 0.2 V either side of rest that 4 mVpp reaches, so the curve stops there.
 
 Power
@@ -646,7 +648,7 @@ The power row is the mean supply power at idle from 10 ms to 30 ms after settle 
 with the bias and the reference current included. The specification limits it at tt only, so the power
 bench is not run at ss and ff.
 
-.. list-table:: Power, power bench, CI run at d16d224, extracted core
+.. list-table:: Power, power bench, CI run at 7c49da7, extracted core
    :header-rows: 1
 
    * - Figure
@@ -684,9 +686,9 @@ out and vx) give the gain, both corners, the common-mode gains and the noise's r
 the input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
 common-mode analyses side by side.
 
-.. list-table:: Model against the transistors. Model bench in the CI run at 7c49da7 (same
-   figures from make records at 7c49da7). Transistor figures are the whole amplifier on the
-   extracted core, in the same run
+.. list-table:: Model against the transistors. Model bench, make records at 9bc1ca6, which
+   runs the figures of the CI bench and the records. Transistor figures are the whole
+   amplifier on the extracted core, in the same run
    :header-rows: 1
 
    * - Figure
@@ -718,11 +720,11 @@ common-mode analyses side by side.
      - 4.82 kHz
      - 4.75 kHz
    * - Input noise, 0.5 Hz to 1 kHz
-     - 4.23 uVrms
+     - 4.31 uVrms
      - 4.57 uVrms
-     - 4.08 uVrms
+     - 4.16 uVrms
      - 4.38 uVrms
-     - 4.59 uVrms
+     - 4.68 uVrms
      - 5.03 uVrms
    * - THD, 4 mVpp at 10 Hz
      - 0.19 %
@@ -754,7 +756,8 @@ common-mode analyses side by side.
      - 0.00045
 
 The model's gain and low-pass corner are read from its impulse response, its noise from an
-8 s record, its THD from a 4 mVpp tone and its common-mode gains from 50 Hz tones. Its
+8 s record (about 2 % of scatter from record to record, as a seeded record one step longer
+showed), its THD from a 4 mVpp tone and its common-mode gains from 50 Hz tones. Its
 high-pass corner lies far below what a record can resolve, so it is the corner of the node
 equations that set the model's pole. The transistors' THD is the thd bench's, in the same run.
 
@@ -768,7 +771,7 @@ Records through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 make records runs the model bench at each corner with the records that are too long for CI
-(make records at 7c49da7):
+(make records at 9bc1ca6):
 
 .. list-table:: Records through the model
    :header-rows: 1
@@ -777,24 +780,25 @@ make records runs the model bench at each corner with the records that are too l
      - tt
      - ss
      - ff
-   * - Production procedure with the model's noise: null, code
-     - 127.78, 128
-     - 127.50, 127
-     - 127.82, 128
+   * - Production procedure with the model's noise, null and code
+     - 127.81, 128
+     - 127.52, 128
+     - 127.85, 128
    * - Swept optimum over 256 codes, and the procedure's landing
      - 128, 0 steps
-     - 128, 1 step
      - 128, 0 steps
-   * - ap - vx after a 0.3 V common-mode step with settle low: 0.1 s, 1 hour, 1 day later
-     - 279, -7, -128 mV
-     - 290, 82, -65 mV
-     - 233, -25, -25 mV
+     - 128, 0 steps
+   * - ap - vx after a 0.3 V common-mode step with settle low, 0.1 s, 1 hour and 1 day later
+     - 285, -12, -130 mV
+     - 291, 82, -66 mV
+     - 253, -38, -38 mV
 
-At ss the model's null sits at 127.50, on the rounding boundary, and the procedure's noisy
-readings round it to 127 against a swept optimum of 128, which is within the one step that
-the specification allows. After a common-mode step, ap returns fast while the element
-conducts forward and then settles on the rest level over hours, which agrees with the rest
-level that the op_point bench finds on the extracted core (-130, -66 and -38 mV). These
+At ss the model's null sits at 127.52, close to the rounding boundary. An earlier records run
+with a record one step longer (make records at 7c49da7) read it at 127.50 and rounded it to
+127 against a swept optimum of 128, which is within the one step that the specification
+allows. After a common-mode step, ap returns fast while the element conducts forward and
+then settles over hours on the rest level of the element's own current law, which is where
+the op_point bench finds it on the extracted core (-130, -66 and -38 mV). These
 records cover what the model carries. The OTA's tail during the step, which the model does
 not carry, is in the settle sequence above.
 
@@ -807,7 +811,7 @@ interdigitated and common-centroid over four rows, and the two pseudo-resistor s
 mirror images, so the extracted loads on ap and an are equal. Every nmos row has its own
 substrate tie strip (latch-up rule LU.b).
 
-.. list-table:: Drawn cells, CI run at d16d224, each on its own extracted netlist
+.. list-table:: Drawn cells, CI run at 7c49da7, each on its own extracted netlist
    :header-rows: 1
 
    * - Cell

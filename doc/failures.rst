@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what failed, the cause, the fix and the run that shows the fix. Every
-figure here comes from an ngspice run on the schematic.
+Each entry gives what failed, the cause, the fix and the run that shows the fix. Each entry
+says whether its figures come from the schematic, the extracted core or the model.
 
 Trim unit below the kit's smallest MIM
 --------------------------------------
@@ -150,7 +150,8 @@ the 0.3 V common-mode step, which rose in 1 us. The step now rises in 10 us, sti
 faster than the electrodes' 2.4 ms time constant. On the extracted core it failed again at the
 step, and the step now rises in 100 us. The third run of that bench, which followed ap for a
 day after the step with settle low, did not finish in 17 minutes of CPU at ss on the extracted
-core and was taken out (signoff/pending, cm_recovery). Shown by the cm_range bench at ss.
+core and was taken out. The model now carries that record (datasheet, Records through the
+model). Shown by the cm_range bench at ss.
 
 Operating point of ap and an not found on mismatch samples and on the extracted core
 ------------------------------------------------------------------------------------
@@ -200,20 +201,21 @@ With the extracted clair_bias, the 0.24 V step of the ota bench's supply sweep (
 the open-loop copy's 1e12 H choke is in the same deck. The sweep now takes 20 mV steps, and
 the start-up runs in its own deck (benches/startup.sp). Shown by ota and startup at ss.
 
-Model's high-pass corner twice the transistors'
------------------------------------------------
+Model's high-pass corner well above the transistors'
+----------------------------------------------------
 The first parameter fit put the model's high-pass corner at 3.5e-4 Hz at tt against the
 transistors' 2.2e-4 Hz, and a second cut at 6.7e-4 Hz. Two couplings were missing. The OTA's
-follower drives the 4 Mohm divider, and the block deck had measured its gain unloaded. The
+follower drives the divider (3.5 and 0.5 Mohm drawn, 4.8 Mohm in all at tt in the kit's rhigh
+model), and the block deck had measured its gain unloaded. The
 bias cell's vx output has an admittance of about 1 uS, so the divider's signal current moves
 vx by about 15 % of out in the amplifier, and vx reaches ap through Rp as positive feedback.
 In the block deck the divider on fb had also moved the shared vx open loop. The block deck
 now loads the follower with the divider, holds vx at ac ground for the OTA copies, measures
 the bias cell's vx admittance on a second bias cell, and the model's node equations carry vx
 as a fourth node. The corner is then 2.7e-4 Hz at tt, 1.5e-4 Hz at ss and 5.1e-3 Hz at ff,
-against 2.2e-4, 1.3e-4 and 5.0e-3 Hz on the transistors (signoff sim of the model bench,
-extracted core). The 23 % left at tt is not explained, and the row is printed only. Shown by
-the model bench at tt, ss and ff.
+against 2.2e-4, 1.3e-4 and 5.0e-3 Hz on the transistors (model bench in the CI run at
+7c49da7, model against extracted core). We have not found why the model stays 23 % high at
+tt, and the row is printed only. Shown by the model bench at tt, ss and ff.
 
 Divider on the follower stops the block deck's operating point at ss
 --------------------------------------------------------------------
@@ -233,8 +235,20 @@ amplitude therefore stops at 4 mVpp. Shown by the model bench at tt and ff.
 
 Model's gain read half from its impulse
 ---------------------------------------
-The impulse run first started its record on the impulse's own step, so the response's first
-point was taken as rest and the gain read 34 dB at tt. The record now starts one step before
-the impulse. The model's low-pass pole is also placed so that the discrete filter is 3 dB down
+The model's testbench rounded every wait and record to whole steps twice, so each ran one
+step long. The impulse run's record then began one step after the impulse, the response's
+largest sample was lost, and the gain read 34 dB at tt (model). A wait one step shorter made
+the record begin on the impulse's own step, which reads right, because taking that point as
+rest moves only the DC bin. The testbench now rounds once, and the record begins one step
+before the impulse, as the bench intends. The model's low-pass pole is also placed so that the discrete filter is 3 dB down
 at the fitted corner, because the plain exp(-2 pi f T) pole reads 3.5 % high at 5 kHz with a
 20 us step. Shown by tests/test_model.py (impulse response of one pole).
+
+Model's rest level at ff off by a third
+---------------------------------------
+The pseudo-resistor's current law was first fitted with a straight line from -0.2 V to
+0.05 V about vx. At ff the element's exponential already bends the current there, and the
+fitted law crossed zero at -25 mV, where the element's own sweep crosses at -38 mV, so the
+model's day-long record at ff settled 13 mV high (model). The slope is now fitted within
+0.1 V of the sweep's own zero crossing, and the leak is set so that the law crosses zero
+exactly there. Shown by tests/test_model.py and the records (make records).

@@ -46,7 +46,9 @@ of the output, so Rn, a MOS-bipolar element that conducts exponentially one way,
 ## Results
 
 All figures below come from a run of `.ci/run` (`signoff run signoff/clair.toml`) on a clean
-clone at commit e58aea6, and a second run at d16d224 printed the same figures. They are at
+clone at commit 7c49da7, which ended SIGNOFF PASS on every configuration in 1495 s. The runs
+at e58aea6 and d16d224 had printed the same figures for every row on the transistors. The
+last two rows are the model bench's, in the same run. The figures are at
 the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and
 ff (1.32 V, 70 C, bcs passives). The OTA, the bias and the
 pseudo-resistors are simulated from their extracted layouts (parasitics c). The capacitors,
@@ -80,10 +82,9 @@ trim rows give the worst of 12 fixed-seed mismatch samples at each corner.
 The smallest margins are the gain at ff (0.65 dB from 39 dB), THD at 1 Hz at ff (0.68 %
 against 1 %) and the noise at ff (0.97 uVrms). Every mismatch sample lands on its swept
 optimum, which is code 128 on every sample, because the kit's MIM mismatch leaves a
-common-mode gain well under one trim step, so the trimmed and untrimmed figures are equal. The
-200-sample run at tt (doc/crossings.rst) lands one sample one step off its optimum, within the
-specification's one step. The
-trim_offset rows give the worst of six cases with one added capacitor, without mismatch (see
+common-mode gain well under one trim step, so the trimmed and untrimmed figures are equal.
+The 200-sample run at tt (Crossings and mismatch, make mismatch at c0ca267) lands one sample
+one step off its optimum, within the specification's one step. The trim_offset rows give the worst of six cases with one added capacitor, without mismatch (see
 the design notes). The CMRR at ss is the lowest because the trim benches read right after
 settle is released, when the tail keeps only 114 mV there (design review, case K4).
 
@@ -100,7 +101,8 @@ writes build/layout/*.gds and the pictures doc/layout_*.png), because the whole 
 simulated on their extracted netlists. `make sim BENCH=ac CORNER=ff`
 runs one bench at one corner.
 
-Two sweeps run by hand and outside CI, with three ngspice processes at a time:
+These targets run by hand and outside CI. The crossings and the mismatch run take three
+ngspice processes at a time, and the records one corner after another:
 
 ```
 make crossings   # each block's shortest bench and the THD bench at the crossings of the ranges
@@ -149,21 +151,22 @@ signoff/clair.toml uses the same three extracted netlists.
 | clair_ota | 16774 um2 | no marker | match | open-loop gain, at least 59.5 dB | 69.6 dB | 71.9 dB | 64.8 dB |
 | clair_pseudo | 2575 um2 | no marker | match | element with Cfn alone, at most 0.47 Hz | 0.0031 Hz | 0.0017 Hz | 0.070 Hz |
 
-The planted faults fault_layout_tie (an ntap strip where the cascode rows need a ptap, caught
-by LU.b) and fault_pseudo_gate (the an-side element's gate strap on the settle track, caught by
-the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/layout_*.png.
+The planted faults fault_layout_tie (ntap strips where the cascode row and the level-shift
+row need a ptap, caught by LU.b) and fault_pseudo_gate (the an-side element's gate strap on
+the settle track, a circuit slip drawn into the pseudo cell and caught by the pseudo row) are
+patches in tests/faults/. Pictures of the cells are in doc/layout_*.png.
 
 ## Design notes
 
 - ap and an have no DC path but the pseudo-resistors, so after power-up or electrode contact
-  they take hours to return to vx, and meanwhile the tail can be starved (at ss on the
-  extracted core, CI run at d16d224: 4 mV of tail and 29 dB at 2 kHz after power-up with
-  settle left low, power_up bench, and 1.4 mV of tail after a 0.3 V common-mode step,
-  cm_range bench). The settle input closes two thick-oxide nmos switches (2 um by 1 um,
+  they take hours to return to vx, and meanwhile the tail can be starved. At ss on the
+  extracted core with settle left low, the tail keeps 4 mV and the gain at 2 kHz is 29 dB
+  after power-up (power_up bench), and the tail keeps 1.4 mV after a 0.3 V common-mode step
+  (cm_range bench), both in the CI run at 7c49da7. The settle input closes two thick-oxide nmos switches (2 um by 1 um,
   about 0.2 Mohm at ss) across the pseudo-resistors, ap to vx and an to fa. With settle low,
   the switches' n+ junctions leak to the substrate, and over hours ap and an drift to a rest
   level 130 mV (tt), 66 mV (ss) and 38 mV (ff) below vx and fa, equally on both sides
-  (op_point on the extracted core, CI run at d16d224). Note that the divider multiplies a
+  (op_point on the extracted core, CI run at 7c49da7). Note that the divider multiplies a
   difference between the two offsets by about 9 at out, so the two switches are drawn as
   mirror images (see the design review, case R21).
 - The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 200 um), with gate, source and
@@ -195,7 +198,7 @@ the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/l
   operating point and falls 1 us into each transient, and the 50 Hz tone is demodulated in phase
   and in quadrature after two settling periods. The swept optimum is built from code 0 and the
   eight one-bit codes, since the common-mode gain is affine in the code bits, and checked by
-  direct transients at the optimum and its neighbours (sweep_check row: within 0.014 steps in
+  direct transients at the optimum and its neighbours (the sweep_check row, within 0.014 steps in
   the CI run named under Results, 12 samples at each corner).
 - Because the mismatch samples' null sits at mid-scale, the trim_offset bench
   (benches/trim_offset_bench.py) moves it with one kit cap_cmim from ap or from an to vss. It
@@ -222,8 +225,9 @@ the pseudo row) are patches in tests/faults/. Pictures of the cells are in doc/l
   folder, runs the model in Icarus and runs the whole amplifier's own ac, noise and 50 Hz
   common-mode analyses beside it. The main figure is the signed in-phase common-mode gain per
   step between codes 144 and 176, both on one side of the null, and the model comes within
-  0.21, 0.14 and 0.41 % of the transistors at tt, ss and ff. doc/datasheet.rst compares the
-  rest, and doc/failures.rst keeps what the first fits got wrong. The records too long for CI
+  0.21, 0.14 and 0.41 % of the transistors at tt, ss and ff (CI run at 7c49da7). The
+  datasheet (Real-number model) compares the rest, and Design failures keeps what the first
+  fits got wrong. The records too long for CI
   (THD over amplitude, the common-mode gain at every code, the procedure with the model's
   noise, and ap over a day after a common-mode step) run with `make records`.
 
@@ -238,9 +242,8 @@ Six planted faults are listed and caught in CI: the pseudo-resistor's gate strap
 pseudo cell), the missing substrate tie (LU.b), the trim bus wired in reversed order
 (model_cm_step), and a swapped sign, a factor of 2 and a dropped reading in trim/procedure.py
 (tests/test_procedure.py). What stays open is the leakage match of the two settle switches,
-which no model on this kit can show. doc/datasheet.rst is the datasheet.
-doc/design_review.rst holds the reviews of the plan, doc/failures.rst the design failures,
-and doc/crossings.rst the crossings and the mismatch record.
+which no model on this kit can show. The Repository table below says where the datasheet,
+the design review, the design failures and the crossings and mismatch record are.
 
 ## Repository
 
