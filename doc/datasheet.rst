@@ -686,9 +686,9 @@ out and vx) give the gain, both corners, the common-mode gains and the noise's r
 the input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
 common-mode analyses side by side.
 
-.. list-table:: Model against the transistors. Model bench, make records at 9bc1ca6, which
-   runs the figures of the CI bench and the records. Transistor figures are the whole
-   amplifier on the extracted core, in the same run
+.. list-table:: Model against the transistors. Model bench, make records at 9bc1ca6, and the
+   CI run at 67010e2, which printed the same figures. Transistor figures are the whole
+   amplifier on the extracted core, in the same runs
    :header-rows: 1
 
    * - Figure

@@ -29,7 +29,8 @@ by an 8-bit capacitor array on the non-inverting input. It draws 4.7 uW from 1.2
 The OTA is a PMOS-input current-mirror OTA with cascoded outputs in weak inversion. Every
 device with a gate or a junction on ap or an is thick-oxide: the input pair and the two
 pseudo-resistors are sg13_hv_pmos and the two settle switches sg13_hv_nmos, because the
-thin-oxide card's gate current (25 pA for a 70 um by 1 um device at tt) would flow through the
+thin-oxide card's gate current (25 pA for a 70 um by 1 um device at tt, devices bench, CI
+run at 7c49da7) would flow through the
 pseudo-resistors and move the high-pass corner into the passband. The bias block's replica of
 the pair is thick-oxide too. Every other device is sg13_lv, and the divider is the kit's rhigh.
 
@@ -37,7 +38,8 @@ The inputs sit at vx, which the bias block builds up from vcm (vcm plus one thin
 less one pair Vsg), so vx does not follow the supply and the tail keeps its headroom at
 1.08 V. The output must sit higher, in the middle of its swing, so the feedback reaches an at
 DC through a level shift and a divider. A source follower in the OTA cell makes fb one nmos
-Vgs below out, and a divider of 3.5 Mohm and 0.5 Mohm from fb to vx feeds Rn from its tap fa.
+Vgs below out, and a divider drawn as 3.5 Mohm and 0.5 Mohm (4.8 Mohm in all at tt in the kit's rhigh
+model, model bench) from fb to vx feeds Rn from its tap fa.
 At DC the loop holds fa, and so fb, at vx, which puts out about 0.5 V (0.47 V at ff to
 0.54 V at ss) and leaves no current in the divider. At signal frequencies fa carries an eighth
 of the output, so Rn, a MOS-bipolar element that conducts exponentially one way, sees at most
@@ -46,9 +48,10 @@ of the output, so Rn, a MOS-bipolar element that conducts exponentially one way,
 ## Results
 
 All figures below come from a run of `.ci/run` (`signoff run signoff/clair.toml`) on a clean
-clone at commit 7c49da7, which ended SIGNOFF PASS on every configuration in 1495 s. The runs
-at e58aea6 and d16d224 had printed the same figures for every row on the transistors. The
-last two rows are the model bench's, in the same run. The figures are at
+clone at commit 7c49da7, which ended SIGNOFF PASS on every configuration in 1495 s. The last
+run, at 67010e2 with an empty HOME, ended SIGNOFF PASS in 1514 s and printed the same
+figures. The runs at e58aea6 and d16d224 had printed the same figures for every row on the
+transistors. The last two rows are the model bench's, in the same runs. The figures are at
 the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and
 ff (1.32 V, 70 C, bcs passives). The OTA, the bias and the
 pseudo-resistors are simulated from their extracted layouts (parasitics c). The capacitors,
