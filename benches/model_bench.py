@@ -47,7 +47,6 @@ RECOVERY_SECONDS = 86400.0
 IREF = 200e-9
 SHIFT_SPAN = 0.4
 IV_SPAN = 0.35
-CAP_PROBE_HZ = 1e3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 ERROR_PATTERN = re.compile(
     r"^(Error|ERROR)|singular matrix|Timestep too small|doAnalyses: |Transient op started|"
@@ -129,7 +128,7 @@ def blocks_deck(header, netlist, sizes, vdd):
         "alter vin1 ac=0", "alter vin2 ac=0", "alter vprobe ac=1",
         "ac lin 1 10 10",
         *complex_lines("yout_10hz", "-i(vprobe)"),
-        "ac lin 1 10k 10k",
+        f"ac lin 1 {fit.OUTPUT_PROBE_HZ:g} {fit.OUTPUT_PROBE_HZ:g}",
         *complex_lines("yout_10khz", "-i(vprobe)"),
 
         "* common-mode drive of both inputs",
@@ -137,7 +136,7 @@ def blocks_deck(header, netlist, sizes, vdd):
         "alter vin1 ac=1", "alter van1 ac=1", "alter vin2 ac=1", "alter van2 ac=1",
         "ac lin 1 50 50",
         *complex_lines("gmc", "i(vprobe)"),
-        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        f"ac lin 1 {fit.PROBE_HZ:g} {fit.PROBE_HZ:g}",
         *complex_lines("yin_p", "-i(vin2)"),
         *complex_lines("yin_n", "-i(van2)"),
         "alter vin1 ac=0", "alter van1 ac=0", "alter vin2 ac=0", "alter van2 ac=0",
@@ -148,7 +147,7 @@ def blocks_deck(header, netlist, sizes, vdd):
         "ac lin 1 1 1",
         *complex_lines("ydiv", "-i(vdiv)"),
         *complex_lines("yvx_1hz", "-i(vxprobe)"),
-        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        f"ac lin 1 {fit.PROBE_HZ:g} {fit.PROBE_HZ:g}",
         *complex_lines("yvx", "-i(vxprobe)"),
         *sum((complex_lines(f"ycap{index}", f"-i(vcap{index})") for index in range(len(sizes))),
              []),
@@ -224,12 +223,12 @@ def pseudo_deck(header, netlist, vdd):
         "alter vps_ap ac=1",
         "ac lin 1 1 1",
         *complex_lines("yps_p_low", "-i(vps_ap)"),
-        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        f"ac lin 1 {fit.PROBE_HZ:g} {fit.PROBE_HZ:g}",
         *complex_lines("yps_p", "-i(vps_ap)"),
         "alter vps_ap ac=0", "alter vps_an ac=1",
         "ac lin 1 1 1",
         *complex_lines("yps_n_low", "-i(vps_an)"),
-        f"ac lin 1 {CAP_PROBE_HZ:g} {CAP_PROBE_HZ:g}",
+        f"ac lin 1 {fit.PROBE_HZ:g} {fit.PROBE_HZ:g}",
         *complex_lines("yps_n", "-i(vps_an)"),
         "alter vps_an ac=0",
         f"dc vps_ap {-IV_SPAN:g} {IV_SPAN:g} 0.01",
@@ -490,6 +489,8 @@ def main():
         require(amp, ["amp_gain_db", "amp_f_hp_hz", "amp_f_lp_hz", "amp_noise_uv"]
                 + [f"amp_cm_{code}_{part}" for code in (fit.MID_CODE, *fit.STEP_CODES)
                    for part in ("re", "im")], amp_path.name)
+        amp_ac = read_columns(run_dir / "amp_ac.txt", 2)
+        amp_noise_frequency, amp_noise_density = read_columns(run_dir / "amp_noise.txt", 1)
 
         # Parameters
         blocks, capacitance = fit.block_figures(values, sizes, LOAD_CAPACITANCE)
@@ -550,10 +551,7 @@ def main():
     }
 
     # Records for the datasheet
-    ac_frequency, ac_gain, ac_phase = read_columns(run_dir / "amp_ac.txt", 2)
-    write_csv(run_dir / "amp_ac.csv", ("frequency_hz", "gain_db", "phase_deg"),
-              zip(ac_frequency, ac_gain, ac_phase))
-    amp_noise_frequency, amp_noise_density = read_columns(run_dir / "amp_noise.txt", 1)
+    write_csv(run_dir / "amp_ac.csv", ("frequency_hz", "gain_db", "phase_deg"), zip(*amp_ac))
     write_csv(run_dir / "amp_noise.csv", ("frequency_hz", "density_nv_rthz"),
               zip(amp_noise_frequency, amp_noise_density * 1e9))
     band = (noise_spectrum[0] >= 0.5) & (noise_spectrum[0] <= 1e3)

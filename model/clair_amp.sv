@@ -65,6 +65,7 @@ module clair_amp #(
     real common_last;
     real ap_offset;                      // ap - vx
     real linear, filtered;
+    real compress_gain, compress_offset;
     integer seed_state;
 
     // Box-Muller Gaussian pairs
@@ -100,10 +101,7 @@ module clair_amp #(
 
     // Unity-slope compression
     function automatic real compress(input real ideal);
-        real scale;
-        scale = $cosh(SWING_CENTRE / SWING);
-        compress = SWING * scale * scale
-                   * ($tanh((ideal - SWING_CENTRE) / SWING) + $tanh(SWING_CENTRE / SWING));
+        compress = compress_gain * ($tanh((ideal - SWING_CENTRE) / SWING) + compress_offset);
     endfunction
 
     initial begin
@@ -115,6 +113,9 @@ module clair_amp #(
             lp_alpha = 1.0 - lp_pole(2.0 * PI * F_LP * STEP);
         else
             lp_alpha = 1.0;
+        compress_gain = SWING * $cosh(SWING_CENTRE / SWING) * $cosh(SWING_CENTRE / SWING);
+        compress_offset = $tanh(SWING_CENTRE / SWING);
+
         // White drive sigma
         white_sigma = NOISE_WHITE / $sqrt(2.0 * STEP);
 

@@ -56,20 +56,21 @@ module clair_amp_tb;
 
     // Inputs set before each step, out read after
     task automatic run(input real seconds, input integer write_code, input bit write);
-        longint steps;
-        real time_s, phase;
+        longint steps, impulse_index;
+        real time_s, tone;
         steps = longint'(seconds / (STEP_US * 1e-6));
+        impulse_index = longint'(impulse_s / (STEP_US * 1e-6));
         for (longint k = 0; k < steps; k++) begin
             step_index++;
             time_s = step_index * STEP_US * 1e-6;
-            phase = 2.0 * PI * frequency * time_s;
-            inp = vcm + common * $sin(phase) + 0.5 * differential * $sin(phase);
-            inn = vcm + common * $sin(phase) - 0.5 * differential * $sin(phase);
+            tone = $sin(2.0 * PI * frequency * time_s);
+            inp = vcm + common * tone + 0.5 * differential * tone;
+            inn = vcm + common * tone - 0.5 * differential * tone;
             if (time_s >= step_s) begin
                 inp += step;
                 inn += step;
             end
-            if (impulse != 0.0 && step_index == longint'(impulse_s / (STEP_US * 1e-6))) begin
+            if (impulse != 0.0 && step_index == impulse_index) begin
                 inp += 0.5 * impulse;
                 inn -= 0.5 * impulse;
             end

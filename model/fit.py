@@ -2,10 +2,15 @@
 
 import math
 import re
+from decimal import Decimal, InvalidOperation
 
 import numpy as np
 
 CM_FREQUENCY = 50.0
+
+# Probe frequencies of the blocks deck: capacitances, and the OTA's output capacitance
+PROBE_HZ = 1e3
+OUTPUT_PROBE_HZ = 1e4
 MID_CODE = 128
 STEP_CODES = (144, 176)
 
@@ -23,8 +28,11 @@ def _value(text):
         raise FitError(f"not a number: {text!r}")
     exponent = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15,
                 None: 0}[match.group(2)]
-    return float(f"{match.group(1)}e{exponent}") if "e" not in match.group(1).lower() \
-        else float(match.group(1)) * 10.0 ** exponent
+    # Decimal keeps 57.285u exactly 57.285e-6, so equal sizes compare equal as keys.
+    try:
+        return float(Decimal(match.group(1)).scaleb(exponent))
+    except InvalidOperation as error:
+        raise FitError(f"not a number: {text!r}") from error
 
 
 def subcircuit(text, name):
@@ -266,17 +274,22 @@ def compression_fit(outputs, inputs, rest, feedback_ratio, span=0.3):
 
 def block_figures(values, sizes, load):
     """Block figures from the printed values of the blocks deck."""
-    def pair(name):
-        return complex(values[f"{name}_re"], values[f"{name}_im"])
+    def value(name):
+        if name not in values:
+            raise FitError(f"the block decks printed no {name}")
+        return values[name]
 
-    probe = 2 * math.pi * 1e3
+    def pair(name):
+        return complex(value(f"{name}_re"), value(f"{name}_im"))
+
+    probe = 2 * math.pi * PROBE_HZ
     blocks = {
-        "rest": values["rest_v"],
+        "rest": value("rest_v"),
         "gain_1hz": pair("gain_1hz"),
         "gm": pair("gm").real,
         "gmc": pair("gmc"),
         "gout": pair("yout_10hz").real,
-        "cout": pair("yout_10khz").imag / (2 * math.pi * 1e4),
+        "cout": pair("yout_10khz").imag / (2 * math.pi * OUTPUT_PROBE_HZ),
         "cin_p": pair("yin_p").imag / probe,
         "cin_n": pair("yin_n").imag / probe,
         "g_p": pair("yps_p_low").real,
@@ -294,7 +307,7 @@ def block_figures(values, sizes, load):
                  "follower_gain", "g_divider", "g_vx"):
         if not blocks[name] > 0:
             raise FitError(f"block figure {name} is {blocks[name]:g}, not positive")
-    capacitance = {size: values[f"ycap{index}_im"] / probe for index, size in enumerate(sizes)}
+    capacitance = {size: pair(f"ycap{index}").imag / probe for index, size in enumerate(sizes)}
     if not all(value > 0 for value in capacitance.values()):
         raise FitError(f"a capacitor measures zero or less: {capacitance}")
     return blocks, capacitance
