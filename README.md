@@ -48,9 +48,9 @@ of the output, so Rn, a MOS-bipolar element that conducts exponentially one way,
 ## Results
 
 All figures below come from a run of `.ci/run` (`signoff run signoff/clair.toml`) on a clean
-clone at commit 7c49da7, which ended SIGNOFF PASS on every configuration in 1495 s. The last
-run, at 67010e2 with an empty HOME, ended SIGNOFF PASS in 1514 s and printed the same
-figures. The runs at e58aea6 and d16d224 had printed the same figures for every row on the
+clone at commit 7c49da7, which ended SIGNOFF PASS on every configuration in 1495 s. The runs
+at 67010e2 (1514 s) and 2f90cde (1515 s), each with an empty HOME, ended SIGNOFF PASS and
+printed the same figures. The runs at e58aea6 and d16d224 had printed the same figures for every row on the
 transistors. The last two rows are the model bench's, in the same runs. The figures are at
 the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and
 ff (1.32 V, 70 C, bcs passives). The OTA, the bias and the
