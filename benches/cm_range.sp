@@ -16,7 +16,9 @@ Vcm_tone cm cm_step dc 0 sin(0 0.1 50)
 Vdm_p sp cm dc 0 sin(0 0.5m 10)
 Vdm_n sn cm dc 0 sin(0 -0.5m 10)
 
-.options method=gear
+* A relative tolerance of 1e-4 carries the settle pulse into the stepped inputs; at 1e-3 the
+* time step collapses there.
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 

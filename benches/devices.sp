@@ -1,12 +1,10 @@
-* CLAIR device checks: input-pair gate current, pseudo-resistor elements, well leakage
+* CLAIR device checks: input-pair gate current, pseudo-resistor elements, junction leakage
 .include ../ip/clair_pseudo.sp
 
-* The well diode below is a native junction, and the default gmin of 1e-12 S
-* would add 2 pA to its reading. PSP devices ignore gmin. The element currents are
-* under 1e-16 A at tt and ss, where the operating point only converges with a 50 mV
-* voltage tolerance. Every node here is held by a source except the thick-oxide
-* source node, whose card has no gate current.
-.option gmin=1e-18 vntol=50m
+* The default gmin of 1e-12 S would add picoamperes to the leakage readings; PSP devices
+* ignore it. Every node here is held by a source except the thick-oxide source node,
+* whose card has no gate current, and the replicas' gate nodes.
+.option gmin=1e-18
 
 vsupply vdd 0 {vdd}
 vref ref 0 {vcm}
@@ -27,27 +25,31 @@ xin_hv d_hv g_hv s_hv s_hv sg13_hv_pmos w=320u l=2u ng=16
 va_lv a_lv 0 dc {vcm+0.01} ac 1
 xel_lv a_lv ref ref ref sg13_lv_pmos w=10u l=0.15u ng=1
 va_hv a_hv 0 dc {vcm+0.01} ac 1
-xel_hv a_hv ref ref ref sg13_hv_pmos w=0.3u l=200u ng=1
+xel_hv a_hv g_el ref 0 sg13_hv_nmos w=0.3u l=200u ng=1
 
-* Rp stack with both ends at vcm
+* its gate from a replica at the current that clair_bias sources at tt
+irep_el vdd g_el 57p
+xrep_el g_el g_el ref 0 sg13_hv_nmos w=19.2u l=2u ng=64
+
+* Rp as built, both ends at vcm, its replica fed the same current
 vap ap 0 dc {vcm} ac 1
-xpseudo ap ref ref ref 0 0 clair_pseudo
+irep_p vdd prp 57p
+irep_n vdd prn 57p
+xpseudo ap ref ref ref ref prp prn 0 0 clair_pseudo
 
-* n-well to substrate diode of the thick-oxide element, 1.54u x 202.42u (0.3u x 200u
-* channel, 0.34u source and drain, 0.5u abutted tie, 0.62u well enclosure in thick
-* oxide). Its well sits on vx or out, which supply this current.
-vwell well 0 {vcm}
-xwell well 0 ddnwpsub w=1.54u l=202.42u
+* leakage of the pseudo cell on an, with an at its driven end
+van an 0 dc {vcm}
+xpseudo_leak ref ref an ref ref prp prn 0 0 clair_pseudo
 
 .control
 set num_threads=1
 op
 let ig_lv_pa = abs(i(vg_lv))*1e12
 let ig_hv_pa = abs(i(vg_hv))*1e12
-let well_leak_fa = abs(i(vwell))*1e15
+let an_leak_fa = abs(i(van))*1e15
 echo "ig_lv_pa = $&ig_lv_pa"
 echo "ig_hv_pa = $&ig_hv_pa"
-echo "well_leak_fa = $&well_leak_fa"
+echo "an_leak_fa = $&an_leak_fa"
 let v_low = v(ref) - 0.01
 set v_low = "$&v_low"
 

@@ -47,6 +47,11 @@ RECOVERY_SECONDS = 86400.0
 IREF = 200e-9
 SHIFT_SPAN = 0.4
 IV_SPAN = 0.35
+
+# The element's exponential is fitted between 60 and 150 mV from its source, where it
+# conducts in weak inversion; further out its gate drive leaves weak inversion.
+PSEUDO_FIT_FROM = 0.06
+PSEUDO_FIT_TO = 0.15
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
 ERROR_PATTERN = re.compile(
     r"^(Error|ERROR)|singular matrix|Timestep too small|doAnalyses: |Transient op started|"
@@ -98,7 +103,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {{vcm}}
 iref iref 0 {IREF:g}
 rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias"""
+xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn clair_bias"""
 
 
 def blocks_deck(header, netlist, sizes, vdd):
@@ -165,6 +170,10 @@ def blocks_deck(header, netlist, sizes, vdd):
         "wrdata ota_transfer.txt v(out1) v(ap1)-v(an1)",
     ]
     return f"""{deck_head("blocks", header, netlist, vdd)}
+* The divider copies' long rhigh chains leave the first Newton step singular at ff. A 1e15 ohm
+* shunt on every node, far below every admittance measured here, removes that.
+.option rshunt=1e15
+
 * vx is held at ac ground here, because open loop the OTA's output would move it through
 * the divider. Its own output admittance is measured on a second bias cell below.
 cvx vx 0 1
@@ -174,7 +183,7 @@ cvx vx 0 1
 * the operating point converging at ss. It still sets the follower's ac gain.
 xota1 vdd 0 ap1 an1 out1 fb1 {ota_nodes} clair_ota
 cdivider1 fb1 fd1 1
-xdivider1 fd1 fa1 vx 0 clair_divider
+xdivider1 fd1 fa1 ft1 vx 0 clair_divider
 vin1 ap1 vx dc 0 ac 0
 lfb1 fb1 fs1 1e12
 vshift fs1 an1 dc 0
@@ -192,15 +201,19 @@ vprobe out2 os2 dc 0 ac 0
 cshort os2 0 1
 
 * divider alone, its far end on vx
-xdivider dfb dfa vx 0 clair_divider
+xdivider dfb dfa dft vx 0 clair_divider
 vdiv dfb vx dc 0 ac 0
 
 * bias output admittance at vx, probed through a capacitor that is open at DC
 irefz irefz 0 {IREF:g}
 rrefz irefz 0 1g
-xbiasz vdd 0 irefz vcm vbpz vcnz vcpz vxz clair_bias
+xbiasz vdd 0 irefz vcm vbpz vcnz vcpz vxz vprpz vprnz clair_bias
+xpseudoz vxz vxz vxz vxz vxz vprpz vprnz 0 0 clair_pseudo
 vxprobe vxz vxq dc 0 ac 0
 cxq vxq 0 1
+
+* the pseudo-resistor replicas on the first bias cell, as in the amplifier
+xpseudo_load vx vx vx vx vx vprp vprn 0 0 clair_pseudo
 
 * capacitors
 {chr(10).join(caps)}
@@ -236,7 +249,7 @@ def pseudo_deck(header, netlist, vdd):
     ]
     return f"""{deck_head("pseudo-resistors", header, netlist, vdd)}
 
-xpseudo pap vx pan vx psettle 0 clair_pseudo
+xpseudo pap vx pan vx vx vprp vprn psettle 0 clair_pseudo
 vps_settle psettle 0 dc 0
 vps_ap pap vx dc 0 ac 0
 vps_an pan vx dc 0 ac 0
@@ -500,7 +513,8 @@ def main():
         parameters, checks = fit.model_parameters(
             network, capacitance, blocks, replica, noise_frequencies, noise_densities,
             transfer_outputs, transfer_inputs, COMPRESSION_SPAN)
-        parameters.update(fit.pseudo_law(iv_volts, iv_amps))
+        parameters.update(fit.pseudo_law(iv_volts, iv_amps, forward_from=PSEUDO_FIT_FROM,
+                                         forward_to=PSEUDO_FIT_TO))
 
         # Model
         model = Model(run_dir, parameters)

@@ -14,11 +14,14 @@ CLAIR operating point of the input nodes
 Vdm_p sp vcm_src dc 0
 Vdm_n sn vcm_src dc 0
 
-* pseudo cell alone, both driven ends at vx and each input end offset from them
+* pseudo cell alone, both driven ends at vx and each input end offset from them, with the
+* elements' gates at the amplifier's own vprp and vprn
 Vx_copy x_copy 0 dc 0.36
 Vrest_p ap_copy x_copy dc 0
 Vrest_n an_copy x_copy dc 0
-Xpseudo_copy ap_copy x_copy an_copy x_copy 0 0 clair_pseudo
+Vprp_copy prp_copy 0 dc 0.7
+Vprn_copy prn_copy 0 dc 0.7
+Xpseudo_copy ap_copy x_copy an_copy x_copy x_copy prp_copy prn_copy 0 0 clair_pseudo
 
 .control
 set num_threads=1
@@ -57,13 +60,17 @@ foreach pass 1 2 3
   set out_now = $&out_mv
   set tail_now = $&tail_mv
   let vx = v(xdut.vx)
+  let prp = v(xdut.vprp)
+  let prn = v(xdut.vprn) - v(xdut.ft) + v(xdut.vx)
   alter vx_copy dc = $&vx
+  alter vprp_copy dc = $&prp
+  alter vprn_copy dc = $&prn
 
   * rest levels, where the current into each input end changes sign
-  dc vrest_p -0.3 0.1 0.002
+  dc vrest_p -0.05 0.05 0.0002
   meas dc rest_p when i(vrest_p)=0 cross=1
   set rest_p_now = $&rest_p
-  dc vrest_n -0.3 0.1 0.002
+  dc vrest_n -0.05 0.05 0.0002
   meas dc rest_n when i(vrest_n)=0 cross=1
   set rest_n_now = $&rest_n
 

@@ -9,13 +9,16 @@
 .param iref=200n
 
 * open loop
-* The 1e12 H choke from the level shift closes the loop at DC only, so out sits one
-* follower Vgs above vx, as in the amplifier, and the gain is open-loop from 0.1 Hz up.
+* The 1e12 H choke from the level shift closes the loop at DC only, so out sits the level
+* shift above vx, as in the amplifier, and the gain is open-loop from 0.1 Hz up.
 vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 iref iref 0 {iref}
 rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx clair_bias
+xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn clair_bias
+* the pseudo-resistor replicas that load the bias's gate currents
+xrp vprp vprp vx 0 sg13_hv_nmos w=19.2u l=2u ng=64
+xrn vprn vprn vx 0 sg13_hv_nmos w=19.2u l=2u ng=64
 xota vdd 0 ap an out fbo vbp vcn vcp clair_ota
 vin ap vx dc 0 ac 1
 lfb fbo an 1e12

@@ -1,23 +1,27 @@
 * CLAIR pseudo-resistor element with its feedback capacitor
 .include ../ip/clair_pseudo.sp
 
-* Element currents are under 1e-16 A at tt and ss, where the operating point
-* only converges with a 50 mV voltage tolerance.
-.option vntol=50m
-
 vsupply vdd 0 {vdd}
 vout out 0 {vcm}
 vprobe an 0 dc {vcm} ac 1
 
+* The replicas are biased as clair_bias does it, 57 pA into each, with ft and vx on the
+* driven end like fa.
+iprp vdd vprp 57p
+iprn vdd vprn 57p
+
 * The element and Cfn are sensed apart. Through the 55 mohm inside cap_cmim the
-* probe current has a floor near 1e-15 S, which is the element's own size at tt.
+* probe current has a floor near 1e-15 S.
 vsense_r an an_r 0
 vsense_c an an_c 0
 xcfn an_c out cap_cmim w=11.5u l=11.5u
-xpseudo out out an_r out 0 0 clair_pseudo
+xpseudo out out an_r out out vprp vprn 0 0 clair_pseudo
 
 .control
 set num_threads=1
+op
+let vgs_rn_v = v(vprn) - v(out)
+echo "vgs_rn_v = $&vgs_rn_v"
 * The sweep runs on to 100 kHz, so that an element that conducts still gives a corner.
 ac dec 20 1e-6 100k
 let top = length(frequency) - 1

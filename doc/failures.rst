@@ -252,3 +252,60 @@ fitted law crossed zero at -25 mV, where the element's own sweep crosses at -38 
 model's day-long record at ff settled 13 mV high (model). The slope is now fitted within
 0.1 V of the sweep's own zero crossing, and the leak is set so that the law crosses zero
 exactly there. Shown by tests/test_model.py and the records (make records).
+
+Gate-biased pmos pseudo-resistor needs a gate below vss
+-------------------------------------------------------
+The first idea for a stiffer DC path kept the thick-oxide pmos element and held its gate below
+its source by a replica. For about 4e-13 S the 0.3 um by 200 um element needs Vsg of 0.26 V
+at tt, 0.36 V at ss and 0.11 V at ff (single-device .op on the kit's cards), and vx is only
+0.33 V at ss, so the gate would sit below vss there. The element is now a thick-oxide nmos,
+whose gate sits 0.22 V (ff) to 0.45 V (ss) above vx, inside the supply. Its replica tracks the
+element's zero-bias conductance within 5 % over the three corners. Shown by the ac bench
+(f_hp at every corner).
+
+Rp and Rn rectify vx's own swing
+--------------------------------
+The first cut of the new DC path kept the 4.8 Mohm divider. Its ac current flows into vx,
+whose source impedance is about 0.8 Mohm, so vx carried 58 mVpp at a 4 mVpp input at tt. ap
+does not follow that at 1 Hz, Rp rectified it, and out's mean fell 45 mV within 12 s of a
+4 mVpp, 1 Hz tone (40 s transient of the whole amplifier at tt, schematic, settle released at
+t = 0). The divider is now 19 Mohm in all at tt (vx carries 17 mVpp), and Rn's gate tap sits
+halfway down the lower leg, where it carries about 0.65 of fa's swing with vx's included. The
+same transient then moved out's mean by 14 mV (tt), 10 mV (ss) and 20 mV (ff, with the
+leakage drift) in 40 s.
+
+Level shift put out above its window at ff and 1.08 V
+-----------------------------------------------------
+A pmos follower followed by an nmos follower put out at 0.49 V (ss), 0.56 V (tt) and 0.65 V
+(ff), centred for each corner's own supply. The window's top sits about 0.5 V below vdd, so at
+ff, 70 C and 1.08 V out was 0.65 V against a top of 0.58 V, and THD at 4 mVpp and 10 Hz was
+6.2 % (thd bench at that crossing, schematic). A third follower, a second nmos, now puts out
+at 0.53 V (ss), 0.52 V (tt) and 0.51 V (ff), the middle of the window common to 1.08 V and
+1.32 V, and THD at ff, 70 C and 1.08 V is 0.24 % at 10 Hz (schematic). Found by the design
+review, case D9.
+
+Model's element law fitted on the wrong side
+--------------------------------------------
+The model bench fitted the pseudo-resistor's exponential above +0.2 V. The nmos element
+conducts exponentially below its source, and beyond about 150 mV its gate drive leaves weak
+inversion, so the fit stopped with a negative conductance at rest. The fit now takes the side
+on which the current grows, between 60 mV and 150 mV from the source, and the law's scale
+and voltage come out negative for the nmos element. Shown by the model bench at tt, ss and ff
+and by tests/test_model.py.
+
+Singular first Newton step with the long divider
+------------------------------------------------
+With the 19 Mohm divider, the model bench's block deck, which holds two divider copies on
+floating nodes, reported a singular matrix at ff before gmin stepping found the point, and
+the bench stops on that warning. A 1e15 ohm shunt on every node of that deck removes it. An
+upper leg split into four 3.5 Mohm segments made the amplifier deck singular at ss in the same
+way, so the schematic keeps it as one 5200 um resistor. Shown by the model bench at tt, ss
+and ff (schematic).
+
+Time step lost in the settle pulse after a common-mode step
+-----------------------------------------------------------
+In the cm_range bench at ss, the 5 ms settle pulse right after the 0.3 V common-mode step
+stopped the transient with a time step too small at 0.3006 s, with out driven to the bottom
+rail while an and fa were tied. A relative tolerance of 1e-4 in that deck carries it through
+(schematic at ss). The settle-high loop itself has little margin with the larger divider (design
+review, case D10).

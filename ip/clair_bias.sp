@@ -1,5 +1,5 @@
 * clair_bias: Wilson mirror, cascode gates and the OTA DC level
-.subckt clair_bias vdd vss iref vcm vbp vcn vcp vx
+.subckt clair_bias vdd vss iref vcm vbp vcn vcp vx vprp vprn
 
 * wilson mirror, 0.2 uA units in weak inversion
 * The bench sink pulls iref low until xmc conducts, so there is no
@@ -28,4 +28,13 @@ xmt lift vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1
 xmf vss vcm lift lift sg13_lv_pmos w=1u l=4u ng=1
 xmr vx vx lift lift sg13_hv_pmos w=40u l=2u ng=4
 xmk vx vcn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
+
+* pseudo-resistor replica currents
+* About 57 pA each at tt, sourced into the two replicas in clair_pseudo. xmi copies the
+* cascode bias at 50 nA, and xmgp and xmgn take 1/880 of it from xmj: the drawn W/L ratio
+* is 1536, and the narrow 0.15 um copies carry more than their width says.
+xmi vpi vcn vss vss sg13_lv_nmos w=0.5u l=32u ng=1
+xmj vpi vpi vdd vdd sg13_lv_pmos w=4.8u l=1u ng=32
+xmgp vprp vpi vdd vdd sg13_lv_pmos w=0.15u l=48u ng=1
+xmgn vprn vpi vdd vdd sg13_lv_pmos w=0.15u l=48u ng=1
 .ends clair_bias

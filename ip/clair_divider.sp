@@ -1,11 +1,16 @@
 * CLAIR feedback divider
 
-.subckt clair_divider fb fa vx vss
+.subckt clair_divider fb fa ft vx vss
 
-* Eight to one, so the pseudo-resistor Rn sees an eighth of the output swing. At dc the
-* loop sets fa to vx and no current flows. 4 Mohm keeps the ac current that the level
-* shift must drive, and that flows into vx, under 0.05 uA at 400 mVpp.
-xra fb fa vss rhigh w=0.5u l=1300u
-xrb fa vx vss rhigh w=0.5u l=185u
+* Eight to one, so Rn sees an eighth of the output swing. At dc the loop sets fa to vx and
+* no current flows. 19 Mohm in all at tt in the kit's model keeps the ac current that the
+* level shift drives into vx near 20 nApp at 0.4 Vpp, which moves vx by about 17 mVpp at tt.
+* The 4.8 Mohm of the first cut moved it by 58 mVpp, and Rp rectified that.
+xra fb fa vss rhigh w=0.5u l=5200u
+
+* Rn's gate tap, halfway down the lower leg. With vx's own swing, ft carries about 0.65
+* of fa's swing.
+xrb1 fa ft vss rhigh w=0.5u l=370u
+xrb2 ft vx vss rhigh w=0.5u l=370u
 
 .ends clair_divider

@@ -1,25 +1,31 @@
 * CLAIR pseudo-resistors
 
-.subckt clair_pseudo ap vx an fa settle vss
+.subckt clair_pseudo ap vx an fa ft vprp vprn settle vss
 
-* One thick-oxide PMOS a side, gate, source and well on the driven end (vx or fa) and
-* drain on ap or an. A stack of elements with their wells on interior nodes was dropped
-* because each well's leakage to the substrate (about 0.5 pA at ff and 70 C for one
-* element's well) must then flow through the high-resistance elements and pulls the
-* middle of the stack to vss. Here the well leaks from a driven node instead.
-* The element conducts exponentially one way, so the an side hangs from fa, which the
-* divider holds to an eighth of the output swing (25 mV at 4 mVpp in). The divider also
-* lowers the corner eight times, so 200 um of channel is enough where 800 um was needed.
-xmp ap vx vx vx sg13_hv_pmos w=0.3u l=200u ng=1
-xmn an fa fa fa sg13_hv_pmos w=0.3u l=200u ng=1
+* elements
+* Thick-oxide nmos in weak inversion with its gate held by a replica, so the conductance at
+* zero bias is the replica's current over 142 V at every corner (about 4e-13 S, f_hp near
+* 0.03 Hz), far above the 1e-15 S that the PSP card adds across every channel. An n+ junction
+* on ap or an leaks a few fA, which moves the node by a few mV at this conductance. With the
+* gate and bulk fixed the element conducts exponentially one way, so Rn's gate follows ft,
+* which carries about 0.65 of fa's swing: with a subthreshold slope factor of 1.3 that
+* cancels the second-order term of its current, and Rn no longer rectifies the signal on fa.
+xmp ap vprp vx vss sg13_hv_nmos w=0.3u l=200u ng=1
+xmn an vprn fa vss sg13_hv_nmos w=0.3u l=200u ng=1
+
+* gate replicas
+* 64 fingers of the element's width at 2 um carry 142 V times the element's zero-bias
+* conductance at the same Vgs, within 5 % at tt, ss and ff. Shorter fingers track worse
+* (1 um: 20 %).
+xrp vprp vprp vx vss sg13_hv_nmos w=19.2u l=2u ng=64
+xrn vprn vprn ft vss sg13_hv_nmos w=19.2u l=2u ng=64
 
 * settle switches
-* Thick-oxide nmos across each pseudo-resistor, so ap and an reach vx and fa within a few
-* tens of microseconds after power-up or electrode contact instead of hours (on-resistance
-* about 30 kohm at tt and 0.2 Mohm at ss with settle at vdd). With settle low their gates sit
-* about 0.35 V below both channel ends, which leaves only the leakage of two small n+
-* junctions on ap and on an.
-xsp ap settle vx vss sg13_hv_nmos w=2u l=1u ng=1
-xsn an settle fa vss sg13_hv_nmos w=2u l=1u ng=1
+* Thick-oxide nmos across each element, so ap and an reach vx and fa within about 20 us
+* after power-up or electrode contact (on-resistance 0.76 Mohm at ss with settle at vdd).
+* Narrow, because their drain junctions carry most of the leakage on ap and an: 0.5 um
+* halves it against the 2 um of the first cut.
+xsp ap settle vx vss sg13_hv_nmos w=0.5u l=1u ng=1
+xsn an settle fa vss sg13_hv_nmos w=0.5u l=1u ng=1
 
 .ends clair_pseudo

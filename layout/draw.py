@@ -108,8 +108,12 @@ class Device:
 
     def __init__(self, sheet, model, w, l, ng, x, y, flip=False, gate_reach=0.0):
         self.sheet, self.ng, self.l = sheet, ng, l
-        self.finger = snap(w / ng)
-        self.pitch = l + PITCH_EXTRA
+        # A finger under 0.3 um is drawn as a dog bone: 0.3 um contact pads, each gate 0.03 further out
+        bone = w / ng < 0.3
+        self.finger = max(snap(w / ng), 0.3)
+        self.start = GATE_START + (0.03 if bone else 0.0)
+        self.poly_end = self.finger + (0.105 if bone else 0.18)
+        self.pitch = l + PITCH_EXTRA + (0.06 if bone else 0.0)
         self.x, self.y, self.flip = x, y, flip
         self.width = ng * self.pitch + 0.30
         params = {"w": um(w), "l": um(l), "ng": str(ng)}
@@ -126,7 +130,7 @@ class Device:
         return [self.x + COLUMN + n * self.pitch for n in range(first, self.ng + 1, 2)]
 
     def fingers(self):
-        return [self.x + GATE_START + n * self.pitch + self.l / 2 for n in range(self.ng)]
+        return [self.x + self.start + n * self.pitch + self.l / 2 for n in range(self.ng)]
 
     @property
     def right(self):
@@ -134,7 +138,7 @@ class Device:
 
     def _gate_strap(self, reach):
         """Poly strap over all fingers, widened by reach (negative: to the left) for a via beside the diffusion."""
-        left, right = self.x + GATE_START, self.x + GATE_START + (self.ng - 1) * self.pitch + self.l
+        left, right = self.x + self.start, self.x + self.start + (self.ng - 1) * self.pitch + self.l
         if reach < 0:
             left = self.x + reach
         elif reach > 0:
@@ -143,7 +147,7 @@ class Device:
             middle = (left + right) / 2
             left, right = middle - 0.17, middle + 0.17
         s = self.sheet
-        s.rect(POLY, left, self.gy(self.finger + 0.18), right, self.gy(self.finger + 0.52))
+        s.rect(POLY, left, self.gy(self.poly_end), right, self.gy(self.finger + 0.52))
         s.rect(METAL1, left, self.gy(self.finger + 0.22), right, self.gy(self.finger + 0.48))
         count = int((right - left - 0.14 + 0.2) / 0.36)  # 0.16 contacts 0.2 apart, 0.07 inside the poly
         start = (left + right) / 2 - (count * 0.36 - 0.2) / 2
@@ -183,12 +187,12 @@ class Device:
     def rail(self, role, edge=None):
         """Metal1 from each column of role to a supply bus, by default the one beside this device."""
         for x in self.columns(role):
-            self.sheet.rect(METAL1, x - 0.08, self.gy(0.0), x + 0.08, self.bus_edge if edge is None else edge)
+            self.sheet.rect(METAL1, x - 0.08, self.gy(0.1), x + 0.08, self.bus_edge if edge is None else edge)
 
     def tie_gate(self):
         """Gate strap joined to the first column on Metal1, for a gate on its own source."""
         x = self.x + COLUMN
-        self.sheet.rect(METAL1, x - 0.08, self.gy(self.finger), self.gate_left, self.gy(self.finger + 0.48))
+        self.sheet.rect(METAL1, x - 0.08, self.gy(self.finger - 0.05), self.gate_left, self.gy(self.finger + 0.48))
 
 
 def span(*groups):
@@ -222,6 +226,10 @@ BIAS = {
     "xmv": ("sg13_lv_nmos", 1, 16, 2),
     "xms": ("sg13_lv_nmos", 0.5, 16, 1),
     "xmk": ("sg13_lv_nmos", 0.5, 16, 1),
+    "xmi": ("sg13_lv_nmos", 0.5, 32, 1),
+    "xmj": ("sg13_lv_pmos", 4.8, 1, 32),
+    "xmgp": ("sg13_lv_pmos", 0.15, 48, 1),
+    "xmgn": ("sg13_lv_pmos", 0.15, 48, 1),
 }
 
 
@@ -229,10 +237,11 @@ def bias():
     s = Sheet("clair_bias")
     gap = 1.5
     p_row = 2.5
+    vdd_row = ("xmj", "xmw", "xma", "xmb", "xmt", "xmc")
 
     # pmos row, vdd well then the lift well
     d, x = {}, 0.0
-    for name in ("xmw", "xma", "xmb", "xmt", "xmc"):
+    for name in vdd_row:
         d[name] = Device(s, *BIAS[name], x, p_row)
         x = d[name].right + gap
     vdd_well_right = d["xmc"].right + 0.31
@@ -244,10 +253,10 @@ def bias():
 
     # nmos row, gates facing down onto the shared channel
     p_gates = max(d[name].gate_y for name in d) + 0.26
-    tracks = [p_gates + 0.5 + n * TRACK_PITCH for n in range(7)]
+    tracks = [p_gates + 0.5 + n * TRACK_PITCH for n in range(8)]
     n_row = tracks[-1] + 0.5 + 0.26 + 0.35
     x = 0.0
-    for name in ("xmv", "xms", "xmk"):
+    for name in ("xmi", "xmv", "xms", "xmk"):
         d[name] = Device(s, *BIAS[name], x, n_row, flip=True)
         x = d[name].right + gap
     right_edge = lift_well[1] + 1.0
@@ -255,14 +264,25 @@ def bias():
     # supplies
     vdd_y = s.supply("ntap1", -0.5, vdd_well_right - 0.5, p_row, -1)
     lift_y = s.supply("ntap1", lift_well[0] + 0.5, lift_well[1] - 0.5, p_row, -1)
-    vss_y = s.supply("ptap1", -0.5, right_edge, max(d[n].y2 for n in ("xmv", "xms", "xmk")), 1)
-    well(s, -1.0, vdd_y - 1.0, vdd_well_right, p_row + max(d[n].finger for n in ("xmw", "xma", "xmb", "xmt", "xmc")) + 0.31)
+    vss_y = s.supply("ptap1", -0.5, right_edge, max(d[n].y2 for n in ("xmi", "xmv", "xms", "xmk")), 1)
+
+    # replica sources below the vdd tie, in the same well, gates facing down onto a channel of their own
+    vdd_bottom = vdd_y - 0.5
+    x = 0.0
+    for name in ("xmgp", "xmgn"):
+        d[name] = Device(s, *BIAS[name], x, vdd_bottom - TAP_GAP - 0.3, flip=True)
+        d[name].rail("s", vdd_bottom + 0.1)
+        x = d[name].right + gap
+    low_gates = min(d[name].gate_y for name in ("xmgp", "xmgn")) - 0.26
+    vpi_low, vprp, vprn = [low_gates - 0.5 - n * TRACK_PITCH for n in range(3)]
+
+    well(s, -1.0, d["xmgp"].y1 - 0.31, vdd_well_right, p_row + max(d[n].finger for n in vdd_row) + 0.31)
     well(s, lift_well[0], lift_y - 1.0, lift_well[1], p_row + d["xmr"].finger + 0.62)
-    for name in ("xmw", "xma", "xmb", "xmt", "xmf", "xmr", "xmv", "xms", "xmk"):
+    for name in ("xmj", "xmw", "xma", "xmb", "xmt", "xmf", "xmr", "xmi", "xmv", "xms", "xmk"):
         d[name].rail("s")
 
     # channel, bottom to top
-    vbp, iref, lift, vss, vx, vcp, vcn = tracks
+    vpi, vbp, iref, lift, vss, vx, vcp, vcn = tracks
     s.track(vbp, *span(d["xma"].riser("d", vbp), d["xma"].gate(vbp), d["xmb"].gate(vbp), d["xmt"].gate(vbp),
                        d["xmc"].riser("s", vbp)))
     s.track(iref, *span(d["xmb"].riser("d", iref), d["xmc"].gate(iref)))
@@ -275,7 +295,15 @@ def bias():
     s.track(vx, *span(d["xmr"].riser("d", vx), d["xmr"].gate(vx), d["xmk"].riser("d", vx)))
     s.track(vcp, *span(d["xmw"].riser("d", vcp), d["xmw"].gate(vcp), d["xms"].riser("d", vcp)))
     s.track(vcn, *span(d["xmc"].riser("d", vcn), d["xmv"].riser("d", vcn), d["xmv"].gate(vcn), d["xms"].gate(vcn),
-                       d["xmk"].gate(vcn)))
+                       d["xmk"].gate(vcn), d["xmi"].gate(vcn)))
+
+    # replica bias, down the left side to the channel below
+    vpi_x = -1.6
+    s.track(vpi, *span(d["xmj"].riser("d", vpi), d["xmj"].gate(vpi), d["xmi"].riser("d", vpi), [vpi_x]))
+    s.drop(vpi_x, vpi, vpi_low)
+    s.track(vpi_low, *span(d["xmgp"].gate(vpi_low), d["xmgn"].gate(vpi_low), [vpi_x]))
+    s.track(vprp, *span(d["xmgp"].riser("d", vprp)))
+    s.track(vprn, *span(d["xmgn"].riser("d", vprn)))
 
     # ports
     s.label("vdd", 1.0, vdd_y)
@@ -286,58 +314,64 @@ def bias():
     s.label("vx", d["xmr"].columns("d")[0], vx)
     s.label("vcp", d["xmw"].columns("d")[0], vcp)
     s.label("vcn", d["xmc"].columns("d")[0], vcn)
+    s.label("vprp", d["xmgp"].columns("d")[0], vprp)
+    s.label("vprn", d["xmgn"].columns("d")[0], vprn)
     return s.finish()
 
 
 # clair_pseudo
 PSEUDO = {
-    "xmp": ("sg13_hv_pmos", 0.3, 200, 1),
-    "xmn": ("sg13_hv_pmos", 0.3, 200, 1),
-    "xsp": ("sg13_hv_nmos", 2, 1, 1),
-    "xsn": ("sg13_hv_nmos", 2, 1, 1),
+    "xmp": ("sg13_hv_nmos", 0.3, 200, 1),
+    "xmn": ("sg13_hv_nmos", 0.3, 200, 1),
+    "xrp": ("sg13_hv_nmos", 19.2, 2, 64),
+    "xrn": ("sg13_hv_nmos", 19.2, 2, 64),
+    "xsp": ("sg13_hv_nmos", 0.5, 1, 1),
+    "xsn": ("sg13_hv_nmos", 0.5, 1, 1),
 }
 
 
 def pseudo():
     """The two sides are mirror images about the channel that carries ap, settle and an."""
     s = Sheet("clair_pseudo")
-    low = 2.5
-    well_margin, switch_gap = 0.8, 1.0  # NW.c1 and NW.d1 for thick oxide, with room
-    tall = max(PSEUDO[name][1] / PSEUDO[name][3] for name in ("xmp", "xsp"))
+    low = 0.0
+    tall = PSEUDO["xsp"][1] / PSEUDO["xsp"][3]
     tracks = [low + tall + 0.52 + 0.6 + n * TRACK_PITCH for n in range(3)]
     high = tracks[-1] + 0.6 + 0.52 + tall
+    gate_x = -0.9  # the element's gate, down the left side to its replica's track
 
-    # elements in their wells, switches beside them, ap side below and an side above
-    d = {}
-    for element, switch, flip in (("xmp", "xsp", False), ("xmn", "xsn", True)):
+    # From the channel outwards on each side: element and switch, the source buses of the element
+    # and of the replica, the replica with its gates facing out onto its own track, a substrate tie
+    d, side = {}, {}
+    for element, switch, replica, edge, out in (("xmp", "xsp", "xrp", low, -1), ("xmn", "xsn", "xrn", high, 1)):
         for name in (element, switch):
             model, w, l, ng = PSEUDO[name]
-            x = 0.0 if name == element else d[element].right + well_margin + switch_gap
-            y = high - w / ng if flip else low
-            d[name] = Device(s, model, w, l, ng, x, y, flip=flip)
-        d[element].tie_gate()
-    well_right = d["xmp"].right + well_margin
-    oxide_right = d["xsp"].right + 0.4
-    s.rect(THICK_OXIDE, -0.62, low - 0.62, oxide_right, low + tall + 0.95)
-    s.rect(THICK_OXIDE, -0.62, high + 0.62, oxide_right, high - tall - 0.95)
+            x = 0.0 if name == element else d[element].right + 1.0
+            d[name] = Device(s, model, w, l, ng, x, edge - w / ng if out > 0 else edge, flip=out > 0,
+                             gate_reach=-1.2 if name == element else 0.0)
+        model, w, l, ng = PSEUDO[replica]
+        r_edge = edge + out * (2 * BUS_GAP + 1.4)
+        d[replica] = Device(s, model, w, l, ng, 0.0, r_edge if out > 0 else r_edge - w / ng, flip=out < 0)
+        buses = [edge + out * (BUS_GAP + 0.25), r_edge - out * (BUS_GAP + 0.25)]
+        for y, right in zip(buses, (d[switch].columns("s")[0], d[replica].right)):
+            s.rect(METAL1, -0.3, y - 0.25, right + 0.08, y + 0.25)
+        for name in (element, switch):
+            d[name].rail("s", buses[0])
+        d[replica].rail("s", buses[1])
+        track = d[replica].gate_y + out * (0.26 + 0.5)
+        s.track(track, *span(d[replica].riser("d", track), d[replica].gate(track), d[element].gate(track, gate_x)))
+        tie = track + out * 0.6
+        side[element] = {"buses": buses, "track": track, "tie": tie, "oxide": d[replica].gate_y + out * 0.6}
+    right = d["xsp"].right + 1.0
+    s.rect(THICK_OXIDE, gate_x - 0.7, side["xmp"]["oxide"], d["xsp"].right + 0.4, side["xmn"]["oxide"])
 
-    # vx and fa on the well ties, carried on to the switch sources
-    vx_y = s.supply("ntap1", -0.5, well_right - 0.5, low, -1)
-    fa_y = s.supply("ntap1", -0.5, well_right - 0.5, high, 1)
-    well(s, -1.0, vx_y - 1.0, well_right, low + tall + 0.62)
-    well(s, -1.0, fa_y + 1.0, well_right, high - tall - 0.62)
-    source_x = d["xsp"].columns("s")[0] + 0.08
-    s.rect(METAL1, well_right - 0.5, low - BUS_GAP - 0.6, source_x, low - BUS_GAP)
-    s.rect(METAL1, well_right - 0.5, high + BUS_GAP + 0.6, source_x, high + BUS_GAP)
-    for name in ("xmp", "xsp"):
-        d[name].rail("s", low - BUS_GAP)
-    for name in ("xmn", "xsn"):
-        d[name].rail("s", high + BUS_GAP)
+    # vx on both buses of the ap side; the an side keeps fa and ft apart
+    s.rect(METAL1, -0.3, side["xmp"]["buses"][1] - 0.25, 0.23, side["xmp"]["buses"][0] + 0.25)
 
-    # one substrate tie for both switches, across the channel
-    tie_x = d["xsp"].right + 1.0
-    s.pcell("ptap1", {"w": um(0.78), "l": um(snap(high - low))}, tie_x, low)
-    vss_x, vss_y = tie_x + 0.39, (low + high) / 2
+    # substrate ties, joined down the right side
+    bottom, _ = s.tap("ptap1", gate_x - 0.7, right + 0.5, side["xmp"]["tie"], -1)
+    _, top = s.tap("ptap1", gate_x - 0.7, right + 0.5, side["xmn"]["tie"], 1)
+    vss_low, vss_high = bottom + 0.39, top - 0.39
+    s.drop(right, vss_low, vss_high)
 
     # channel
     ap, settle, an = tracks
@@ -348,10 +382,13 @@ def pseudo():
     # ports
     s.label("ap", d["xmp"].columns("d")[0], ap)
     s.label("an", d["xmn"].columns("d")[0], an)
-    s.label("vx", 1.0, vx_y)
-    s.label("fa", 1.0, fa_y)
+    s.label("vx", 1.0, side["xmp"]["buses"][0])
+    s.label("fa", 1.0, side["xmn"]["buses"][0])
+    s.label("ft", 1.0, side["xmn"]["buses"][1])
+    s.label("vprp", d["xrp"].columns("d")[0], side["xmp"]["track"])
+    s.label("vprn", d["xrn"].columns("d")[0], side["xmn"]["track"])
     s.label("settle", d["xsp"].gate_x(), settle)
-    s.label("vss", vss_x, vss_y)
+    s.label("vss", 1.0, vss_low)
     return s.finish()
 
 
@@ -370,7 +407,11 @@ OTA = {
     "xm10": ("sg13_lv_pmos", 16, 40, 1, "uo fold vdd", 2),
     "xm11": ("sg13_lv_pmos", 8, 2, 1, "fold vcp up", 1),
     "xm12": ("sg13_lv_pmos", 8, 2, 1, "out vcp uo", 1),
-    "xmf": ("sg13_lv_nmos", 8, 2, 1, "vdd out fb", 1),
+    "xmy": ("sg13_lv_pmos", 1, 4, 1, "pu vbp vdd", 1),
+    "xmu": ("sg13_lv_pmos", 32, 1, 2, "vss out pu", 1),
+    "xmg": ("sg13_lv_nmos", 8, 2, 1, "vdd pu pn", 1),
+    "xmh": ("sg13_lv_nmos", 0.5, 32, 1, "pn vcn vss", 1),
+    "xmf": ("sg13_lv_nmos", 3, 8, 1, "vdd pn fb", 1),
     "xms": ("sg13_lv_nmos", 0.5, 16, 1, "fb vcn vss", 1),
     "dummy": ("sg13_hv_pmos", 10, 2, 1, "tail tail tail", 1),
 }
@@ -384,18 +425,20 @@ OTA_ROWS = [
     ("ptap1", "vss", ["xm6", "xm4"], False),
     ("ptap1", "vss", ["xm5", "xm3"], False),
     ("ptap1", "vss", ["xm7", "xm8"], False),
-    ("ptap1", "vss", ["xmf", "xms"], False),
+    ("ptap1", "vss", ["xmg", "xmh", "xmf", "xms"], False),
+    ("ntap1", "pu", ["xmu"], False),
     ("ntap1", "tail", ["dummy", "xm1", "xm2", "xm2", "xm1", "dummy"], False),
     ("ntap1", "tail", ["dummy", "xm2", "xm1", "xm1", "xm2", "dummy"], True),
-    ("ntap1", "vdd", ["xm11", "xm0", "xm12"], False),
+    ("ntap1", "vdd", ["xm11", "xm0", "xm12", "xmy"], False),
     ("ntap1", "vdd", ["xm9", "xm10"], False),
     ("ntap1", "vdd", ["xm10", "xm9"], False),
 ]
 
 # Channel order within a row, and the Metal2 spines that join a net's rows at the sides.
 # The spines of ap and an mirror each other, with the same spines between them and the rows.
-OTA_TRACKS = ["vdd", "tail", "sp", "dp", "ap", "vbp", "vcp", "up", "fold", "out", "fb", "vcn", "uo", "an", "dn", "sn"]
-OTA_LEFT = ["vss", "sp", "dp", "ap", "tail", "vdd", "up", "fold"]
+OTA_TRACKS = ["vdd", "tail", "sp", "dp", "ap", "vbp", "vcp", "up", "fold", "out", "pu", "pn", "fb", "vcn", "uo", "an", "dn",
+              "sn", "vss"]
+OTA_LEFT = ["vss", "sp", "dp", "ap", "tail", "vdd", "up", "fold", "pu"]
 OTA_RIGHT = ["vss", "sn", "dn", "an", "tail", "vdd", "uo", "out", "vcn"]
 OTA_PORTS = ["vdd", "vss", "ap", "an", "out", "fb", "vbp", "vcn", "vcp"]
 
@@ -466,11 +509,12 @@ def ota():
                 s.via(x, y)
             s.rect(METAL2, x - PAD, min(ys) - PAD, x + PAD, max(ys) + PAD)
 
-    # wells, one for the input pair at tail, over both its channels, and one for the pmos load at vdd
+    # wells, one for the input pair at tail, over both its channels, one for the pmos load at vdd and one for xmu at pu
     pair = [row for row in rows if row["rail"] == "tail"]
     well(s, -1.0, pair[0]["base"] - 0.5, max(row["right"] for row in pair) + 1.0, max(pair[-1]["tracks"].values()) + 0.5)
-    load = [row for row in rows if row["rail"] == "vdd"]
-    well(s, -1.0, load[0]["base"] - 0.5, max(row["right"] for row in load) + 1.0, load[-1]["top"] + 0.31)
+    for rail in ("vdd", "pu"):
+        group = [row for row in rows if row["rail"] == rail]
+        well(s, -1.0, group[0]["base"] - 0.5, max(row["right"] for row in group) + 1.0, group[-1]["top"] + 0.31)
 
     # ports
     for port in OTA_PORTS:

@@ -352,25 +352,29 @@ def model_parameters(network, capacitance, blocks, replica, noise_frequencies, n
     }, {"loop_gain": abs(blocks["gain_1hz"]) * mid_caps["cfn"] / total_n}
 
 
-def pseudo_law(voltages, currents, span=0.1, forward_from=0.2):
+def pseudo_law(voltages, currents, span=0.1, forward_from=0.2, forward_to=math.inf):
     """PSEUDO_LEAK + PSEUDO_SLOPE V + PSEUDO_SCALE (exp(V / PSEUDO_VOLTAGE) - 1), the element's
     current from a DC sweep of its drain about its source.
 
-    The forward exponential is fitted first to the log of the current above forward_from,
-    where it is all there is. The slope is then fitted to what is left within span of the
-    sweep's own zero crossing, the rest level, and the leak is set so that the law crosses
-    zero exactly there."""
+    The exponential is fitted first to the log of the current between forward_from and
+    forward_to on the side where the element conducts exponentially, where it is all there is. For an nmos element
+    with a fixed gate that is the negative side, and PSEUDO_SCALE and PSEUDO_VOLTAGE come out
+    negative. The slope is then fitted to what is left within span of the sweep's own zero
+    crossing, the rest level, and the leak is set so that the law crosses zero exactly there."""
     voltages = np.asarray(voltages, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    forward = voltages >= forward_from
+    if voltages.size < 2 or currents.shape != voltages.shape:
+        raise FitError("the element's sweep is empty or garbled")
+    side = 1.0 if abs(currents[np.argmax(voltages)]) >= abs(currents[np.argmin(voltages)]) else -1.0
+    forward = (side * voltages >= forward_from) & (side * voltages <= forward_to)
     if forward.sum() < 5:
         raise FitError("the element's sweep has too few forward points")
-    if np.any(currents[forward] <= 0):
-        raise FitError(f"the element does not conduct forward above {forward_from:g} V")
-    inverse, log_scale = np.polyfit(voltages[forward], np.log(currents[forward]), 1)
-    if not 1 / 0.2 < inverse < 1 / 0.005:
+    if np.any(side * currents[forward] <= 0):
+        raise FitError(f"the element does not conduct beyond {side * forward_from:g} V")
+    inverse, log_scale = np.polyfit(voltages[forward], np.log(side * currents[forward]), 1)
+    if not 1 / 0.2 < side * inverse < 1 / 0.005:
         raise FitError(f"the element's forward slope is {1 / inverse:g} V")
-    scale = math.exp(log_scale)
+    scale = side * math.exp(log_scale)
 
     crossings = np.nonzero((currents[:-1] < 0) & (currents[1:] >= 0))[0]
     if crossings.size != 1:
@@ -383,8 +387,9 @@ def pseudo_law(voltages, currents, span=0.1, forward_from=0.2):
         raise FitError("the element's sweep has too few points about its rest level")
     excess = currents[window] - scale * (np.exp(voltages[window] * inverse) - 1)
     slope = float(np.polyfit(voltages[window], excess, 1)[0])
-    if slope <= 0:
-        raise FitError(f"the element's conductance about rest is {slope:g} S")
+    conductance = slope + scale * inverse * math.exp(rest * inverse)
+    if conductance <= 0:
+        raise FitError(f"the element's conductance about rest is {conductance:g} S")
     leak = -slope * rest - scale * (math.exp(rest * inverse) - 1)
     return {"PSEUDO_LEAK": float(leak), "PSEUDO_SLOPE": slope,
             "PSEUDO_SCALE": scale, "PSEUDO_VOLTAGE": float(1 / inverse)}

@@ -315,6 +315,19 @@ def test_pseudo_law_crosses_zero_where_the_sweep_does():
     assert zero == pytest.approx(np.interp(0, currents, voltages), abs=1e-3)
 
 
+def test_pseudo_law_fits_an_element_that_conducts_exponentially_below_its_source():
+    voltages = np.linspace(-0.35, 0.35, 71)
+    saturation, thermal = 1.2e-14, 0.0258
+    currents = saturation * (1 - np.exp(-voltages / thermal)) + 1e-15 * voltages - 3e-16
+    fitted = fit.pseudo_law(voltages, currents)
+    assert fitted["PSEUDO_VOLTAGE"] == pytest.approx(-thermal, rel=0.01)
+    assert fitted["PSEUDO_SCALE"] == pytest.approx(-saturation, rel=0.05)
+    rest = np.interp(0, currents, voltages)
+    at_rest = (fitted["PSEUDO_LEAK"] + fitted["PSEUDO_SLOPE"] * rest
+               + fitted["PSEUDO_SCALE"] * (np.exp(rest / fitted["PSEUDO_VOLTAGE"]) - 1))
+    assert abs(at_rest) < 1e-3 * saturation
+
+
 def test_pseudo_law_refuses_an_element_that_does_not_conduct():
     voltages = np.linspace(-0.35, 0.35, 71)
     with pytest.raises(fit.FitError):
