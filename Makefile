@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL_BENCHES := function ac thd noise psrr power stability trim supply_step code_step op_point startup devices
 
-.PHONY: all setup run test unit layout signoff sim crossings mismatch records plots clean
+.PHONY: all setup run test unit layout signoff sim crossings window mismatch records plots clean
 
 all: run
 
@@ -62,6 +62,20 @@ crossings: setup layout
 	run ff_wcs sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_wcs; \
 	run iref_160n signoff/clair.toml $(IREF_BENCHES) --corner tt --at iref=160n; \
 	run iref_240n signoff/clair.toml $(IREF_BENCHES) --corner tt --at iref=240n
+
+# THD at 4 mVpp and 10 Hz against out's DC level, which a current into fa moves, at the three
+# corners and at both ends of the supply range. Each run keeps its printout in
+# build/window/NAME.txt.
+WINDOW_CURRENTS := iinj=-12n,-9n,-6n,-3n,0,3n,6n,9n,12n
+window: setup layout
+	@mkdir -p build/window
+	@run() { name=$$1; shift; \
+		echo "== $$name: $(SIGNOFF) sim sweeps/window.toml out_window $$* -j $(JOBS)"; \
+		$(SIGNOFF) sim sweeps/window.toml out_window "$$@" --at $(WINDOW_CURRENTS) -j $(JOBS) \
+			--out build/window/$$name > build/window/$$name.txt 2>&1; \
+		cat build/window/$$name.txt; }; \
+	run tt --corner tt; run ss --corner ss; run ff --corner ff; \
+	run ff_1v08 --corner ff --at vdd=1.08; run ss_1v32 --corner ss --at vdd=1.32
 
 # The trim bench on fixed-seed mismatch samples at tt (seeds 1 to SAMPLES), then the
 # record of every sample. The record is written even when a sample fails.

@@ -1,32 +1,5 @@
 #!/usr/bin/env python3
-"""CLAIR state bench: out's DC level and the linear range where ap and an rest after hours.
-
-Every locked row is taken at the settle point, where ap sits at vx and an at fa. A patch is
-worn for days, and hours after the last settle pulse each input node rests where the tiny
-currents on it balance: the junction leakage of the n+ drains of its element and settle
-switch against the element's own conduction. The DC gain from those offsets to out is about
-10 to 13, so out's DC level follows them. This bench finds three kinds of end state and runs
-the whole amplifier from each with settle low:
-
-1. rest: each node's leakage as modelled, and on one node a quarter more or less of it
-   (at least 10 aA), leak_ap_plus ... leak_an_minus;
-2. drift: one electrode drifting at 0.1 mV/min, a DC current C1 r into its node,
-   drift_inp_plus ... drift_inn_minus;
-3. end of the rectification under 4 mVpp at 1 Hz, found quasi-statically: the swing across
-   each element, and the gate's own swing (vprp, vprn, which the replicas move by about 1.3
-   times vx and ft), are taken from an .ac of the whole amplifier, and the floating end's DC
-   offset is the one at which the copy's current averaged over a cycle is zero.
-
-Leakages and rest levels come from a copy of the pseudo cell with its ends driven, as in
-op_point.sp, because in the whole circuit a node's 1e-16 A is lost in rounding. The whole
-amplifier's states come from operating points with offset chokes: hold.sp's 1e25 H chokes,
-each with a voltage source in series that sets ap - vx or an - fa. The transients start from
-those states by .ic (the chokes stall a transient's time step) and keep settle low, with the
-tone started at the phase that leaves the high-pass pole no transient (start_phase). Each case
-also prints how far ap and an moved over the read window (ap_move_mv_CASE ...): a check that
-the state was an equilibrium, good to about 0.01 mV, because the integrator's charge error on
-these nodes moves them by 10 to 30 uV/s whatever the state.
-"""
+"""CLAIR state bench: out's DC level and THD where ap and an rest hours after settle."""
 
 import math
 import os
@@ -55,7 +28,6 @@ END_HZ = 1.0
 LEAK_SHARE = 0.25
 LEAK_FLOOR = 10e-18
 DRIFT_RATE = 1.667e-6
-C1_DEFAULT = 20.5e-12
 C1_PIECES = ("xc1p1", "xc1p2", "xc1p3", "xc1p4")
 C1_TRIM_UNITS = 128
 
@@ -315,19 +287,14 @@ def settle_point(hold, offsets=(0.0, 0.0)):
 
 
 def read_c1(hold):
-    """C1 of the p side at code 128: its four base pieces and the 128 units of bit 7.
-
-    Falls back to C1_DEFAULT where the netlist names them otherwise (returns read=False)."""
-    try:
-        pieces = sum(hold.value(f"@c.xdut.xcaps.{piece}.c1[capacitance]").real
-                     for piece in C1_PIECES)
-        unit = hold.value("@c.xdut.xtrim.xcup7_0.c1[capacitance]").real
-    except FAILURES:
-        return C1_DEFAULT, False
+    """C1 of the p side at code 128: its four base pieces and the 128 units of bit 7."""
+    pieces = sum(hold.value(f"@c.xdut.xcaps.{piece}.c1[capacitance]").real
+                 for piece in C1_PIECES)
+    unit = hold.value("@c.xdut.xtrim.xcup7_0.c1[capacitance]").real
     c1 = pieces + C1_TRIM_UNITS * unit
-    if not (10e-12 < c1 < 40e-12):
-        return C1_DEFAULT, False
-    return c1, True
+    if not 10e-12 < c1 < 40e-12:
+        raise BenchError(f"C1 read from the netlist is {c1:g} F")
+    return c1
 
 
 def swing_phasors(hold, frequency):
@@ -463,6 +430,10 @@ def case_figures(columns, frequency, timing):
             window_mean(times, an_off, start, end))
 
 
+# Leakages and rest levels come from driven copies of the pseudo cell, as in op_point.sp,
+# because in the whole circuit a node's 1e-16 A is lost in rounding. The whole amplifier's
+# states come from operating points with hold.sp's chokes offset by a source in series, and
+# the transients start there by .ic, because the chokes stall a transient's time step.
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -476,7 +447,7 @@ def main():
                                           run_dir / "copy.log")
         sessions.append(copy_session)
         point = settle_point(hold)
-        c1, c1_read = read_c1(hold)
+        c1 = read_c1(hold)
         phasors, out_end_phasor = swing_phasors(hold, END_HZ)
         _, out_rest_phasor = swing_phasors(hold, REST_HZ)
         phase = {"rest": start_phase(out_rest_phasor), "end": start_phase(out_end_phasor)}
@@ -532,7 +503,6 @@ def main():
     try:
         figures["out_settle_v"] = point["out"]
         figures["c1_pf"] = c1 * 1e12
-        figures["c1_from_netlist"] = 1.0 if c1_read else 0.0
         figures["gain_ap_to_out"] = gains[0]
         figures["gain_an_to_out"] = gains[1]
         figures["leak_ap_fa"] = leakage[0] * 1e15

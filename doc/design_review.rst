@@ -10,9 +10,13 @@ R14 to R20 come from reading the first cut's netlists, benches and results, with
 transient decks of the form of benches/function.sp. The fix for R14 and R20 changed the
 architecture, so the revised plan was read once more, by a reader who had only the
 specification and that plan and who checked its claims with small runs on the kit's models.
-Rows R21 to R25 are that reader's findings. The
-runs named here are benches of signoff/clair.toml unless another file is named, and every
-simulated figure comes from the schematic.
+Rows R21 to R25 are that reader's findings. Rows R26 to R29 come from reading the signed-off
+macro for the hours after the last settle pulse, with extra decks of the form of the
+project's benches. Their fix changed the DC path, so the revised plan was read by one more
+reader who had only the specification and that plan and who checked its claims with small
+runs on the kit's models. Rows D9 to D15 are that reader's findings. The runs named here are
+benches of signoff/clair.toml unless another file is named, and every simulated figure comes
+from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -282,3 +286,104 @@ simulated figure comes from the schematic.
        core (CI run at d16d224), above the 70 dB stretch row. The trim benches read with a 10 mV tone for their
        gains and the procedure's own 25 mV for its readings.
      - trim (cmrr at ss), trim_offset
+   * - R26
+     - With settle low, ap and an rest where the settle switches' n+ junction leakage balances
+       the pseudo-resistors' reverse conduction, which at tt and ss is mostly the PSP card's
+       own 1e-15 S. One side's switch current raised by 10 % moved its rest level 3 to 5 mV
+       and doubled it 20 to 48 mV, and the level shift and divider multiply the difference
+       between the sides by 11 to 13 at out: 35 to 60 mV for 10 % and 230 to 630 mV for 2:1,
+       against 25 to 28 mV of margin. The kit carries no junction mismatch, so no sample
+       shows it.
+     - serious
+     - The pseudo-resistors are thick-oxide nmos in weak inversion whose gates are held by
+       replicas, so each conducts about 4e-13 S at every corner (f_hp 0.025 to 0.030 Hz),
+       200 to 400 times the old element at tt and ss. The settle switches are 0.5 um wide,
+       which halves the leakage. The rest levels are -0.4 mV (tt), -0.1 mV (ss) and -2.9 mV
+       (ff), and a quarter more or less leakage on one node moves out by 1.2 mV at tt and
+       8 mV at ff (state bench).
+     - state (state_thd_rest and the leak_* rows), op_point (ap_offset, an_offset)
+   * - R27
+     - Electrode drift of 0.1 mV/min drives 3.4e-17 A through C1 into its node, the size of
+       the leakage that set the rest level, and out settles to the gain times the drift over
+       2 pi f_hp, about 120 mV at tt where f_hp was 0.00022 Hz.
+     - serious
+     - The stiffer DC path of R26. The drift now moves out by about 1 mV at every corner.
+     - state (state_thd_rest and the drift_* rows)
+   * - R28
+     - out was not centred in its window: 0.47 V at ff, where it may sit from about 0.43 V
+       to 0.79 V for a 4 mVpp input, and 25 mV from the top at ss. R26, R27 and R29 spend a
+       margin that is small to begin with.
+     - risk
+     - The level shift is three followers (a wide pmos up, two nmos down), so that out sits
+       at 0.53 V (ss), 0.52 V (tt) and 0.51 V (ff), the middle of the window common to
+       1.08 V and 1.32 V at each process and temperature corner (see D9).
+     - thd at every corner, the crossings record (thd at ff and 1.08 V, ss and 1.32 V)
+   * - R29
+     - Rn rectifies the signal on fa. At ff out's mean climbed 66 mV in 100 s of a 4 mVpp
+       1 Hz tone and was still rising, and a quasi-static estimate gave about 67 mV at ss
+       at the end, against 25 mV of top margin. No bench ran to the end.
+     - serious
+     - Rn's replica, and so its gate, rides on ft, a tap of the divider's lower leg that
+       carries about half of fa's swing. With the replica's body effect the gate carries
+       0.64 of fa's swing, which cancels the second-order term of the element's current.
+       The divider is four times larger, so vx carries 17 mVpp instead of 58 mVpp for Rp to
+       rectify. The end level of out lies -3 mV (tt), +1 mV (ss) and -9 mV (ff) from the
+       settle point, with THD at 1 Hz of 0.19, 0.05 and 0.43 % there.
+     - state (state_thd_end, state_out_end), rectify_approach (100 s at ff)
+   * - D9
+     - A level shift of one pmos up and one nmos down put out at 0.65 V at ff whatever the
+       supply, and the window's top sits about 0.5 V below vdd, so at ff, 70 C and 1.08 V out
+       sat above the window (THD 6.2 % at 4 mVpp, thd bench at that crossing).
+     - serious
+     - A second nmos follower, so out sits at 0.51 V at ff (0.24 % at that crossing). The
+       reader proposed out at vcm from a pmos and a thick-oxide pmos matched to the vx
+       generator, but that leaves the pmos follower's source above vdd at the top of the
+       swing at ss.
+     - crossings record (thd at ff and 1.08 V)
+   * - D10
+     - With settle high, an is tied to fa, and the divider's Thevenin resistance is now about
+       2 Mohm, so the pole on an falls to about 4 kHz and the settle-mode loop has 36 to 39
+       degrees of margin (the reader's run with a stand-in OTA). In the cm_range bench at ss,
+       out touched the bottom rail during the settle pulse that follows a 0.3 V common-mode
+       step, and the time step collapsed until the deck's relative tolerance was tightened.
+     - risk
+     - None yet. About 2.3 pF across the upper leg would give 63 to 69 degrees (reader's
+       run). out is not used while settle is high, and the gain after the 5 ms pulse is back
+       (power_up, cm_range).
+     - power_up (settled gains), cm_range (settled gain and phase)
+   * - D11
+     - The replica current was stated as about 70 pA, and the reader's runs gave 47 to 50 pA,
+       so every leakage budget is 1.4 to 1.8 times worse than stated.
+     - risk
+     - The budgets are restated from the drawn bias cell's own figures: 56.7 pA (tt),
+       62.3 pA (ss) and 50.0 pA (ff), f_hp 0.028, 0.030 and 0.025 Hz.
+     - bias (iprp_a, iprn_a on clair_bias), ac (f_hp)
+   * - D12
+     - At ff 2.1 of the 2.5 fA on ap is the 2 um settle switch's drain. The reader also
+       expected ap (time constant C1/G, 40 to 70 s) and an (12 Cf/G, 5 to 8 s) to reach
+       their rest levels at different speeds after a settle release, so that equal leakage
+       would not cancel at out on the way.
+     - risk
+     - The settle switches are 0.5 um wide, which halves the leakage. A 150 s transient of the
+       whole amplifier at ff from the settle release held out within 0.2 mV, because the OTA
+       ties an to ap and both rest offsets approach together.
+     - rectify_approach (out over 100 s at ff), state
+   * - D13
+     - Rp's source vx carries the level shift's signal current (17 to 26 mVpp), which an
+       does not see, so Rp's rectification does not cancel between the sides: +0.2 to
+       +0.8 mV on ap, 3 to 9 mV at out.
+     - note
+     - None needed. The state bench includes it in the end level.
+     - state (state_out_end)
+   * - D14
+     - The plan stated the divider's legs as 14 and 0.21 Mohm. The kit's rhigh model gives
+       16.8 and 1.2 Mohm at tt.
+     - note
+     - The divider's comments give the model's values. The ratio stays eight to one.
+     - model (divider ratio in the model bench)
+   * - D15
+     - The replica gates reach 99 % 2.9 ms after power-up at ss and ff, which leaves only
+       about 2 ms of a 5 ms settle pulse counted from power-up.
+     - note
+     - The datasheet counts the settle pulse from a valid bias.
+     - power_up (settled gains)

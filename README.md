@@ -2,18 +2,18 @@
 
 CLAIR is an ECG/EEG front-end amplifier hard macro on IHP SG13G2 for a wearable patch chip. It
 is a capacitively coupled amplifier with 40 dB of midband gain, a high-pass corner set by
-MOS-bipolar pseudo-resistors, and a common-mode rejection that is trimmed once in production
+gate-biased MOS pseudo-resistors, and a common-mode rejection that is trimmed once in production
 by an 8-bit capacitor array on the non-inverting input. It draws 4.7 uW from 1.2 V.
 
 ```
               electrode          C1n 20.2 pF                   Cfn 200 fF
   inn ──── 51k || 47n ────||────────────── an ──┬────────────||──────────┐
                  └── replica array, wired at code 128 ──┤                │
-                                                ├── Rn ─┐                │
+                                                ├── Rn ──── fa           │
                                                 ├── settle switch ─ fa   │
-                                                │       │                │
-                                                │  divider 3.5M/0.5M     │
-                                                │   fb ─┘   └─ vx        │
+                                                │   Rn's gate from ft    │
+                                                │  divider fb-fa-ft-vx   │
+                                                │ 16.8M / 1.44M / 0.96M  │
                                                 │   └── level shift ─────┤
                                                 └──(−)┐                  │
                                                       │ clair_ota ───────┴── out (5 pF)
@@ -22,28 +22,36 @@ by an 8-bit capacitor array on the non-inverting input. It draws 4.7 uW from 1.2
   inp ──── 51k || 47n ────||────────────── ap ──┤     clair_bias ── iref (200 nA)
                  └── trim array, code0..7 ──────┤          └── vx (input DC level, from vcm)
                                                 ├── Cfp 200 fF ── vcm (0.5 V)
-                                                ├── Rp (thick-oxide PMOS) ── vx
+                                                ├── Rp (thick-oxide nmos) ── vx
                                                 └── settle switch ────────── vx
 ```
 
 The OTA is a PMOS-input current-mirror OTA with cascoded outputs in weak inversion. Every
-device with a gate or a junction on ap or an is thick-oxide: the input pair and the two
-pseudo-resistors are sg13_hv_pmos and the two settle switches sg13_hv_nmos, because the
-thin-oxide card's gate current (25 pA for a 70 um by 1 um device at tt, devices bench, CI
-run at 7c49da7) would flow through the
-pseudo-resistors and move the high-pass corner into the passband. The bias block's replica of
-the pair is thick-oxide too. Every other device is sg13_lv, and the divider is the kit's rhigh.
+device with a gate or a junction on ap or an is thick-oxide: the input pair is sg13_hv_pmos,
+and the two pseudo-resistors and the two settle switches are sg13_hv_nmos, because the
+thin-oxide card's gate current (25 pA for a 70 um by 1 um device at tt, devices bench) would
+flow through the pseudo-resistors and move the high-pass corner into the passband. The bias
+block's replica of the pair is thick-oxide too. Every other device is sg13_lv, and the
+divider is the kit's rhigh.
 
 The inputs sit at vx, which the bias block builds up from vcm (vcm plus one thin-oxide Vsg
 less one pair Vsg), so vx does not follow the supply and the tail keeps its headroom at
 1.08 V. The output must sit higher, in the middle of its swing, so the feedback reaches an at
-DC through a level shift and a divider. A source follower in the OTA cell makes fb one nmos
-Vgs below out, and a divider drawn as 3.5 Mohm and 0.5 Mohm (4.8 Mohm in all at tt in the kit's rhigh
-model, model bench) from fb to vx feeds Rn from its tap fa.
-At DC the loop holds fa, and so fb, at vx, which puts out about 0.5 V (0.47 V at ff to
-0.54 V at ss) and leaves no current in the divider. At signal frequencies fa carries an eighth
-of the output, so Rn, a MOS-bipolar element that conducts exponentially one way, sees at most
-25 mV at a 4 mVpp input, and the high-pass corner drops about nine times.
+DC through a level shift and a divider. Three followers in the OTA cell (a wide pmos up, two
+nmos down) make fb about 0.16 V below out, and a divider of about 19 Mohm at tt from fb to vx
+feeds Rn from its tap fa. At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V
+(0.51 V at ff to 0.53 V at ss), the middle of the window in which out can swing 0.4 Vpp at
+both ends of the supply range. At signal frequencies fa carries an eighth of the output, so
+Rn sees at most 25 mV at a 4 mVpp input, and the high-pass corner drops about eleven times.
+
+Each pseudo-resistor is a thick-oxide nmos (0.3 um by 200 um) in weak inversion whose gate is
+held by a diode-connected replica fed with about 57 pA from the bias block, so it conducts
+about 4e-13 S at zero bias at every corner and the high-pass corner is 0.025 to 0.030 Hz.
+That stiffness is what holds out's DC level for days: a current I left on an moves out by
+about I/(2 pi f_hp Cf), and junction leakage and electrode drift are a few fA or less. Rp's
+replica sits on vx. Rn's replica sits on ft, a tap of the divider's lower leg, so that Rn's
+gate carries about 0.64 of the swing on fa, which cancels the element's second-order
+conduction and stops it rectifying the signal.
 
 ## Results
 
