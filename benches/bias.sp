@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 iref iref 0 200n
 rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn clair_bias
+xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn 0 clair_bias
 
 * The pseudo-resistor replicas of clair_pseudo as loads, each diode-connected to vx, with
 * zero-volt sources that read the current they take.

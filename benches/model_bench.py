@@ -103,7 +103,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {{vcm}}
 iref iref 0 {IREF:g}
 rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn clair_bias"""
+xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn 0 clair_bias"""
 
 
 def blocks_deck(header, netlist, sizes, vdd):
@@ -207,7 +207,7 @@ vdiv dfb vx dc 0 ac 0
 * bias output admittance at vx, probed through a capacitor that is open at DC
 irefz irefz 0 {IREF:g}
 rrefz irefz 0 1g
-xbiasz vdd 0 irefz vcm vbpz vcnz vcpz vxz vprpz vprnz clair_bias
+xbiasz vdd 0 irefz vcm vbpz vcnz vcpz vxz vprpz vprnz 0 clair_bias
 xpseudoz vxz vxz vxz vxz vxz vprpz vprnz 0 0 clair_pseudo
 vxprobe vxz vxq dc 0 ac 0
 cxq vxq 0 1

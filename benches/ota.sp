@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 iref iref 0 {iref}
 rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn clair_bias
+xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn 0 clair_bias
 * the pseudo-resistor replicas that load the bias's gate currents
 xrp vprp vprp vx 0 sg13_hv_nmos w=19.2u l=2u ng=64
 xrn vprn vprn vx 0 sg13_hv_nmos w=19.2u l=2u ng=64

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 {vcm}
 iref iref 0 200n
 rref iref 0 1g
-xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn clair_bias
+xbias vdd 0 iref vcm vbp vcn vcp vx vprp vprn 0 clair_bias
 * the pseudo-resistor replicas of clair_pseudo as the replica currents' loads
 xlp vprp vprp vx 0 sg13_hv_nmos w=19.2u l=2u ng=64
 xln vprn vprn vx 0 sg13_hv_nmos w=19.2u l=2u ng=64

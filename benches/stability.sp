@@ -21,7 +21,7 @@ Rcode_low 0 code_low 1k
 * clair_amp with the loop opened at the OTA output
 .subckt clair_amp_loop vdd vss inp inn vcm iref code_low code_high out
 Xota vdd vss ap an ota_out fb vbp vcn vcp clair_ota
-Xbias vdd vss iref vcm vbp vcn vcp vx vprp vprn clair_bias
+Xbias vdd vss iref vcm vbp vcn vcp vx vprp vprn vss clair_bias
 Xcaps inp inn ap an out vcm clair_caps
 Xpseudo ap vx an fa ft vprp vprn vss vss clair_pseudo
 Xdivider fb fa ft vx vss clair_divider

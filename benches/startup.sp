@@ -13,7 +13,7 @@ vdds vdds 0 pwl(0 0 100u {vdd})
 vcm vcm 0 {vcm}
 irefs irefs 0 {iref}
 rrefs irefs 0 1g
-xbiass vdds 0 irefs vcm vbps vcns vcps vxs vprps vprns clair_bias
+xbiass vdds 0 irefs vcm vbps vcns vcps vxs vprps vprns 0 clair_bias
 xrps vprps vprps vxs 0 sg13_hv_nmos w=19.2u l=2u ng=64
 xrns vprns vprns vxs 0 sg13_hv_nmos w=19.2u l=2u ng=64
 xotas vdds 0 vxs ans outs fbs vbps vcns vcps clair_ota

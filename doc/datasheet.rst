@@ -5,38 +5,54 @@ CLAIR is a capacitively coupled ECG/EEG front-end amplifier, built as a hard mac
 SG13G2 for a wearable patch chip. Each electrode input drives 20.2 pF of MIM capacitance (C1)
 into one input node of an OTA, and 200 fF (Cf) closes the loop, so the midband gain is C1/Cf,
 or 40 dB. The OTA is a PMOS-input current-mirror OTA with cascoded outputs, biased in weak
-inversion from a 200 nA reference current, and the whole macro draws 4.70 uW from 1.2 V at the
-typical corner (CI run at 7c49da7, extracted core).
+inversion from a 200 nA reference current, and the whole macro draws 4.91 uW from 1.2 V at the
+typical corner (the sign-off run at c09d1b0, extracted core).
 
 .. code-block:: text
 
            C1p 20.2 pF
    inp ────||──── ap ──┬── trim array, code0 to code7
                        ├── Cfp 200 fF ── vcm
-                       ├── Rp, settle switch ── vx
+                       ├── Rp ── vx            (gate from a replica on vx)
+                       ├── settle switch ── vx
                        └──(+)┐
-                             OTA ───────────────┬── out
-                       ┌──(−)┘                  │
-           C1n 20.2 pF │                        │
-   inn ────||──── an ──┼── Cfn 200 fF ──────────┘
-                       ├── replica array, code 128
-                       └── Rn, settle switch ── fa (divider tap, out/8)
+                             OTA ───────────────────────┬── out
+                       ┌──(−)┘                          │
+           C1n 20.2 pF │                           level shift
+   inn ────||──── an ──┼── Cfn 200 fF ── out            │
+                       ├── replica array, code 128      fb
+                       ├── Rn ── fa                     │ 16.8 Mohm
+                       │   (gate from a replica on ft)  fa
+                       └── settle switch ── fa          │ 1.44 Mohm
+                                                        ft
+                                                        │ 0.96 Mohm
+                                                        vx
 
-The input nodes ap and an have no DC path but two MOS-bipolar pseudo-resistors, one
-thick-oxide PMOS a side, which put the high-pass corner far below 0.05 Hz. Rp ties ap to vx,
-the inputs' DC level, which the bias block builds up from vcm. Rn ties an to fa, the tap of an
-eight-to-one divider that a source follower drives from out, so Rn sees only an eighth of the
-output swing and stays nearly linear. At DC the loop holds fa at vx, which puts out near
-0.5 V, in the middle of its swing. Every device with a gate or a junction on ap or an is
-thick-oxide, because the thin-oxide card's gate current would flow through the
-pseudo-resistors and move the high-pass corner into the passband.
+The input nodes ap and an have no DC path but two pseudo-resistors. Each is a thick-oxide nmos
+of 0.3 um by 200 um in weak inversion, whose gate is held by a diode-connected replica (64
+fingers of 0.3 um by 2 um) that the bias block feeds with about 57 pA. The element then
+conducts about 4e-13 S at zero bias at every corner, which puts the high-pass corner at 0.025
+to 0.030 Hz. Rp ties ap to vx, the inputs' DC level, which the bias block builds up from vcm.
+Rn ties an to fa, the tap of an eight-to-one divider from fb to vx (16.8, 1.44 and 0.96 Mohm at
+tt in the kit's model). Three source followers in the OTA cell, a wide pmos up and two nmos
+down, drive fb 0.15 V below out at tt (0.10 V at ff to 0.20 V at ss, the sign-off run at
+c09d1b0). At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V, in the middle of
+its swing. At signal frequencies fa carries an eighth of the output, so Rn sees at most 25 mV
+at a 4 mVpp input.
+
+Rp's replica sits on vx, and Rn's on ft, a tap 0.4 of the way up the divider's lower leg, so
+that Rn's gate follows part of the swing on fa. That cancels the second-order term of the
+element's exponential current, and Rn does not rectify the signal. Every device with a gate
+or a junction on ap or an is thick-oxide, because the thin-oxide card's gate current would
+flow through the pseudo-resistors and move the high-pass corner into the passband.
 
 Common-mode rejection depends on how well the two sides match. An 8-bit binary-weighted array
 of MIM units on ap, with a replica on an wired at mid-scale, is trimmed once in production
 with a 50 Hz common-mode tone, and the code is then held static on code0 to code7.
 
 A settle input shorts both pseudo-resistors. The system must assert it after power-up and
-after electrode contact, because ap and an otherwise take hours to return to their DC level.
+after electrode contact, because ap and an otherwise take minutes to return to their DC level
+and the OTA's tail is starved meanwhile.
 
 Ports
 -----
@@ -78,10 +94,11 @@ Ports
    * - settle
      - input
      - CMOS, 0 V or vdd
-     - High closes the switches across both pseudo-resistors. Low in normal operation.
+     - High closes the switches across both pseudo-resistors. High for at least 5 ms after
+       vdd and iref are valid, and after electrode contact. Low in normal operation.
    * - out
      - output
-     - DC about 0.5 V (0.47 V at ff to 0.54 V at ss), 0.4 Vpp linear swing
+     - DC 0.52 V (0.51 V at ff to 0.53 V at ss), 0.4 Vpp linear swing
      - Single-ended output, specified with 5 pF of load.
 
 Unless a table says otherwise, every figure is taken at one of the specification's three
@@ -115,16 +132,26 @@ Settle sequence
 ---------------
 
 When the supply comes up from discharged capacitors, or the electrodes' common mode steps at
-contact, C1 carries the step onto ap and an, and the pseudo-resistors (1e13 ohm or more) need
-hours to bring them back. Meanwhile the OTA's tail can be starved. At ss on the extracted core
-with settle left low, the tail keeps 4 mV and the gain at 2 kHz falls to 29 dB from 150 ms to
-350 ms after power-up (power_up bench), and a 0.3 V common-mode step leaves the tail 1.4 mV
-(cm_range bench), both from the CI run at 7c49da7. On the schematic the gain at 10 Hz held at
-39.7 dB in both cases, because the OTA's gain does not depend on its current in weak
-inversion, but its bandwidth was gone (design review, cases R4 and S1).
+contact, C1 carries the step onto ap and an. Above vx the pseudo-resistor saturates, so it
+brings ap back only slowly. After a 0.3 V common-mode step ap is still 74 to 91 mV above vx
+three minutes later, and it comes within 1 mV of its rest level after about eight minutes
+(model, see Records through the model). Meanwhile the OTA's tail can be starved. At ss with
+settle left low, the tail keeps 4.2 mV and the gain at 2 kHz falls to 29.1 dB from 150 ms to
+350 ms after power-up, with ap 196 mV above vx (power_up bench), and a 0.3 V common-mode step
+leaves the tail 1.1 mV (cm_range bench), both in the sign-off run at c09d1b0 on the extracted
+core. The gain at 10 Hz holds (39.97 dB and 39.73 dB), because the OTA's gain does not depend
+on its current in weak inversion, but its bandwidth is gone (design review, cases R4 and S1).
 
-settle closes two thick-oxide nmos switches of 2 um by 1 um (about 0.2 Mohm at ss), one from ap
-to vx and one from an to fa. The system drives it as follows:
+settle closes two thick-oxide nmos switches of 0.5 um by 1 um, one from ap to vx and one from
+an to fa. Each is about 0.76 Mohm at ss with settle at vdd (schematic), so ap and an reach vx
+and fa within about 20 us. The switches are narrow because their drain junctions carry most of
+the leakage on ap and an (see Rest state and drift).
+
+The pseudo-resistors' gates come from the bias block's replica currents, and they reach 99 %
+of their level about 3 ms after power-up at ss and ff (2.9 ms, schematic, design review, case
+D15). A pulse counted from the start of the supply ramp therefore leaves only about 2 ms with
+the elements biased, so the pulse is counted from a valid bias. The system drives settle as
+follows:
 
 .. list-table::
    :header-rows: 1
@@ -132,40 +159,133 @@ to vx and one from an to fa. The system drives it as follows:
    * - Event
      - settle
    * - Power-up
-     - High while the supply comes up and for about 5 ms after it.
+     - High while vdd and iref come up, and for at least 5 ms after both are valid.
    * - Electrode contact, or any common-mode step at the inputs
-     - High for about 5 ms after the step.
+     - High for at least 5 ms after the step.
    * - A trim code change during the production trim
      - High after each change, before the next reading (see Production trim).
    * - Normal operation
-     - Low.
+     - Low. No periodic pulse is needed (see Rest state and drift).
 
-With settle held high for the first 5 ms after power-up, the gain from 150 ms to 350 ms is back
-at 39.4 to 39.9 dB (power_up bench on the schematic, design review, case R22).
-After a 0.3 V common-mode step at ss, a 5 ms settle pulse brings the gain back to 39.6 dB at
--0.1 degrees (cm_range bench on the schematic, design review, case R4).
+The power_up bench holds settle high for the first 5 ms from the start of the supply ramp,
+which is shorter than the sequence asks for. From 150 ms to 350 ms after power-up the gain at
+10 Hz is then 39.90 dB (tt), 39.98 dB (ss) and 39.67 dB (ff), the gain at 2 kHz is 39.28, 39.43
+and 38.93 dB, and the tail keeps 317, 138 and 514 mV, with ap 23 mV below vx at every corner
+(sign-off run at c09d1b0, extracted core). After a 0.3 V common-mode step at ss, followed by a
+5 ms settle pulse, the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse
+at 40.00 dB and 16.3 degrees (same run). A settled loop reads 39.96 dB and close to 0 degrees
+there, so out has not finished settling in that window. How long it takes after such a step is
+not measured on the transistors.
 
-Note that out is not usable while settle is high. With an tied to fa, the divider's
-0.44 Mohm and the 20.7 pF on an make a pole near 17 kHz. The loop then crosses at 24 to 29 kHz
-with 23 to 27 degrees of margin, and out rings (schematic, design review, case R22).
+Note that out is not usable while settle is high. With an tied to fa, the divider's Thevenin
+resistance of about 2 Mohm and the capacitance on an make a pole near 4 kHz, and the loop then
+has 36 to 39 degrees of margin (a run with a stand-in OTA, design review, case D10). In the
+cm_range bench at ss out touches the bottom rail during the settle pulse after the step.
 
-With settle low, the switches' n+ junctions leak to the substrate, and over hours ap and an
-drift to a rest level below vx and fa, equal on both sides:
+With settle low, the n+ junctions of the switches and of the elements leak to the substrate,
+and ap and an settle where that leakage balances the elements' conduction. At 4e-13 S that
+level is a few mV below vx and fa, and equal on both sides within 0.001 mV:
 
-.. list-table:: Rest level of ap - vx with settle low, op_point bench, CI run at 7c49da7, extracted core
+.. list-table:: Rest level of ap - vx and an - fa with settle low, op_point bench, the
+   sign-off run at c09d1b0, extracted core
    :header-rows: 1
 
    * - tt
      - ss
      - ff
-   * - -130 mV
-     - -66 mV
-     - -38 mV
+   * - -0.44 mV
+     - -0.13 mV
+     - -2.92 mV
 
-Every figure below is taken at the settle point (ap at vx and an at fa) or from a transient
-that starts right after settle is released, which is where the tester trims. At the rest level
-the pseudo-resistors conduct less, so the high-pass corner there is lower than the one in the
-tables.
+Every figure under Performance is taken at the settle point (ap at vx and an at fa) or from a
+transient that starts right after settle is released, which is where the tester trims. The
+next section gives out's level and THD at the rest states.
+
+Rest state and drift
+--------------------
+
+A few minutes after the last settle pulse, each input node rests where the currents on it
+balance: the junction leakage on the node, any current that a drifting electrode drives through
+C1, and the element's own conduction. The DC gain from ap - vx to out is 10.8 to 11.3 and from
+an - fa it is the same with the opposite sign, so out's DC level follows the difference between
+the two offsets, not the offsets themselves. The state bench finds each rest state on a driven
+copy of the pseudo cell, where a node's few fA can be resolved, and then runs the whole
+amplifier from there with settle low and 4 mVpp at its input. It also finds the level that the
+pseudo-resistors' rectification of a 4 mVpp, 1 Hz tone ends at, from the cycle-averaged current
+of each element, and runs a 1 Hz transient from there.
+
+.. list-table:: Rest states with settle low, state bench, the sign-off run at c09d1b0,
+   extracted core. out's level is the offset of a joint fit of offset, drift and harmonics
+   under the 4 mVpp tone
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Junction leakage on each of ap and an
+     - 0.17 fA
+     - 0.06 fA
+     - 1.03 fA
+   * - out at the settle point
+     - 0.516 V
+     - 0.533 V
+     - 0.507 V
+   * - out, a quarter more or less leakage on ap or on an (four states)
+     - 0.515 to 0.517 V
+     - 0.533 V
+     - 0.499 to 0.514 V
+   * - THD at 10 Hz, worst of those four states
+     - 0.19 %
+     - 0.048 %
+     - 0.43 %
+   * - out, inp or inn drifting at +0.1 or -0.1 mV/min (four states)
+     - 0.515 to 0.517 V
+     - 0.532 to 0.534 V
+     - 0.506 to 0.507 V
+   * - THD at 10 Hz, worst of those four states
+     - 0.19 %
+     - 0.048 %
+     - 0.42 %
+   * - ap - vx and an - fa at the end of the rectification, 4 mVpp at 1 Hz
+     - -0.03, +0.25 mV
+     - +0.07, +0.01 mV
+     - -2.01, -1.24 mV
+   * - out at the end of the rectification
+     - 0.513 V
+     - 0.534 V
+     - 0.498 V
+   * - THD at 1 Hz there
+     - 0.19 %
+     - 0.051 %
+     - 0.43 %
+
+A quarter more or less leakage on one node (at least 10 aA) moves out by 1.2 mV at tt, 0.4 mV
+at ss and 7.8 mV at ff, half the difference between the plus and the minus state. That is 27 mV
+(tt), 24 mV (ss) and 31 mV (ff) of out per fA of difference between the leakage on ap and on
+an, which is the DC gain over the element's 4e-13 S. An electrode drifting at 0.1 mV/min drives
+C1 times the rate (31 to 38 aA) into its node and moves out by 0.9 mV at every corner. The end
+of the rectification lies 2.9 mV below the settle point at tt, 0.7 mV above it at ss and 8.9 mV
+below it at ff. At ff the rectify_approach bench runs 4 mVpp at 1 Hz for 100 s from the settle
+release, and out's mean falls from 0.500 V (2 s to 7 s) to 0.498 V (45 s to 50 s) and 0.497 V
+(95 s to 100 s), within about 1 mV of the state bench's end level (same run).
+
+The margin that these moves spend is the distance from out's level to the edges of the window
+in which 4 mVpp stays under 1 % THD (see Linear range). Taking the window common to both supply
+ends at ss and ff, and the 1.2 V window at tt, the states above leave at least 107 mV (tt),
+82 mV (ss) and 60 mV (ff) to the nearest edge, with the end of the rectification counted and
+with out 7 mV higher at ff and 1.08 V. Dividing that margin by out's move per fA gives the
+leakage difference between ap and an that keeps 4 mVpp under 1 % THD: 3.9 fA at tt, 3.4 fA at
+ss and 2.0 fA at ff, or 23, 58 and 1.9 times the modelled leakage of one node. The division
+holds because a node then moves by 10 mV at most, where the element's conduction is still close
+to linear. Dividing by out's move per 0.1 mV/min in the same way, one electrode may drift at up
+to 12 mV/min (tt), 9 mV/min (ss) and 6 mV/min (ff). These are extrapolations from the bench's
+states, not runs of their own, and the leakage and the drift share one margin.
+
+Because the rest states are reached without any pulse, settle is needed only where the sequence
+above asks for it, at power-up, at electrode contact and during the production trim. No run
+covers drift that lasts longer than a day.
 
 Performance
 -----------
@@ -177,9 +297,9 @@ wire loads. The sign-off printout therefore labels these rows "on the schematic"
 rows give the worst of 12 fixed-seed mismatch samples at each corner, and the code is chosen
 at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: Locked rows of the specification, from the CI run at 7c49da7 (signoff run of
-   the whole amplifier). The runs at e58aea6 and d16d224 printed the same figures for every
-   row on the transistors, and model_cm_step and thd_stretch come from the model bench
+.. list-table:: Locked rows of the specification, from the sign-off run at c09d1b0 (signoff run
+   of the whole amplifier). model_cm_step and thd_stretch come from the model bench in the
+   same run
    :header-rows: 1
    :widths: 12 26 12 10 10 10 9 11
 
@@ -204,7 +324,7 @@ at 27 C and 1.2 V and kept at every corner.
      - 39 to 41 dB
      - 39.89 dB
      - 39.96 dB
-     - 39.65 dB
+     - 39.67 dB
      - function
      - extracted core
    * - gain
@@ -212,15 +332,15 @@ at 27 C and 1.2 V and kept at every corner.
      - 39 to 41 dB
      - 39.89 dB
      - 39.96 dB
-     - 39.65 dB
+     - 39.68 dB
      - ac
      - extracted core
    * - f_hp
      - High-pass corner, at the settle point
      - at most 0.05 Hz
-     - 0.00022 Hz
-     - 0.00013 Hz
-     - 0.0050 Hz
+     - 0.028 Hz
+     - 0.030 Hz
+     - 0.025 Hz
      - ac
      - extracted core
    * - f_lp
@@ -228,45 +348,45 @@ at 27 C and 1.2 V and kept at every corner.
      - at least 2 kHz
      - 5.30 kHz
      - 5.57 kHz
-     - 4.75 kHz
+     - 4.74 kHz
      - ac
      - extracted core
    * - noise
      - Input noise, 0.5 Hz to 1 kHz
      - at most 6 uVrms
-     - 4.57 uVrms
-     - 4.38 uVrms
-     - 5.03 uVrms
+     - 4.74 uVrms
+     - 4.53 uVrms
+     - 5.17 uVrms
      - noise
      - extracted core
    * - cmrr
      - CMRR at 50 Hz after trim
      - at least 60 dB
-     - 88.7 dB
-     - 81.7 dB
-     - 89.9 dB
+     - 88.3 dB
+     - 78.4 dB (11 samples)
+     - 89.4 dB
      - trim
      - extracted core
    * - cmrr_untrimmed
      - CMRR at 50 Hz before trim
      - printed
-     - 88.7 dB
-     - 81.7 dB
-     - 89.9 dB
+     - 88.3 dB
+     - 78.4 dB (11 samples)
+     - 89.4 dB
      - trim
      - extracted core
    * - trim_landing
      - Trim code against the swept optimum
      - at most 1 step
      - 0
-     - 0
+     - 0 (11 samples)
      - 0
      - trim
      - extracted core
    * - psrr
      - PSRR at 50 Hz
      - at least 55 dB
-     - 70.8 dB
+     - 70.7 dB
      - 71.8 dB
      - 68.4 dB
      - psrr
@@ -274,7 +394,7 @@ at 27 C and 1.2 V and kept at every corner.
    * - power
      - Power from vdd, bias and reference current included
      - at most 6 uW at tt
-     - 4.70 uW
+     - 4.91 uW
      - not run
      - not run
      - power
@@ -284,43 +404,51 @@ at 27 C and 1.2 V and kept at every corner.
      - at least 45 deg
      - 89.6 deg
      - 89.2 deg
-     - 91.2 deg
+     - 91.0 deg
      - stability
      - extracted core
    * - model_cm_step
      - Model's common-mode gain per trim step against the transistors
      - within 10 %
-     - 0.21 %
-     - 0.14 %
-     - 0.41 %
+     - 0.20 %
+     - 0.13 %
+     - 0.38 %
      - model
      - model and extracted core
    * - cmrr_stretch
      - CMRR at 50 Hz after trim (stretch)
      - at least 70 dB
-     - 88.7 dB
-     - 81.7 dB
-     - 89.9 dB
+     - 88.3 dB
+     - 78.4 dB (11 samples)
+     - 89.4 dB
      - trim
      - extracted core
    * - thd_stretch
      - THD for a 4 mVpp input (stretch)
      - at most 1 %
-     - 0.19 %
-     - 0.045 %
-     - 0.44 %
+     - 0.18 %
+     - 0.048 %
+     - 0.39 %
      - model
      - model
 
-The smallest margins are the gain at ff (0.65 dB from 39 dB) and the noise at ff (0.97 uVrms
-from 6 uVrms). The closed-loop gain sits below C1/Cf because the OTA's open-loop gain is only
-64.8 dB at ff to 71.9 dB at ss (clair_ota on its own extracted netlist, same run, see Layout
-and area), so C1 is 2.5 % larger than a gain of 100 needs.
+The sign-off run at c09d1b0 ended SIGNOFF FAIL on the whole amplifier, because the trim
+bench lost its operating point in one of its 36 runs (ss, sample 10, at its reading of code 0,
+taken at 27 C and 1.2 V). Its printout therefore gives no figure for cmrr, cmrr_untrimmed,
+cmrr_stretch and trim_landing. The figures in those rows are the worst of the 35 samples that
+finished (12 at tt and ff, 11 at ss), read from each sample's own printout in the same run.
+Every other locked row was met.
+
+The smallest margins are the gain at ff (0.67 dB from 39 dB), the noise at ff (0.83 uVrms
+from 6 uVrms) and the CMRR at ss against its stretch row (8.4 dB above 70 dB). The closed-loop
+gain sits below C1/Cf because the OTA's open-loop gain is only 65.3 dB at ff to 71.9 dB at ss
+(clair_ota on its own extracted netlist, signoff run of its configuration at b123cc4, see
+Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
 
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase of the extracted core at tt, ss and ff, from the model bench's own run of
-   the whole amplifier (make records at 9bc1ca6, extracted core).
+   the whole amplifier (make records at b123cc4, extracted core).
 
 Common-mode rejection and trim
 ------------------------------
@@ -329,8 +457,8 @@ CMRR is the differential gain over the common-mode gain at 50 Hz, both taken fro
 with matched electrodes that start right after settle is released. The code is chosen by the
 production procedure at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: CMRR at 50 Hz, worst of 12 fixed-seed mismatch samples at each corner, CI run
-   at 7c49da7, extracted core
+.. list-table:: CMRR at 50 Hz, worst of the fixed-seed mismatch samples that finished (12 at tt
+   and ff, 11 at ss), the sign-off run at c09d1b0, extracted core
    :header-rows: 1
 
    * - Figure
@@ -340,33 +468,33 @@ production procedure at 27 C and 1.2 V and kept at every corner.
      - ff
    * - Before trim, code 128
      - printed
-     - 88.7 dB
-     - 81.7 dB
-     - 89.9 dB
+     - 88.3 dB
+     - 78.4 dB (11 samples)
+     - 89.4 dB
    * - After trim
      - at least 60 dB (stretch 70 dB)
-     - 88.7 dB
-     - 81.7 dB
-     - 89.9 dB
+     - 88.3 dB
+     - 78.4 dB (11 samples)
+     - 89.4 dB
    * - Trim code against the swept optimum
      - at most 1 step
      - 0
      - 0
      - 0
 
-The kit's MIM mismatch leaves a common-mode gain well under one trim step, so every one of
-these samples trims to code 128, its swept optimum, and the figures before and after trim are
-equal. In the 200-sample record at tt (see Crossings and mismatch) the null moves by at most
-about half a step. CMRR is lowest at ss because the trim benches read right after settle is
-released, when the tail keeps only 114 mV there (design review, case K4).
+The kit's MIM mismatch leaves a common-mode gain well under one trim step, so every sample
+that finished trims to code 128, its swept optimum, and the figures before and after trim are
+equal. The interpolated nulls lie between 127.64 and 128.20. CMRR is lowest at ss because the
+trim benches read right after settle is released, when the OTA's tail keeps only 114 mV there
+(op_point bench, same run, design review, case K4).
 
 To exercise the trim, the trim_offset bench adds one kit cap_cmim from ap or from an to vss,
 which moves the null by about 3, 10 and 40 steps. Extra capacitance on ap needs more units on
 inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in every
 case:
 
-.. list-table:: Trim with one added capacitor, trim_offset bench, CI run at 7c49da7, extracted
-   core, no mismatch
+.. list-table:: Trim with one added capacitor, trim_offset bench, the sign-off run at c09d1b0,
+   extracted core, no mismatch
    :header-rows: 1
 
    * - Added cap_cmim
@@ -420,9 +548,9 @@ case:
    * - Worst CMRR after trim
      -
      -
-     - 89.2 dB
+     - 89.1 dB
      - 84.3 dB
-     - 87.1 dB
+     - 87.6 dB
 
 With an added capacitor, the CMRR after trim is set by the rounding of the null to a whole
 code.
@@ -432,12 +560,11 @@ Trim array
 
 The array on ap has 255 units of 1.14 um by 1.15 um (2.150 fF in the kit's model), switched in
 binary-weighted groups between inp and vcm. The replica on an has the same units wired at code
-128, so that the null sits at mid-scale when the two sides match. With the kit's typical unit
-the array spans 1.365 % of C1 each way in steps of 0.0107 % (trim_array bench on the schematic,
-design failures, "Trim unit below the kit's smallest MIM"). Over the crossings the span is
-1.240 % to 1.490 % and the step 0.0098 % to 0.0117 % (trim_array bench on the schematic, make
-crossings at e58aea6). The specification asks for at least 1 % each way and a step of at most
-0.05 %.
+128, so that the null sits at mid-scale when the two sides match. The array spans 1.365 % of C1
+each way in steps of 0.0107 % at tt, 1.490 % in steps of 0.0117 % at ss and 1.240 % in steps of
+0.0098 % at ff (trim_array bench on the schematic, the sign-off run at c09d1b0). The
+specification asks for at least 1 % each way and a step of at most 0.05 %. Design failures,
+"Trim unit below the kit's smallest MIM", explains the unit's size.
 
 Production trim
 ~~~~~~~~~~~~~~~
@@ -485,16 +612,19 @@ four periods would reject about 6 % (seeded noise trials of the procedure's unit
 synthetic records). ngspice transients are noiseless, so the trim benches read four periods.
 
 Note that the code must not be changed while the tone is on without a settle pulse after it.
-Such a change strands charge on ap that decays over hours (0.66 mV on ap for a 64-code step at
-100 mV of tone, schematic, design review, case R24).
+Such a change strands charge on ap (0.66 mV on ap for a 64-code step at 100 mV of tone, on the
+schematic of the earlier DC path, design review, case R24), which the pseudo-resistor then
+removes with a time constant of about C1 over its conductance, 40 s to 70 s (design review,
+case D12).
 
 .. figure:: datasheet_cm_trim.png
 
    Model's common-mode gain at 50 Hz against trim code at tt, in phase and in quadrature, with
    the procedure's four readings and its last reading at the chosen code, the readings taken
-   with the model's noise (make records at 9bc1ca6, model).
+   with the model's noise (make records at b123cc4, model).
 
-.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 7c49da7
+.. list-table:: Model's common-mode gain per trim step, model bench in the sign-off run at
+   c09d1b0
    :header-rows: 1
 
    * - Figure
@@ -505,21 +635,21 @@ Such a change strands charge on ap that decays over hours (0.66 mV on ap for a 6
      - Source
    * - Model's signed in-phase gain per step, codes 144 to 176
      -
-     - 0.010376
+     - 0.010380
      - 0.010383
-     - 0.010208
+     - 0.010238
      - model
    * - Transistors' signed in-phase gain per step, codes 144 to 176
      -
-     - 0.010355
-     - 0.010368
-     - 0.010166
+     - 0.010359
+     - 0.010369
+     - 0.010199
      - extracted core
    * - Model against the transistors (model_cm_step)
      - within 10 %
-     - 0.21 %
-     - 0.14 %
-     - 0.41 %
+     - 0.20 %
+     - 0.13 %
+     - 0.38 %
      -
 
 Noise
@@ -528,7 +658,8 @@ Noise
 The input-referred noise is integrated from 0.5 Hz to 1 kHz by .noise with the electrodes'
 resistors in place, at the settle point:
 
-.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, CI run at 7c49da7, extracted core
+.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the sign-off run at c09d1b0,
+   extracted core
    :header-rows: 1
 
    * - Limit
@@ -536,14 +667,14 @@ resistors in place, at the settle point:
      - ss
      - ff
    * - at most 6 uVrms
-     - 4.57 uVrms
-     - 4.38 uVrms
-     - 5.03 uVrms
+     - 4.74 uVrms
+     - 4.53 uVrms
+     - 5.17 uVrms
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise density of the extracted core at tt, ss and ff from .noise, and of the
-   model at tt (dashed) from a Welch estimate of one 8 s record (make records at 9bc1ca6).
+   model at tt (dashed) from a Welch estimate of one 8 s record (make records at b123cc4).
 
 Noise efficiency factor
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -554,7 +685,7 @@ We give the noise efficiency factor as
 
    \mathrm{NEF} = V_{n,\mathrm{rms}} \sqrt{\frac{2 I_\mathrm{total}}{\pi \, U_T \, 4kT \, \mathrm{BW}}}
 
-and compute it at tt from the CI run at 7c49da7 on the extracted core:
+and compute it at tt from the sign-off run at c09d1b0 on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -563,14 +694,14 @@ and compute it at tt from the CI run at 7c49da7 on the extracted core:
      - Value
      - From
    * - Vn,rms
-     - 4.57 uVrms
+     - 4.74 uVrms
      - noise row at tt
    * - BW
      - 999.5 Hz
      - the noise row's band, 0.5 Hz to 1 kHz
    * - I_total
-     - 3.92 uA
-     - power row at tt, 4.70 uW / 1.2 V
+     - 4.09 uA
+     - power row at tt, 4.91 uW / 1.2 V
    * - T
      - 300.15 K
      - 27 C, the tt corner
@@ -578,30 +709,31 @@ and compute it at tt from the CI run at 7c49da7 on the extracted core:
      - 25.86 mV
      - kT/q at T
    * - NEF
-     - 11.0
+     - 11.7
      -
 
 BW is the band over which the noise row integrates, not the amplifier's -3 dB bandwidth
-(0.00022 Hz to 5.30 kHz at tt). I_total is everything drawn from vdd, bias and reference
-current included, and Vn,rms includes the noise of the electrode model's 51 kohm resistors, so
-the figure is somewhat pessimistic for the amplifier alone.
+(0.028 Hz to 5.30 kHz at tt). I_total is everything drawn from vdd, bias and reference current
+included, and Vn,rms includes the noise of the electrode model's 51 kohm resistors, so the
+figure is somewhat pessimistic for the amplifier alone.
 
 Most of that band's noise is flicker, so the figure above says more about the 1/f corner than
 about the current's use. From the white floor alone, with the noise bandwidth of a first-order
 roll-off, the same definition reduces to NEF = e_w sqrt(I_total / (U_T 4kT)). The white floor
 e_w is the model's, fitted to the OTA's own input noise from 0.5 Hz to 10 kHz and referred to
-the amplifier's input by the capacitive divider. It is 61.7 nV/rtHz at tt (model bench in
-the CI run at 7c49da7 and in make records at 9bc1ca6, block simulation of the extracted
-OTA). That gives a white-floor NEF of 5.9.
+the amplifier's input by the capacitive divider. It is 61.6 nV/rtHz at tt (model bench in the
+sign-off run at c09d1b0 and in make records at b123cc4, block simulation of the extracted
+OTA). That gives a white-floor NEF of 6.0.
 
 Linear range
 ------------
 
-At 4 mVpp the output swings 0.4 Vpp around its DC level of about 0.5 V, and Rn sees at most
-25 mV on fa.
-The THD rows run on the transistors:
+At 4 mVpp the output swings 0.4 Vpp around its DC level, from 0.32 V to 0.71 V at tt, 0.33 V to
+0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz), and Rn sees at most 25 mV on fa.
+The THD rows run on the transistors at the settle point:
 
-.. list-table:: THD for a 4 mVpp differential input, thd bench, CI run at 7c49da7, extracted core
+.. list-table:: THD for a 4 mVpp differential input, thd bench, the sign-off run at c09d1b0,
+   extracted core
    :header-rows: 1
 
    * - Figure
@@ -613,42 +745,84 @@ The THD rows run on the transistors:
    * - THD at 10 Hz
      - at most 1 %
      - 0.19 %
-     - 0.05 %
-     - 0.49 %
+     - 0.047 %
+     - 0.42 %
      - extracted core
    * - THD at 1 Hz
      - at most 1 %
      - 0.19 %
-     - 0.05 %
-     - 0.68 %
+     - 0.078 %
+     - 0.44 %
      - extracted core
    * - THD from the model (thd_stretch)
      - at most 1 %
-     - 0.19 %
-     - 0.045 %
-     - 0.44 %
+     - 0.18 %
+     - 0.048 %
+     - 0.39 %
      - model
 
-THD at 1 Hz at ff (0.68 % against 1 %) is the tightest of the THD rows. It is above THD at 10 Hz,
-which fits Rn conducting more at the settle point than at rest, but no run separates that
-from other causes. Rn also rectifies the 25 mV on fa, and the DC shift that this builds at out
-(upward, up to 20 mV at ff) settles over 61 s to half an hour, far longer than the thd bench
-(schematic, design review, case R23).
+THD at 1 Hz at ff (0.44 %) is the highest of these rows. The pseudo-resistors' rectification
+of the signal moves out's level by 9 mV at most, most of it within seconds and the rest over a
+minute or more, longer than the thd bench runs (see Rest state and drift).
+
+The same 4 mVpp stays under 1 % only while out's DC level lies inside a window, whose top
+falls with the supply, because the pmos output mirror needs about 0.5 V below vdd. make window
+moves out's DC level with a DC current of -12 nA to +12 nA into fa and reads THD at 10 Hz at
+each step. The steps are 40 mV to 90 mV apart in out's level, and the window's edges are
+interpolated between the two steps on either side of 1 %, on a log scale of THD:
+
+.. list-table:: Window of out's DC level for THD under 1 % at 4 mVpp and 10 Hz, make window
+   at b123cc4, extracted core
+   :header-rows: 1
+
+   * - Corner
+     - vdd
+     - Window
+     - out with no current into fa
+   * - tt
+     - 1.2 V
+     - 0.406 V to 0.717 V
+     - 0.516 V
+   * - ss
+     - 1.08 V
+     - 0.386 V to 0.616 V
+     - 0.533 V
+   * - ff
+     - 1.32 V
+     - 0.438 V to above 0.685 V
+     - 0.507 V
+   * - ss
+     - 1.32 V
+     - 0.389 V to 0.853 V
+     - 0.529 V
+   * - ff
+     - 1.08 V
+     - 0.435 V to 0.579 V
+     - 0.514 V
+
+The window's top falls with the supply while its bottom hardly moves, so the level that out
+must hold is the middle of the window common to 1.08 V and 1.32 V. That window is 0.39 V to
+0.62 V at ss, with its middle at 0.50 V, and 0.44 V to 0.58 V at ff, with its middle at
+0.51 V. At ff out sits in that middle (0.507 V at 1.32 V and 0.514 V at 1.08 V). At ss it sits
+31 mV above the middle, 83 mV below the top that the 1.08 V end sets. At tt only 1.2 V is
+swept. The sweep at ff and 1.32 V ends at 0.685 V with THD still at 0.22 %, so that window's
+top lies higher. The margins that these windows leave for leakage and drift are given under
+Rest state and drift.
 
 .. figure:: datasheet_thd.png
 
    Model's THD against differential input amplitude at tt, ss and ff, with the
-   specification's 1 % limit (make records at 9bc1ca6, model). The model's compression is
+   specification's 1 % limit (make records at b123cc4, model). The model's compression is
    fitted over the 0.2 V either side of rest that 4 mVpp reaches, so the curve stops there.
 
 Power
 -----
 
 The power row is the mean supply power at idle from 10 ms to 30 ms after settle is released,
-with the bias and the reference current included. The specification limits it at tt only, so the power
-bench is not run at ss and ff.
+with the bias and the reference current included. The specification limits it at tt only, so
+the power bench is not run at ss and ff.
 
-.. list-table:: Power, power bench, CI run at 7c49da7, extracted core
+.. list-table:: Power, power bench, the sign-off run at c09d1b0, extracted core
    :header-rows: 1
 
    * - Figure
@@ -656,14 +830,17 @@ bench is not run at ss and ff.
      - tt
    * - Power from vdd
      - at most 6 uW
-     - 4.70 uW
-   * - Supply current, 4.70 uW / 1.2 V
+     - 4.91 uW
+   * - Supply current, 4.91 uW / 1.2 V
      -
-     - 3.92 uA
+     - 4.09 uA
 
-The current follows iref. The OTA and bias supply current, iref included, is 3.14 uA at
-160 nA and 4.69 uA at 240 nA, and the low-pass corner moves from 4.28 kHz to 6.31 kHz (ota
-and ac benches at tt, make crossings at e58aea6, extracted core).
+The OTA and bias supply current at the operating point is 4.09 uA at tt, 3.96 uA at ss and 4.16
+uA at ff (ota bench, same run, extracted core). The earlier DC path drew 4.70 uW at tt (CI run
+at 7c49da7). The level shift's two added followers (50 nA each) and the bias block's 50 nA copy
+for the replica currents account for most of the difference. The current follows iref, and the
+crossings at 160 nA and 240 nA were run on the earlier DC path only (see Crossings and
+mismatch).
 
 Real-number model
 -----------------
@@ -681,13 +858,15 @@ Its parameters come from block simulations at the same corner, on the same extra
 admittance, input capacitance, common-mode transconductance, DC transfer and input noise,
 the follower's gain into the divider, the divider, the bias cell's vx admittance, the
 pseudo-resistors' conductance, node capacitance and current law, and the capacitor values
-read from the netlist and simulated at the corner. Node equations of the amplifier (ap, an,
-out and vx) give the gain, both corners, the common-mode gains and the noise's referral to
-the input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
+read from the netlist and simulated at the corner. The current law is a leak, a linear term
+and an exponential, whose exponential is fitted between 60 mV and 150 mV on the side where the
+nmos element conducts exponentially (ap below vx). Node equations of the amplifier (ap, an, out
+and vx) give the gain, both corners, the common-mode gains and the noise's referral to the
+input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
 common-mode analyses side by side.
 
-.. list-table:: Model against the transistors. Model bench, make records at 9bc1ca6, and the
-   CI run at 67010e2, which printed the same figures. Transistor figures are the whole
+.. list-table:: Model against the transistors. Model bench, make records at b123cc4, and the
+   sign-off run at c09d1b0, which printed the same figures. Transistor figures are the whole
    amplifier on the extracted core, in the same runs
    :header-rows: 1
 
@@ -703,75 +882,73 @@ common-mode analyses side by side.
      - 39.89 dB
      - 39.98 dB
      - 39.96 dB
-     - 39.69 dB
-     - 39.65 dB
+     - 39.71 dB
+     - 39.68 dB
    * - High-pass corner
-     - 0.00027 Hz
-     - 0.00022 Hz
-     - 0.00015 Hz
-     - 0.00013 Hz
-     - 0.0051 Hz
-     - 0.0050 Hz
+     - 0.0280 Hz
+     - 0.0281 Hz
+     - 0.0296 Hz
+     - 0.0299 Hz
+     - 0.0247 Hz
+     - 0.0248 Hz
    * - Low-pass corner, 5 pF load
      - 5.36 kHz
      - 5.30 kHz
-     - 5.60 kHz
+     - 5.61 kHz
      - 5.57 kHz
-     - 4.82 kHz
-     - 4.75 kHz
+     - 4.81 kHz
+     - 4.74 kHz
    * - Input noise, 0.5 Hz to 1 kHz
-     - 4.31 uVrms
-     - 4.57 uVrms
-     - 4.16 uVrms
-     - 4.38 uVrms
+     - 4.32 uVrms
+     - 4.74 uVrms
+     - 4.17 uVrms
+     - 4.53 uVrms
      - 4.68 uVrms
-     - 5.03 uVrms
+     - 5.17 uVrms
    * - THD, 4 mVpp at 10 Hz
+     - 0.18 %
      - 0.19 %
-     - 0.19 %
-     - 0.045 %
-     - 0.05 %
-     - 0.44 %
-     - 0.49 %
+     - 0.048 %
+     - 0.047 %
+     - 0.39 %
+     - 0.42 %
    * - Common-mode gain per step, codes 144 to 176
-     - 0.010376
-     - 0.010355
+     - 0.010380
+     - 0.010359
      - 0.010383
-     - 0.010368
-     - 0.010208
-     - 0.010166
+     - 0.010369
+     - 0.010238
+     - 0.010199
    * - Common-mode gain at code 128, in phase
-     - 0.00134
-     - 0.00133
-     - 0.00435
-     - 0.00447
-     - 0.00090
-     - 0.00085
+     - 0.00141
+     - 0.00139
+     - 0.00432
+     - 0.00443
+     - 0.00106
+     - 0.00101
    * - Common-mode gain at code 128, in quadrature
      - 0.00047
-     - 0.00050
-     - 0.00155
-     - 0.00165
+     - 0.00049
+     - 0.00156
+     - 0.00164
      - 0.00041
-     - 0.00045
+     - 0.00043
 
 The model's gain and low-pass corner are read from its impulse response, its noise from an
-8 s record (about 2 % of scatter from record to record, as a seeded record one step longer
-showed), its THD from a 4 mVpp tone and its common-mode gains from 50 Hz tones. Its
-high-pass corner lies far below what a record can resolve, so it is the corner of the node
-equations that set the model's pole. The transistors' THD is the thd bench's, in the same run.
+8 s record (about 2 % of scatter from record to record), its THD from a 4 mVpp tone and its
+common-mode gains from 50 Hz tones. Its high-pass corner is the corner of the node equations
+that set the model's pole. The transistors' THD is the thd bench's, in the sign-off run.
 
-Where they differ, we know why in part. The transistors' noise includes the electrode
-model's 51 kohm resistors and the raised series resistance that every deck puts in the MIM
-capacitors for the operating point (100 kohm in each C1 piece, about 0.9 uVrms in quadrature),
-which the model leaves out. The model's high-pass corner is 23 % above the transistors' at
-tt, and the rest of that gap is not explained.
+The model's noise reads 8 % to 10 % under the transistors'. The model does not carry the
+pseudo-resistors' own noise, and the transistors' figure also includes the electrode model's
+51 kohm resistors and the raised series resistance that every deck puts in the MIM capacitors
+for the operating point (100 kohm in each C1 piece, about 0.9 uVrms in quadrature).
 
 Records through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 make records runs the model bench at each corner with the records that are too long for CI
-(make records at 9bc1ca6):
+(make records at b123cc4):
 
 .. list-table:: Records through the model
    :header-rows: 1
@@ -782,25 +959,27 @@ make records runs the model bench at each corner with the records that are too l
      - ff
    * - Production procedure with the model's noise, null and code
      - 127.81, 128
-     - 127.52, 128
-     - 127.85, 128
+     - 127.53, 128
+     - 127.84, 128
    * - Swept optimum over 256 codes, and the procedure's landing
      - 128, 0 steps
      - 128, 0 steps
      - 128, 0 steps
    * - ap - vx after a 0.3 V common-mode step with settle low, 0.1 s, 1 hour and 1 day later
-     - 285, -12, -130 mV
-     - 291, 82, -66 mV
-     - 253, -38, -38 mV
+     - 292, -2.7, -2.7 mV
+     - 292, -2.7, -2.7 mV
+     - 292, -4.7, -4.7 mV
 
-At ss the model's null sits at 127.52, close to the rounding boundary. An earlier records run
-with a record one step longer (make records at 7c49da7) read it at 127.50 and rounded it to
-127 against a swept optimum of 128, which is within the one step that the specification
-allows. After a common-mode step, ap returns fast while the element conducts forward and
-then settles over hours on the rest level of the element's own current law, which is where
-the op_point bench finds it on the extracted core (-130, -66 and -38 mV). These
-records cover what the model carries. The OTA's tail during the step, which the model does
-not carry, is in the settle sequence above.
+At ss the model's null sits at 127.53, close to the rounding boundary, and a rounding to 127
+would still lie within the one step that the specification allows. After a common-mode step, ap
+comes back over some eight minutes, slowly while the element is saturated, and then stays on
+the rest level of the model's current law. That level lies 1.8 mV (ff) to 2.6 mV (ss) below the
+one that the state bench and the op_point bench find on the extracted core (-0.44, -0.13 and
+-2.92 mV). The law's leak is set so that it crosses zero where the model bench's DC sweep of
+the element does, and that sweep reads 1.2 fA at zero bias at tt, where the state bench's copy
+of the pseudo cell finds 0.17 fA of leakage. We have not found the cause yet, so the model's
+rest level is not used for any figure here. The OTA's tail during the step, which the model
+does not carry, is in the settle sequence above.
 
 Layout and area
 ---------------
@@ -809,9 +988,13 @@ Three cells are drawn from the kit's PCells: clair_ota, clair_bias and clair_pse
 pair is an ABBA/BAAB quad of split fingers with dummies at both ends, the nmos mirrors are
 interdigitated and common-centroid over four rows, and the two pseudo-resistor sides are
 mirror images, so the extracted loads on ap and an are equal. Every nmos row has its own
-substrate tie strip (latch-up rule LU.b).
+substrate tie strip (latch-up rule LU.b). make signoff at c09d1b0 stopped after the whole
+amplifier's configuration failed, so each cell's own configuration was run on its own at
+b123cc4, whose cells, benches and configurations are those of c09d1b0. Each passed DRC, LVS
+and its own row, and the planted faults of clair_ota and clair_pseudo were caught.
 
-.. list-table:: Drawn cells, CI run at 7c49da7, each on its own extracted netlist
+.. list-table:: Drawn cells, signoff run of each cell's own configuration at b123cc4, each on
+   its own extracted netlist
    :header-rows: 1
 
    * - Cell
@@ -823,34 +1006,35 @@ substrate tie strip (latch-up rule LU.b).
      - ss
      - ff
    * - clair_bias
-     - 1836 um2
+     - 3370 um2
      - no marker
      - match
      - vx, at least 0.25 V
      - 0.362 V
      - 0.329 V
-     - 0.406 V
+     - 0.407 V
    * - clair_ota
-     - 16774 um2
+     - 19472 um2
      - no marker
      - match
      - open-loop gain, at least 59.5 dB
-     - 69.6 dB
+     - 69.7 dB
      - 71.9 dB
-     - 64.8 dB
+     - 65.3 dB
    * - clair_pseudo
-     - 2575 um2
+     - 2867 um2
      - no marker
      - match
-     - element with Cfn alone, at most 0.47 Hz
-     - 0.0031 Hz
-     - 0.0017 Hz
-     - 0.070 Hz
+     - element with Cfn alone, 0.14 Hz to 0.47 Hz
+     - 0.306 Hz
+     - 0.285 Hz
+     - 0.331 Hz
 
-The drawn cells cover 21185 um2 together. The capacitors, the trim array and the divider are
+The drawn cells cover 25709 um2 together. The capacitors, the trim array and the divider are
 not drawn, so the macro has no outline yet. C1 alone is eight MIM plates of 57.285 um by
-58.71 um in the schematic, about 26900 um2 of plate before any spacing, which is more than the
-three drawn cells together.
+58.71 um in the schematic, about 26900 um2 of plate before any spacing, which is about as much
+as the three drawn cells together. The divider's 19 Mohm of rhigh (5.9 mm of 0.5 um strip in
+the schematic) will add its own area.
 
 .. figure:: layout_clair_ota.png
 
@@ -868,78 +1052,20 @@ Crossings and mismatch
 ----------------------
 
 The specification's corners pair slow transistors with the low supply and wcs passives, and
-fast transistors with the high supply and bcs passives. We also ran the other pairings, and
-iref at 160 nA and 240 nA, on the extracted core (make crossings at e58aea6). Each crossing runs
-the ota, op_point, ac and thd benches, and the four crossings of supply and passives also the
-pseudo and trim_array benches. Every row with a limit among them is met:
+fast transistors with the high supply and bcs passives. The other pairings, and iref at 160 nA
+and 240 nA, were run on the extracted core with make crossings at e58aea6, and every row with a
+limit was met there. That run predates the present DC path (the thick-oxide nmos
+pseudo-resistors, the 19 Mohm divider and the three-follower level shift) and has not been
+repeated, so its figures are kept in the separate crossings and mismatch record only. For the
+linear range, make window covers ss at 1.32 V and ff at 1.08 V on the present design (see
+Linear range).
 
-.. list-table:: Crossings, make crossings at e58aea6, extracted core
-   :header-rows: 1
+The trim bench was run on 200 fixed-seed mismatch samples at tt, with every reading a
+transient that starts with settle released, as on the tester. That record also predates the
+present DC path:
 
-   * - Figure
-     - Limit
-     - ss 1.32 V
-     - ff 1.08 V
-     - ss bcs
-     - ff wcs
-     - iref 160 nA
-     - iref 240 nA
-   * - Midband gain at 20 Hz
-     - 39 to 41 dB
-     - 39.98 dB
-     - 39.64 dB
-     - 39.95 dB
-     - 39.67 dB
-     - 39.87 dB
-     - 39.90 dB
-   * - High-pass corner at the settle point
-     - at most 0.05 Hz
-     - 0.00013 Hz
-     - 0.0049 Hz
-     - 0.00015 Hz
-     - 0.0046 Hz
-     - 0.00021 Hz
-     - 0.00023 Hz
-   * - Low-pass corner, 5 pF load
-     - at least 2 kHz
-     - 5.74 kHz
-     - 4.69 kHz
-     - 5.57 kHz
-     - 4.75 kHz
-     - 4.28 kHz
-     - 6.31 kHz
-   * - THD, 4 mVpp at 10 Hz
-     - at most 1 %
-     - 0.121 %
-     - 0.380 %
-     - 0.049 %
-     - 0.489 %
-     - 0.229 %
-     - 0.164 %
-   * - THD, 4 mVpp at 1 Hz
-     - at most 1 %
-     - 0.122 %
-     - 0.589 %
-     - 0.047 %
-     - 0.571 %
-     - 0.228 %
-     - 0.164 %
-   * - OTA tail Vsd at the settle point
-     - printed
-     - 349 mV
-     - 252 mV
-     - 114 mV
-     - 490 mV
-     - 305 mV
-     - 281 mV
-
-The tightest headroom is slow transistors with bcs passives, where the tail keeps 114 mV, but
-the gain there is 39.95 dB and the THD the lowest of the six.
-
-The trim bench was also run on 200 fixed-seed mismatch samples at tt, with every reading a
-transient that starts with settle released, as on the tester:
-
-.. list-table:: Mismatch record, 200 samples at tt, make mismatch at c0ca267, extracted core
+.. list-table:: Mismatch record, 200 samples at tt, make mismatch at c0ca267, extracted core,
+   earlier DC path
    :header-rows: 1
 
    * - Figure
@@ -967,29 +1093,32 @@ What is not measured
 
 No run covers the following, and the datasheet gives no figure for them:
 
-- The model's output compression beyond 4 mVpp, and the pseudo-resistors' own distortion.
-  The model carries THD from the output's transfer alone.
-- The return of ap to vx over a day after a 0.3 V common-mode step with settle low, on the
-  transistors. On the extracted core that transient did not finish in 17 minutes of CPU at
-  ss, so the record comes from the model only (see Records through the model). The slow DC
-  shift that Rn builds at out is known from the schematic only (design review, case R23).
-- A mismatch between the leakage of the two settle switches. The divider multiplies any
-  difference between the rest levels of ap and an by about 9 at out, and on the schematic a
-  10 % imbalance moved out by 49 to 89 mV against a bottom margin of about 28 mV at ff (design
-  review, case R21). The kit's models carry no junction mismatch, so no run shows it.
+- Any crossing of the specification's ranges on the present DC path, except the window of
+  out's DC level at ss, 1.32 V and ff, 1.08 V (make window). The other pairings of transistors
+  and passives and iref at 160 nA and 240 nA were run on the earlier DC path only.
+- A leakage imbalance between ap and an larger than a quarter of the modelled leakage, and the
+  junction mismatch itself, which the kit does not model. The margins under Rest state and
+  drift are extrapolated from the quarter that the state bench runs.
+- Electrode drift for more than one day, or faster than 0.1 mV/min.
+- The time out takes to settle after the settle pulse that follows a common-mode step, and
+  the loop while settle is high, whose margin is known from a run with a stand-in OTA only
+  (design review, case D10).
+- The return of ap after a common-mode step with settle low, on the transistors. The model
+  gives it (see Records through the model), and its rest level is off by about 2 mV.
+- The model's output compression beyond 4 mVpp, and the pseudo-resistors' distortion and noise
+  in the model, which carries THD from the output's transfer alone.
 - The capacitors, the trim array and the divider are not drawn. Their parasitics are estimated
   wire loads, they have no DRC or LVS, and the macro has no outline or area.
-- Power at ss and ff, and power at iref of 160 nA and 240 nA.
+- Power at ss and ff.
 - Noise, PSRR, stability, CMRR and power at the crossings.
-- Mismatch on any row but the trim rows. The gain, the corners, the noise, PSRR, stability and
-  THD are simulated without mismatch.
-- Mismatch beyond 12 samples a corner at ss and ff. Only tt has the 200-sample record.
+- Mismatch on any row but the trim rows. The gain, the corners, the noise, PSRR, stability,
+  THD and the rest states are simulated without mismatch.
+- Mismatch beyond 12 samples a corner, and the 200-sample record on the present DC path.
+- CMRR and trim landing of ss sample 10, whose trim bench lost its operating point in the
+  sign-off run at c09d1b0.
 - Noise in the trim readings on the transistors. ngspice transients are noiseless, so the
   false-reject rate comes from synthetic records, and the procedure with noise runs on the
   model only.
-- The gain and the high-pass corner at the rest level after hours with settle low. Every
-  small-signal figure is at the settle point, and the transients read within a second of
-  settle being released.
-- The loop while settle is high, whose margin is known from the schematic only (design
-  review, case R22), and the gain earlier than 150 ms after power-up.
+- The gain, the noise and the high-pass corner at the rest states. The state bench gives out's
+  DC level and THD there, and the rest offsets are under 3 mV.
 - CMRR and PSRR at any frequency but 50 Hz, and CMRR with unequal electrodes.

@@ -323,10 +323,11 @@ from the schematic.
        1 Hz tone and was still rising, and a quasi-static estimate gave about 67 mV at ss
        at the end, against 25 mV of top margin. No bench ran to the end.
      - serious
-     - Rn's replica, and so its gate, rides on ft, a tap of the divider's lower leg that
-       carries about half of fa's swing. With the replica's body effect the gate carries
-       0.64 of fa's swing, which cancels the second-order term of the element's current.
-       The divider is four times larger, so vx carries 17 mVpp instead of 58 mVpp for Rp to
+     - Rn's replica, and so its gate, rides on ft, a tap 0.4 of the way up the divider's
+       lower leg, so that the gate follows part of fa's swing and cancels most of the
+       second-order term of the element's current. The tap was set where the end level
+       moved least (0.3 and 0.5 of the leg moved it +6 to +10 mV and -12 to -17 mV). The
+       divider is four times larger, so vx carries 17 mVpp instead of 58 mVpp for Rp to
        rectify. The end level of out lies -3 mV (tt), +1 mV (ss) and -9 mV (ff) from the
        settle point, with THD at 1 Hz of 0.19, 0.05 and 0.43 % there.
      - state (state_thd_end, state_out_end), rectify_approach (100 s at ff)
@@ -385,5 +386,8 @@ from the schematic.
      - The replica gates reach 99 % 2.9 ms after power-up at ss and ff, which leaves only
        about 2 ms of a 5 ms settle pulse counted from power-up.
      - note
-     - The datasheet counts the settle pulse from a valid bias.
-     - power_up (settled gains)
+     - While settle is high, the bias block now adds about five times the replica current
+       through two switches, so the gates sit about 50 mV above their level and settle
+       within a millisecond of release. Without it, ngspice's operating point also lost the
+       gates on one mismatch sample of the trim bench (Design failures).
+     - power_up (settled gains), trim (every sample)

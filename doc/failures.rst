@@ -309,3 +309,15 @@ stopped the transient with a time step too small at 0.3006 s, with out driven to
 rail while an and fa were tied. A relative tolerance of 1e-4 in that deck carries it through
 (schematic at ss). The settle-high loop itself has little margin with the larger divider (design
 review, case D10).
+
+Trim bench lost the operating point on one mismatch sample
+----------------------------------------------------------
+The sign-off run at c09d1b0 failed at the trim bench's first reading on ss sample 10 (27 C,
+1.2 V, extracted core): gmin and source stepping failed, and the transient operating point
+that ngspice fell back on left both replica gates near 0.06 V, because 57 pA charges their
+0.5 pF by only 0.1 V a millisecond. The bench rejects such a point. An extra 300 pA into each
+gate made the same deck converge, so the bias block now adds about five times the replica
+current while settle is high (xmsp and xmsn through xmtp and xmtn). A first try pulled the
+gates up with followers from vdd, but the replicas passed their microamperes into vx, which
+rose 160 mV at ff during the pulse, and ap kept that level after release (power_up bench at
+ff, schematic). Shown by the trim bench on every sample of the CI run named in the README.

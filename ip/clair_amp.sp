@@ -9,7 +9,7 @@
 .subckt clair_amp vdd vss inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 settle out
 
 Xota vdd vss ap an out fb vbp vcn vcp clair_ota
-Xbias vdd vss iref vcm vbp vcn vcp vx vprp vprn clair_bias
+Xbias vdd vss iref vcm vbp vcn vcp vx vprp vprn settle clair_bias
 Xcaps inp inn ap an out vcm clair_caps
 Xpseudo ap vx an fa ft vprp vprn settle vss clair_pseudo
 Xdivider fb fa ft vx vss clair_divider

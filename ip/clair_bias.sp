@@ -1,5 +1,5 @@
 * clair_bias: Wilson mirror, cascode gates and the OTA DC level
-.subckt clair_bias vdd vss iref vcm vbp vcn vcp vx vprp vprn
+.subckt clair_bias vdd vss iref vcm vbp vcn vcp vx vprp vprn settle
 
 * wilson mirror, 0.2 uA units in weak inversion
 * The bench sink pulls iref low until xmc conducts, so there is no
@@ -37,4 +37,15 @@ xmi vpi vcn vss vss sg13_lv_nmos w=0.5u l=32u ng=1
 xmj vpi vpi vdd vdd sg13_lv_pmos w=4.8u l=1u ng=32
 xmgp vprp vpi vdd vdd sg13_lv_pmos w=0.15u l=48u ng=1
 xmgn vprn vpi vdd vdd sg13_lv_pmos w=0.15u l=48u ng=1
+
+* replica boost while settle is high
+* 57 pA charges a replica's gate, about 0.5 pF, by only 0.1 V a millisecond, and ngspice's
+* operating point lost the gates on some mismatch samples. While settle is high, xmsp and
+* xmsn add about five times that current through the switches xmtp and xmtn, which puts each
+* gate about 50 mV above its level and settles it within a millisecond of release. The
+* boost is small, because the replicas pass it into vx and ft, which ap and an remember.
+xmsp boost_p vpi vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xmtp boost_p settle vprp vss sg13_lv_nmos w=0.5u l=1u ng=1
+xmsn boost_n vpi vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
+xmtn boost_n settle vprn vss sg13_lv_nmos w=0.5u l=1u ng=1
 .ends clair_bias

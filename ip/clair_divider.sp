@@ -8,10 +8,10 @@
 * The 4.8 Mohm of the first cut moved it by 58 mVpp, and Rp rectified that.
 xra fb fa vss rhigh w=0.5u l=5200u
 
-* Rn's gate tap, 0.4 of the way up the lower leg. With vx's own swing, ft carries about half
-* of fa's swing, and Rn's replica moves its gate 1.28 times its source (body effect), so the
-* gate carries about 0.64. At 0.5 and 0.3 of the leg the rectification's end level of out
-* moved -12 to -17 mV and +6 to +10 mV, at 0.4 it moves -9 to +1 mV (state bench, schematic).
+* Rn's gate tap, 0.4 of the way up the lower leg. With vx's own swing, ft carries 0.53 to
+* 0.64 of fa's swing, and Rn's replica moves its gate 1.28 times its source (body effect).
+* With the tap at 0.5 and 0.3 of the leg the rectification's end level of out moved -12 to
+* -17 mV and +6 to +10 mV, and at 0.4 it moves -9 to +1 mV (state bench, schematic).
 xrb1 fa ft vss rhigh w=0.5u l=444u
 xrb2 ft vx vss rhigh w=0.5u l=296u
 

@@ -7,10 +7,9 @@
 * zero bias is the replica's current over 142 V at every corner (about 4e-13 S, f_hp near
 * 0.03 Hz), far above the 1e-15 S that the PSP card adds across every channel. An n+ junction
 * on ap or an leaks a few fA, which moves the node by a few mV at this conductance. With the
-* gate and bulk fixed the element conducts exponentially one way, so Rn's replica rides on
-* ft, and Rn's gate carries about 0.64 of fa's swing: with a subthreshold slope factor of 1.3
-* that cancels the second-order term of its current, and Rn no longer rectifies the signal
-* on fa.
+* gate and bulk fixed the element conducts exponentially one way and rectifies any swing
+* across it. Rn's replica therefore rides on ft, so that Rn's gate follows part of fa's
+* swing, which cancels most of the second-order term of its current.
 xmp ap vprp vx vss sg13_hv_nmos w=0.3u l=200u ng=1
 xmn an vprn fa vss sg13_hv_nmos w=0.3u l=200u ng=1
 

@@ -169,31 +169,42 @@ patches in tests/faults/. Pictures of the cells are in doc/layout_*.png.
 
 ## Design notes
 
-- ap and an have no DC path but the pseudo-resistors, so after power-up or electrode contact
-  they take hours to return to vx, and meanwhile the tail can be starved. At ss on the
-  extracted core with settle left low, the tail keeps 4 mV and the gain at 2 kHz is 29 dB
-  after power-up (power_up bench), and the tail keeps 1.4 mV after a 0.3 V common-mode step
-  (cm_range bench), both in the CI run at 7c49da7. The settle input closes two thick-oxide nmos switches (2 um by 1 um,
-  about 0.2 Mohm at ss) across the pseudo-resistors, ap to vx and an to fa. With settle low,
-  the switches' n+ junctions leak to the substrate, and over hours ap and an drift to a rest
-  level 130 mV (tt), 66 mV (ss) and 38 mV (ff) below vx and fa, equally on both sides
-  (op_point on the extracted core, CI run at 7c49da7). Note that the divider multiplies a
-  difference between the two offsets by about 9 at out, so the two switches are drawn as
-  mirror images (see the design review, case R21).
-- The pseudo-resistor is one sg13_hv_pmos a side (0.3 um by 200 um), with gate, source and
-  well on the driven end. A stack of elements with wells on interior nodes was tried first. The
-  kit's n-well diode leaks about 0.5 pA a well at ff and 70 C, which pulled the middle of that
-  stack to vss, and a stack of 16 or more elements gave ngspice no operating point.
+- After power-up or electrode contact, C1 carries the step onto ap and an, and the
+  pseudo-resistors conduct at most about 1e-14 A in the direction that brings ap down to vx,
+  so without help ap and an take minutes to return and the tail can be starved meanwhile. At
+  ss on the extracted core with settle left low, the tail keeps 4 mV and the gain at 2 kHz is
+  29 dB from 150 ms to 350 ms after power-up (power_up bench), and the tail keeps 1.1 mV after
+  a 0.3 V common-mode step (cm_range bench). The settle input closes two thick-oxide nmos
+  switches (0.5 um by 1 um, 0.76 Mohm at ss) across the pseudo-resistors, ap to vx and an to
+  fa, and with a 5 ms pulse the gain at 2 kHz is back at 38.9 to 39.4 dB. The pulse is
+  counted from a valid bias, because the replicas' gates take about 3 ms to settle after
+  power-up (design review, case D15).
+- With settle low, the n+ junctions of the elements and switches leak a few fA to the
+  substrate, and ap and an rest 0.44 mV (tt), 0.13 mV (ss) and 2.9 mV (ff) below vx and fa,
+  equally on both sides (op_point). The state bench runs the whole amplifier from the rest
+  levels with a quarter more or less leakage on one node, and with one electrode drifting at
+  0.1 mV/min: out then stays within 1.4 mV (tt), 1.2 mV (ss) and 8 mV (ff) of the settle
+  point, and THD at 4 mVpp and 10 Hz stays at 0.19 %, 0.05 % and 0.43 %.
+- Under a 4 mVpp tone at 1 Hz, the elements see the swing of fa (Rn) and of vx (Rp), and their
+  exponential conduction moves ap and an until each one's mean current is zero. The state bench
+  finds that end level on the drawn pseudo cell: out ends 3 mV (tt) and 9 mV (ff) below its
+  settle point and 1 mV above it at ss, with THD at 1 Hz of 0.19 %, 0.05 % and 0.43 % there.
+  The rectify_approach bench runs 100 s of that tone at ff, and out's mean goes from 0.500 V
+  (2 s to 7 s) to 0.497 V (95 s to 100 s), against the state bench's 0.498 V.
+- The pseudo-resistor's replica carries 57 pA (tt), 62 pA (ss) and 50 pA (ff) from the bias
+  block (bias bench on clair_bias), about 142 V times the element's zero-bias conductance at
+  the same gate voltage. The first idea kept the thick-oxide pmos element with a biased gate,
+  but at ss that gate would have to sit below vss (Design failures).
 - The feedback loop through the rhigh divider needs gmin of 1e-12 S for its operating point to
   converge. The kit's PSP devices ignore gmin, so it reaches only the rhigh resistors here.
-- The leakage that sets ap and an with settle low is about 1e-16 A, far below the 1 pA that
-  ngspice's operating point can resolve, so the solver either fails or stops anywhere within
-  about 0.2 V of vx. The ac, noise, psrr, stability and op_point decks therefore hold ap at vx
-  and an at fa at DC with a 1e25 H choke each (benches/hold.sp). That is the settle point, at
-  which the tester trims, and the chokes are open above 1e-8 Hz. The transient decks solve
-  their operating point with settle high and release it 1 us into the run. benches/op_point.sp
-  finds the rest level from a copy of the pseudo cell with its ends driven, and solves the
-  settle point again with tolerances a thousand times tighter and with ten times the MIM series
+- The leakage that sets ap and an with settle low is a few fA, far below the 1 pA that
+  ngspice's operating point can resolve. The ac, noise, psrr, stability and op_point decks
+  therefore hold ap at vx and an at fa at DC with a 1e25 H choke each (benches/hold.sp). That
+  is the settle point, at which the tester trims, and the chokes are open above 1e-8 Hz. The
+  transient decks solve their operating point with settle high and release it 1 us into the
+  run, and the state bench starts its transients from the rest levels by .ic. op_point finds
+  the rest level from a copy of the pseudo cell with its ends driven, and solves the settle
+  point again with tolerances a thousand times tighter and with ten times the MIM series
   resistance (moves of 0.001 mV or less in the same run).
 - The kit's cap_cmim puts 55 mohm in series with its plate. With some 260 capacitors on each
   input node that series resistance leaves the operating point of ap and an to rounding, so every
