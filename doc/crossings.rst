@@ -274,6 +274,112 @@ Notes on the figures:
   conducting more at the settle point than at rest (a high-pass corner of 0.0049 Hz here
   against 0.0022 Hz on the schematic at rest), but no run separates the two causes.
 
+With the present DC path
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table above comes from the first DC path, with the MOS-bipolar pmos elements and the
+single-follower level shift. After the change to replica-biased nmos elements and the
+three-follower level shift the six crossings were run again (``make crossings`` with two
+ngspice processes at commit 1c708cf, extracted core). Every row with a limit is met:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss, 1.32 V
+     - ff, 1.08 V
+     - ss, bcs
+     - ff, wcs
+     - iref 160 nA
+     - iref 240 nA
+   * - Midband gain at 20 Hz
+     - 39 to 41 dB
+     - 39.98 dB
+     - 39.66 dB
+     - 39.95 dB
+     - 39.69 dB
+     - 39.87 dB
+     - 39.91 dB
+   * - High-pass corner
+     - at most 0.05 Hz
+     - 0.031 Hz
+     - 0.024 Hz
+     - 0.035 Hz
+     - 0.021 Hz
+     - 0.023 Hz
+     - 0.034 Hz
+   * - Low-pass corner
+     - at least 2 kHz
+     - 5.74 kHz
+     - 4.69 kHz
+     - 5.57 kHz
+     - 4.74 kHz
+     - 4.28 kHz
+     - 6.31 kHz
+   * - THD, 4 mVpp at 10 Hz
+     - at most 1 %
+     - 0.13 %
+     - 0.25 %
+     - 0.05 %
+     - 0.42 %
+     - 0.23 %
+     - 0.16 %
+   * - THD, 4 mVpp at 1 Hz
+     - at most 1 %
+     - 0.16 %
+     - 0.28 %
+     - 0.03 %
+     - 0.42 %
+     - 0.23 %
+     - 0.16 %
+   * - Settle point move, tighter tolerances
+     - at most 2 mV
+     - 0.00001 mV
+     - 0.0002 mV
+     - 0.00001 mV
+     - 0.0001 mV
+     - 0.010 mV
+     - 0 mV
+   * - Element with Cfn alone (pseudo bench)
+     - 
+     - 0.289 Hz
+     - 0.331 Hz
+     - 0.352 Hz
+     - 0.272 Hz
+     - not reached
+     - not reached
+   * - OTA open-loop gain
+     - 
+     - 72.5 dB
+     - 65.0 dB
+     - 71.9 dB
+     - 65.3 dB
+     - 69.1 dB
+     - 70.2 dB
+   * - Rest level of ap - vx
+     - 
+     - -0.13 mV
+     - -2.98 mV
+     - -0.13 mV
+     - -2.93 mV
+     - -0.52 mV
+     - -0.37 mV
+   * - OTA tail Vsd at the settle point
+     - 
+     - 349 mV
+     - 252 mV
+     - 114 mV
+     - 490 mV
+     - 305 mV
+     - 281 mV
+
+At ff and 1.08 V, where the level shift of two followers had put out above its window (THD
+6.2 % on the schematic, design review, case D9), out now sits at 0.51 V and THD is 0.25 %. The
+pseudo bench's element is biased from a bench current of 57 pA, not from the bias block, so
+the iref crossings do not reach it. The window of out's level for THD under 1 % at these
+supply ends is swept by ``make window`` (see the datasheet, Linear range).
+
 Mismatch
 --------
 

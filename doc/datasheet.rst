@@ -6,7 +6,7 @@ SG13G2 for a wearable patch chip. Each electrode input drives 20.2 pF of MIM cap
 into one input node of an OTA, and 200 fF (Cf) closes the loop, so the midband gain is C1/Cf,
 or 40 dB. The OTA is a PMOS-input current-mirror OTA with cascoded outputs, biased in weak
 inversion from a 200 nA reference current, and the whole macro draws 4.91 uW from 1.2 V at the
-typical corner (the sign-off run at c09d1b0, extracted core).
+typical corner (the CI run at 1c708cf, extracted core).
 
 .. code-block:: text
 
@@ -35,8 +35,8 @@ conducts about 4e-13 S at zero bias at every corner, which puts the high-pass co
 to 0.030 Hz. Rp ties ap to vx, the inputs' DC level, which the bias block builds up from vcm.
 Rn ties an to fa, the tap of an eight-to-one divider from fb to vx (16.8, 1.44 and 0.96 Mohm at
 tt in the kit's model). Three source followers in the OTA cell, a wide pmos up and two nmos
-down, drive fb 0.15 V below out at tt (0.10 V at ff to 0.20 V at ss, the sign-off run at
-c09d1b0). At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V, in the middle of
+down, drive fb 0.15 V below out at tt (0.10 V at ff to 0.20 V at ss, the CI run at
+1c708cf). At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V, in the middle of
 its swing. At signal frequencies fa carries an eighth of the output, so Rn sees at most 25 mV
 at a 4 mVpp input.
 
@@ -94,8 +94,9 @@ Ports
    * - settle
      - input
      - CMOS, 0 V or vdd
-     - High closes the switches across both pseudo-resistors. High for at least 5 ms after
-       vdd and iref are valid, and after electrode contact. Low in normal operation.
+     - High closes the switches across both pseudo-resistors and raises the current into
+       their gates. High for at least 5 ms after vdd and iref are valid, and after electrode
+       contact. Low in normal operation.
    * - out
      - output
      - DC 0.52 V (0.51 V at ff to 0.53 V at ss), 0.4 Vpp linear swing
@@ -138,7 +139,7 @@ three minutes later, and it comes within 1 mV of its rest level after about eigh
 (model, see Records through the model). Meanwhile the OTA's tail can be starved. At ss with
 settle left low, the tail keeps 4.2 mV and the gain at 2 kHz falls to 29.1 dB from 150 ms to
 350 ms after power-up, with ap 196 mV above vx (power_up bench), and a 0.3 V common-mode step
-leaves the tail 1.1 mV (cm_range bench), both in the sign-off run at c09d1b0 on the extracted
+leaves the tail 1.1 mV (cm_range bench), both in the CI run at 1c708cf on the extracted
 core. The gain at 10 Hz holds (39.97 dB and 39.73 dB), because the OTA's gain does not depend
 on its current in weak inversion, but its bandwidth is gone (design review, cases R4 and S1).
 
@@ -147,11 +148,12 @@ an to fa. Each is about 0.76 Mohm at ss with settle at vdd (schematic), so ap an
 and fa within about 20 us. The switches are narrow because their drain junctions carry most of
 the leakage on ap and an (see Rest state and drift).
 
-The pseudo-resistors' gates come from the bias block's replica currents, and they reach 99 %
-of their level about 3 ms after power-up at ss and ff (2.9 ms, schematic, design review, case
-D15). A pulse counted from the start of the supply ramp therefore leaves only about 2 ms with
-the elements biased, so the pulse is counted from a valid bias. The system drives settle as
-follows:
+The pseudo-resistors' gates come from the bias block's replica currents of about 57 pA,
+which charge the gates by only 0.1 V a millisecond. While settle is high the bias block adds
+about five times that current, so the gates reach their level well within the pulse and sit
+about 50 mV above it, and after settle falls they return to it within about a millisecond
+(ff, schematic). The pulse is still counted from a valid bias, to leave the gates that time.
+The system drives settle as follows:
 
 .. list-table::
    :header-rows: 1
@@ -167,15 +169,15 @@ follows:
    * - Normal operation
      - Low. No periodic pulse is needed (see Rest state and drift).
 
-The power_up bench holds settle high for the first 5 ms from the start of the supply ramp,
-which is shorter than the sequence asks for. From 150 ms to 350 ms after power-up the gain at
-10 Hz is then 39.90 dB (tt), 39.98 dB (ss) and 39.67 dB (ff), the gain at 2 kHz is 39.28, 39.43
-and 38.93 dB, and the tail keeps 317, 138 and 514 mV, with ap 23 mV below vx at every corner
-(sign-off run at c09d1b0, extracted core). After a 0.3 V common-mode step at ss, followed by a
-5 ms settle pulse, the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse
-at 40.00 dB and 16.3 degrees (same run). A settled loop reads 39.96 dB and close to 0 degrees
-there, so out has not finished settling in that window. How long it takes after such a step is
-not measured on the transistors.
+The power_up bench holds settle high for the first 5 ms from the start of the supply ramp, which
+is shorter than the sequence asks for. From 150 ms to 350 ms after power-up the gain at 10 Hz is
+then 39.90 dB (tt), 39.98 dB (ss) and 39.67 dB (ff), the gain at 2 kHz is 39.28, 39.41 and
+38.93 dB, and the tail keeps 316, 137 and 513 mV, with ap 22 mV to 23 mV below vx (CI run at
+1c708cf, extracted core). After a 0.3 V common-mode step at ss, followed by a 5 ms settle pulse,
+the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse at 40.02 dB and
+16.2 degrees (same run). A settled loop reads 39.96 dB and close to 0 degrees there, so out has
+not finished settling in that window. How long it takes after such a step is not measured on the
+transistors.
 
 Note that out is not usable while settle is high. With an tied to fa, the divider's Thevenin
 resistance of about 2 Mohm and the capacitance on an make a pole near 4 kHz, and the loop then
@@ -187,7 +189,7 @@ and ap and an settle where that leakage balances the elements' conduction. At 4e
 level is a few mV below vx and fa, and equal on both sides within 0.001 mV:
 
 .. list-table:: Rest level of ap - vx and an - fa with settle low, op_point bench, the
-   sign-off run at c09d1b0, extracted core
+   CI run at 1c708cf, extracted core
    :header-rows: 1
 
    * - tt
@@ -214,7 +216,7 @@ amplifier from there with settle low and 4 mVpp at its input. It also finds the 
 pseudo-resistors' rectification of a 4 mVpp, 1 Hz tone ends at, from the cycle-averaged current
 of each element, and runs a 1 Hz transient from there.
 
-.. list-table:: Rest states with settle low, state bench, the sign-off run at c09d1b0,
+.. list-table:: Rest states with settle low, state bench, the CI run at 1c708cf,
    extracted core. out's level is the offset of a joint fit of offset, drift and harmonics
    under the 4 mVpp tone
    :header-rows: 1
@@ -235,7 +237,7 @@ of each element, and runs a 1 Hz transient from there.
    * - out, a quarter more or less leakage on ap or on an (four states)
      - 0.515 to 0.517 V
      - 0.533 V
-     - 0.499 to 0.514 V
+     - 0.499 to 0.515 V
    * - THD at 10 Hz, worst of those four states
      - 0.19 %
      - 0.048 %
@@ -249,9 +251,9 @@ of each element, and runs a 1 Hz transient from there.
      - 0.048 %
      - 0.42 %
    * - ap - vx and an - fa at the end of the rectification, 4 mVpp at 1 Hz
-     - -0.03, +0.25 mV
+     - -0.03, +0.24 mV
      - +0.07, +0.01 mV
-     - -2.01, -1.24 mV
+     - -2.03, -1.26 mV
    * - out at the end of the rectification
      - 0.513 V
      - 0.534 V
@@ -261,12 +263,12 @@ of each element, and runs a 1 Hz transient from there.
      - 0.051 %
      - 0.43 %
 
-A quarter more or less leakage on one node (at least 10 aA) moves out by 1.2 mV at tt, 0.4 mV
-at ss and 7.8 mV at ff, half the difference between the plus and the minus state. That is 27 mV
+A quarter more or less leakage on one node (at least 10 aA) moves out by 1.2 mV at tt, 0.3 mV
+at ss and 7.9 mV at ff, half the difference between the plus and the minus state. That is 27 mV
 (tt), 24 mV (ss) and 31 mV (ff) of out per fA of difference between the leakage on ap and on
 an, which is the DC gain over the element's 4e-13 S. An electrode drifting at 0.1 mV/min drives
 C1 times the rate (31 to 38 aA) into its node and moves out by 0.9 mV at every corner. The end
-of the rectification lies 2.9 mV below the settle point at tt, 0.7 mV above it at ss and 8.9 mV
+of the rectification lies 3.0 mV below the settle point at tt, 0.7 mV above it at ss and 8.8 mV
 below it at ff. At ff the rectify_approach bench runs 4 mVpp at 1 Hz for 100 s from the settle
 release, and out's mean falls from 0.500 V (2 s to 7 s) to 0.498 V (45 s to 50 s) and 0.497 V
 (95 s to 100 s), within about 1 mV of the state bench's end level (same run).
@@ -274,10 +276,10 @@ release, and out's mean falls from 0.500 V (2 s to 7 s) to 0.498 V (45 s to 50 s
 The margin that these moves spend is the distance from out's level to the edges of the window
 in which 4 mVpp stays under 1 % THD (see Linear range). Taking the window common to both supply
 ends at ss and ff, and the 1.2 V window at tt, the states above leave at least 107 mV (tt),
-82 mV (ss) and 60 mV (ff) to the nearest edge, with the end of the rectification counted and
+82 mV (ss) and 57 mV (ff) to the nearest edge, with the end of the rectification counted and
 with out 7 mV higher at ff and 1.08 V. Dividing that margin by out's move per fA gives the
-leakage difference between ap and an that keeps 4 mVpp under 1 % THD: 3.9 fA at tt, 3.4 fA at
-ss and 2.0 fA at ff, or 23, 58 and 1.9 times the modelled leakage of one node. The division
+leakage difference between ap and an that keeps 4 mVpp under 1 % THD: 4.0 fA at tt, 3.5 fA at
+ss and 1.9 fA at ff, or 23, 59 and 1.8 times the modelled leakage of one node. The division
 holds because a node then moves by 10 mV at most, where the element's conduction is still close
 to linear. Dividing by out's move per 0.1 mV/min in the same way, one electrode may drift at up
 to 12 mV/min (tt), 9 mV/min (ss) and 6 mV/min (ff). These are extrapolations from the bench's
@@ -297,8 +299,8 @@ wire loads. The sign-off printout therefore labels these rows "on the schematic"
 rows give the worst of 12 fixed-seed mismatch samples at each corner, and the code is chosen
 at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: Locked rows of the specification, from the sign-off run at c09d1b0 (signoff run
-   of the whole amplifier). model_cm_step and thd_stretch come from the model bench in the
+.. list-table:: Locked rows of the specification, from the CI run at 1c708cf (signoff run of
+   the whole amplifier). model_cm_step and thd_stretch come from the model bench in the
    same run
    :header-rows: 1
    :widths: 12 26 12 10 10 10 9 11
@@ -362,25 +364,25 @@ at 27 C and 1.2 V and kept at every corner.
    * - cmrr
      - CMRR at 50 Hz after trim
      - at least 60 dB
-     - 88.3 dB
-     - 78.4 dB (11 samples)
-     - 89.4 dB
+     - 86.3 dB
+     - 78.6 dB
+     - 84.4 dB
      - trim
      - extracted core
    * - cmrr_untrimmed
      - CMRR at 50 Hz before trim
      - printed
-     - 88.3 dB
-     - 78.4 dB (11 samples)
-     - 89.4 dB
+     - 85.7 dB
+     - 75.8 dB
+     - 87.0 dB
      - trim
      - extracted core
    * - trim_landing
      - Trim code against the swept optimum
      - at most 1 step
      - 0
-     - 0 (11 samples)
      - 0
+     - 1
      - trim
      - extracted core
    * - psrr
@@ -418,9 +420,9 @@ at 27 C and 1.2 V and kept at every corner.
    * - cmrr_stretch
      - CMRR at 50 Hz after trim (stretch)
      - at least 70 dB
-     - 88.3 dB
-     - 78.4 dB (11 samples)
-     - 89.4 dB
+     - 86.3 dB
+     - 78.6 dB
+     - 84.4 dB
      - trim
      - extracted core
    * - thd_stretch
@@ -432,18 +434,15 @@ at 27 C and 1.2 V and kept at every corner.
      - model
      - model
 
-The sign-off run at c09d1b0 ended SIGNOFF FAIL on the whole amplifier, because the trim
-bench lost its operating point in one of its 36 runs (ss, sample 10, at its reading of code 0,
-taken at 27 C and 1.2 V). Its printout therefore gives no figure for cmrr, cmrr_untrimmed,
-cmrr_stretch and trim_landing. The figures in those rows are the worst of the 35 samples that
-finished (12 at tt and ff, 11 at ss), read from each sample's own printout in the same run.
-Every other locked row was met.
+Every locked row was met. Before the bias block boosted the replica gates during settle, the
+trim bench lost its operating point on one mismatch sample (Design failures, "Trim bench lost
+the operating point on one mismatch sample"). In this run all 36 samples finished.
 
 The smallest margins are the gain at ff (0.67 dB from 39 dB), the noise at ff (0.83 uVrms
-from 6 uVrms) and the CMRR at ss against its stretch row (8.4 dB above 70 dB). The closed-loop
+from 6 uVrms) and the CMRR at ss against its stretch row (8.6 dB above 70 dB). The closed-loop
 gain sits below C1/Cf because the OTA's open-loop gain is only 65.3 dB at ff to 71.9 dB at ss
-(clair_ota on its own extracted netlist, signoff run of its configuration at b123cc4, see
-Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
+(clair_ota on its own extracted netlist, signoff run of its configuration in the CI run at
+1c708cf, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
 
 .. figure:: datasheet_gain_phase.png
 
@@ -457,8 +456,8 @@ CMRR is the differential gain over the common-mode gain at 50 Hz, both taken fro
 with matched electrodes that start right after settle is released. The code is chosen by the
 production procedure at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: CMRR at 50 Hz, worst of the fixed-seed mismatch samples that finished (12 at tt
-   and ff, 11 at ss), the sign-off run at c09d1b0, extracted core
+.. list-table:: CMRR at 50 Hz, worst of 12 fixed-seed mismatch samples, the CI run at 1c708cf,
+   extracted core
    :header-rows: 1
 
    * - Figure
@@ -468,32 +467,36 @@ production procedure at 27 C and 1.2 V and kept at every corner.
      - ff
    * - Before trim, code 128
      - printed
-     - 88.3 dB
-     - 78.4 dB (11 samples)
-     - 89.4 dB
+     - 85.7 dB
+     - 75.8 dB
+     - 87.0 dB
    * - After trim
      - at least 60 dB (stretch 70 dB)
-     - 88.3 dB
-     - 78.4 dB (11 samples)
-     - 89.4 dB
+     - 86.3 dB
+     - 78.6 dB
+     - 84.4 dB
    * - Trim code against the swept optimum
      - at most 1 step
      - 0
      - 0
-     - 0
+     - 1
 
-The kit's MIM mismatch leaves a common-mode gain well under one trim step, so every sample
-that finished trims to code 128, its swept optimum, and the figures before and after trim are
-equal. The interpolated nulls lie between 127.64 and 128.20. CMRR is lowest at ss because the
-trim benches read right after settle is released, when the OTA's tail keeps only 114 mV there
-(op_point bench, same run, design review, case K4).
+The kit's MIM mismatch leaves a common-mode gain well under one trim step. Eleven samples trim
+to code 128, their swept optimum, at every corner, and their figures before and after trim are
+equal. Sample 6 has its null at 127.45 at tt (127.42 at ss and 127.49 at ff, each read at 27 C
+and 1.2 V) and trims to 127. That is its swept optimum at tt and ss, and the trim raises its
+CMRR from 85.7 dB to 86.3 dB at tt and from 75.8 dB to 83.9 dB at ss. At ff its swept optimum at
+1.32 V and 70 C is 128, so the code lands one step off, which the specification allows, and its
+CMRR falls from 87.0 dB to 84.4 dB. The interpolated nulls of all samples lie between 127.42 and
+128.18. CMRR is lowest at ss because the trim benches read right after settle is released, when
+the OTA's tail keeps only 114 mV there (op_point bench, same run, design review, case K4).
 
 To exercise the trim, the trim_offset bench adds one kit cap_cmim from ap or from an to vss,
 which moves the null by about 3, 10 and 40 steps. Extra capacitance on ap needs more units on
 inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in every
 case:
 
-.. list-table:: Trim with one added capacitor, trim_offset bench, the sign-off run at c09d1b0,
+.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 1c708cf,
    extracted core, no mismatch
    :header-rows: 1
 
@@ -548,7 +551,7 @@ case:
    * - Worst CMRR after trim
      -
      -
-     - 89.1 dB
+     - 89.0 dB
      - 84.3 dB
      - 87.6 dB
 
@@ -562,7 +565,7 @@ The array on ap has 255 units of 1.14 um by 1.15 um (2.150 fF in the kit's model
 binary-weighted groups between inp and vcm. The replica on an has the same units wired at code
 128, so that the null sits at mid-scale when the two sides match. The array spans 1.365 % of C1
 each way in steps of 0.0107 % at tt, 1.490 % in steps of 0.0117 % at ss and 1.240 % in steps of
-0.0098 % at ff (trim_array bench on the schematic, the sign-off run at c09d1b0). The
+0.0098 % at ff (trim_array bench on the schematic, the CI run at 1c708cf). The
 specification asks for at least 1 % each way and a step of at most 0.05 %. Design failures,
 "Trim unit below the kit's smallest MIM", explains the unit's size.
 
@@ -623,8 +626,7 @@ case D12).
    the procedure's four readings and its last reading at the chosen code, the readings taken
    with the model's noise (make records at b123cc4, model).
 
-.. list-table:: Model's common-mode gain per trim step, model bench in the sign-off run at
-   c09d1b0
+.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 1c708cf
    :header-rows: 1
 
    * - Figure
@@ -658,7 +660,7 @@ Noise
 The input-referred noise is integrated from 0.5 Hz to 1 kHz by .noise with the electrodes'
 resistors in place, at the settle point:
 
-.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the sign-off run at c09d1b0,
+.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the CI run at 1c708cf,
    extracted core
    :header-rows: 1
 
@@ -685,7 +687,7 @@ We give the noise efficiency factor as
 
    \mathrm{NEF} = V_{n,\mathrm{rms}} \sqrt{\frac{2 I_\mathrm{total}}{\pi \, U_T \, 4kT \, \mathrm{BW}}}
 
-and compute it at tt from the sign-off run at c09d1b0 on the extracted core:
+and compute it at tt from the CI run at 1c708cf on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -722,7 +724,7 @@ about the current's use. From the white floor alone, with the noise bandwidth of
 roll-off, the same definition reduces to NEF = e_w sqrt(I_total / (U_T 4kT)). The white floor
 e_w is the model's, fitted to the OTA's own input noise from 0.5 Hz to 10 kHz and referred to
 the amplifier's input by the capacitive divider. It is 61.6 nV/rtHz at tt (model bench in the
-sign-off run at c09d1b0 and in make records at b123cc4, block simulation of the extracted
+CI run at 1c708cf and in make records at b123cc4, block simulation of the extracted
 OTA). That gives a white-floor NEF of 6.0.
 
 Linear range
@@ -732,7 +734,7 @@ At 4 mVpp the output swings 0.4 Vpp around its DC level, from 0.32 V to 0.71 V a
 0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz), and Rn sees at most 25 mV on fa.
 The THD rows run on the transistors at the settle point:
 
-.. list-table:: THD for a 4 mVpp differential input, thd bench, the sign-off run at c09d1b0,
+.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 1c708cf,
    extracted core
    :header-rows: 1
 
@@ -745,14 +747,14 @@ The THD rows run on the transistors at the settle point:
    * - THD at 10 Hz
      - at most 1 %
      - 0.19 %
-     - 0.047 %
+     - 0.046 %
      - 0.42 %
      - extracted core
    * - THD at 1 Hz
      - at most 1 %
      - 0.19 %
-     - 0.078 %
-     - 0.44 %
+     - 0.11 %
+     - 0.43 %
      - extracted core
    * - THD from the model (thd_stretch)
      - at most 1 %
@@ -761,7 +763,7 @@ The THD rows run on the transistors at the settle point:
      - 0.39 %
      - model
 
-THD at 1 Hz at ff (0.44 %) is the highest of these rows. The pseudo-resistors' rectification
+THD at 1 Hz at ff (0.43 %) is the highest of these rows. The pseudo-resistors' rectification
 of the signal moves out's level by 9 mV at most, most of it within seconds and the rest over a
 minute or more, longer than the thd bench runs (see Rest state and drift).
 
@@ -822,7 +824,7 @@ The power row is the mean supply power at idle from 10 ms to 30 ms after settle 
 with the bias and the reference current included. The specification limits it at tt only, so
 the power bench is not run at ss and ff.
 
-.. list-table:: Power, power bench, the sign-off run at c09d1b0, extracted core
+.. list-table:: Power, power bench, the CI run at 1c708cf, extracted core
    :header-rows: 1
 
    * - Figure
@@ -836,10 +838,10 @@ the power bench is not run at ss and ff.
      - 4.09 uA
 
 The OTA and bias supply current at the operating point is 4.09 uA at tt, 3.96 uA at ss and 4.16
-uA at ff (ota bench, same run, extracted core). The earlier DC path drew 4.70 uW at tt (CI run
-at 7c49da7). The level shift's two added followers (50 nA each) and the bias block's 50 nA copy
-for the replica currents account for most of the difference. The current follows iref, and the
-crossings at 160 nA and 240 nA were run on the earlier DC path only (see Crossings and
+uA at ff (ota bench, same run, extracted core). The earlier DC path drew 4.70 uW at tt (sign-off
+run at 7c49da7). The level shift's two added followers (50 nA each) and the bias block's 50 nA
+copy for the replica currents account for most of the difference. The current follows iref, and
+the crossings at 160 nA and 240 nA were run on the earlier DC path only (see Crossings and
 mismatch).
 
 Real-number model
@@ -865,9 +867,8 @@ and vx) give the gain, both corners, the common-mode gains and the noise's refer
 input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
 common-mode analyses side by side.
 
-.. list-table:: Model against the transistors. Model bench, make records at b123cc4, and the
-   sign-off run at c09d1b0, which printed the same figures. Transistor figures are the whole
-   amplifier on the extracted core, in the same runs
+.. list-table:: Model against the transistors, model bench in the CI run at 1c708cf.
+   Transistor figures are the whole amplifier on the extracted core, in the same run
    :header-rows: 1
 
    * - Figure
@@ -885,12 +886,12 @@ common-mode analyses side by side.
      - 39.71 dB
      - 39.68 dB
    * - High-pass corner
-     - 0.0280 Hz
+     - 0.0279 Hz
      - 0.0281 Hz
      - 0.0296 Hz
      - 0.0299 Hz
+     - 0.0246 Hz
      - 0.0247 Hz
-     - 0.0248 Hz
    * - Low-pass corner, 5 pF load
      - 5.36 kHz
      - 5.30 kHz
@@ -909,7 +910,7 @@ common-mode analyses side by side.
      - 0.18 %
      - 0.19 %
      - 0.048 %
-     - 0.047 %
+     - 0.046 %
      - 0.39 %
      - 0.42 %
    * - Common-mode gain per step, codes 144 to 176
@@ -928,7 +929,7 @@ common-mode analyses side by side.
      - 0.00101
    * - Common-mode gain at code 128, in quadrature
      - 0.00047
-     - 0.00049
+     - 0.00048
      - 0.00156
      - 0.00164
      - 0.00041
@@ -937,7 +938,7 @@ common-mode analyses side by side.
 The model's gain and low-pass corner are read from its impulse response, its noise from an
 8 s record (about 2 % of scatter from record to record), its THD from a 4 mVpp tone and its
 common-mode gains from 50 Hz tones. Its high-pass corner is the corner of the node equations
-that set the model's pole. The transistors' THD is the thd bench's, in the sign-off run.
+that set the model's pole. The transistors' THD is the thd bench's, in the same run.
 
 The model's noise reads 8 % to 10 % under the transistors'. The model does not carry the
 pseudo-resistors' own noise, and the transistors' figure also includes the electrode model's
@@ -988,13 +989,13 @@ Three cells are drawn from the kit's PCells: clair_ota, clair_bias and clair_pse
 pair is an ABBA/BAAB quad of split fingers with dummies at both ends, the nmos mirrors are
 interdigitated and common-centroid over four rows, and the two pseudo-resistor sides are
 mirror images, so the extracted loads on ap and an are equal. Every nmos row has its own
-substrate tie strip (latch-up rule LU.b). make signoff at c09d1b0 stopped after the whole
-amplifier's configuration failed, so each cell's own configuration was run on its own at
-b123cc4, whose cells, benches and configurations are those of c09d1b0. Each passed DRC, LVS
-and its own row, and the planted faults of clair_ota and clair_pseudo were caught.
+substrate tie strip (latch-up rule LU.b). clair_bias also holds the devices that boost the
+replica gates while settle is high, and the settle port. In the CI run at 1c708cf each cell's
+own configuration passed DRC, LVS and its own row, and the planted faults of clair_ota and
+clair_pseudo were caught.
 
-.. list-table:: Drawn cells, signoff run of each cell's own configuration at b123cc4, each on
-   its own extracted netlist
+.. list-table:: Drawn cells, signoff run of each cell's own configuration in the CI run at
+   1c708cf, each on its own extracted netlist
    :header-rows: 1
 
    * - Cell
@@ -1006,7 +1007,7 @@ and its own row, and the planted faults of clair_ota and clair_pseudo were caugh
      - ss
      - ff
    * - clair_bias
-     - 3370 um2
+     - 3883 um2
      - no marker
      - match
      - vx, at least 0.25 V
@@ -1022,7 +1023,7 @@ and its own row, and the planted faults of clair_ota and clair_pseudo were caugh
      - 71.9 dB
      - 65.3 dB
    * - clair_pseudo
-     - 2867 um2
+     - 2866 um2
      - no marker
      - match
      - element with Cfn alone, 0.14 Hz to 0.47 Hz
@@ -1030,7 +1031,7 @@ and its own row, and the planted faults of clair_ota and clair_pseudo were caugh
      - 0.285 Hz
      - 0.331 Hz
 
-The drawn cells cover 25709 um2 together. The capacitors, the trim array and the divider are
+The drawn cells cover 26221 um2 together. The capacitors, the trim array and the divider are
 not drawn, so the macro has no outline yet. C1 alone is eight MIM plates of 57.285 um by
 58.71 um in the schematic, about 26900 um2 of plate before any spacing, which is about as much
 as the three drawn cells together. The divider's 19 Mohm of rhigh (5.9 mm of 0.5 um strip in
@@ -1053,12 +1054,11 @@ Crossings and mismatch
 
 The specification's corners pair slow transistors with the low supply and wcs passives, and
 fast transistors with the high supply and bcs passives. The other pairings, and iref at 160 nA
-and 240 nA, were run on the extracted core with make crossings at e58aea6, and every row with a
-limit was met there. That run predates the present DC path (the thick-oxide nmos
-pseudo-resistors, the 19 Mohm divider and the three-follower level shift) and has not been
-repeated, so its figures are kept in the separate crossings and mismatch record only. For the
-linear range, make window covers ss at 1.32 V and ff at 1.08 V on the present design (see
-Linear range).
+and 240 nA, were run on the extracted core with make crossings at 1c708cf, on the present DC
+path, and every row with a limit was met there. THD at 4 mVpp stays at 0.42 % or less at every
+crossing, 0.25 % at 10 Hz at ff and 1.08 V. The figures are in the separate crossings and
+mismatch record, beside those of the earlier DC path (make crossings at e58aea6). For the
+linear range, make window covers ss at 1.32 V and ff at 1.08 V (see Linear range).
 
 The trim bench was run on 200 fixed-seed mismatch samples at tt, with every reading a
 transient that starts with settle released, as on the tester. That record also predates the
@@ -1114,8 +1114,6 @@ No run covers the following, and the datasheet gives no figure for them:
 - Mismatch on any row but the trim rows. The gain, the corners, the noise, PSRR, stability,
   THD and the rest states are simulated without mismatch.
 - Mismatch beyond 12 samples a corner, and the 200-sample record on the present DC path.
-- CMRR and trim landing of ss sample 10, whose trim bench lost its operating point in the
-  sign-off run at c09d1b0.
 - Noise in the trim readings on the transistors. ngspice transients are noiseless, so the
   false-reject rate comes from synthetic records, and the procedure with noise runs on the
   model only.

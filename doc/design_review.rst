@@ -15,8 +15,9 @@ macro for the hours after the last settle pulse, with extra decks of the form of
 project's benches. Their fix changed the DC path, so the revised plan was read by one more
 reader who had only the specification and that plan and who checked its claims with small
 runs on the kit's models. Rows D9 to D15 are that reader's findings. The runs named here are
-benches of signoff/clair.toml unless another file is named, and every simulated figure comes
-from the schematic.
+benches of signoff/clair.toml unless another file is named. Every simulated figure comes from
+the schematic, except where a row names a CI run, whose whole amplifier uses the extracted
+OTA, bias and pseudo cells.
 
 .. list-table::
    :header-rows: 1
@@ -299,8 +300,8 @@ from the schematic.
        replicas, so each conducts about 4e-13 S at every corner (f_hp 0.025 to 0.030 Hz),
        200 to 400 times the old element at tt and ss. The settle switches are 0.5 um wide,
        which halves the leakage. The rest levels are -0.4 mV (tt), -0.1 mV (ss) and -2.9 mV
-       (ff), and a quarter more or less leakage on one node moves out by 1.2 mV at tt and
-       8 mV at ff (state bench).
+       (ff), and a quarter more or less leakage on one node moves out by 1.4 mV at tt and
+       8 mV at ff (state bench, CI run at 1c708cf).
      - state (state_thd_rest and the leak_* rows), op_point (ap_offset, an_offset)
    * - R27
      - Electrode drift of 0.1 mV/min drives 3.4e-17 A through C1 into its node, the size of
@@ -329,7 +330,8 @@ from the schematic.
        moved least (0.3 and 0.5 of the leg moved it +6 to +10 mV and -12 to -17 mV). The
        divider is four times larger, so vx carries 17 mVpp instead of 58 mVpp for Rp to
        rectify. The end level of out lies -3 mV (tt), +1 mV (ss) and -9 mV (ff) from the
-       settle point, with THD at 1 Hz of 0.19, 0.05 and 0.43 % there.
+       settle point, with THD at 1 Hz of 0.19, 0.05 and 0.43 % there (state bench, CI run at
+       1c708cf).
      - state (state_thd_end, state_out_end), rectify_approach (100 s at ff)
    * - D9
      - A level shift of one pmos up and one nmos down put out at 0.65 V at ff whatever the
@@ -365,9 +367,11 @@ from the schematic.
        their rest levels at different speeds after a settle release, so that equal leakage
        would not cancel at out on the way.
      - risk
-     - The settle switches are 0.5 um wide, which halves the leakage. A 150 s transient of the
-       whole amplifier at ff from the settle release held out within 0.2 mV, because the OTA
-       ties an to ap and both rest offsets approach together.
+     - The settle switches are 0.5 um wide, which halves the leakage. With the OTA tying an
+       to ap, both rest offsets approach together: a 150 s transient of the whole amplifier
+       at ff from the settle release, without a tone, held out within 0.2 mV (schematic), and
+       under a 1 Hz tone out's mean moves monotonically from 0.500 V (2 s to 7 s) to 0.497 V
+       (95 s to 100 s) with no peak (rectify_approach, CI run at 1c708cf).
      - rectify_approach (out over 100 s at ff), state
    * - D13
      - Rp's source vx carries the level shift's signal current (17 to 26 mVpp), which an

@@ -3,7 +3,7 @@
 CLAIR is an ECG/EEG front-end amplifier hard macro on IHP SG13G2 for a wearable patch chip. It
 is a capacitively coupled amplifier with 40 dB of midband gain, a high-pass corner set by
 gate-biased MOS pseudo-resistors, and a common-mode rejection that is trimmed once in production
-by an 8-bit capacitor array on the non-inverting input. It draws 4.7 uW from 1.2 V.
+by an 8-bit capacitor array on the non-inverting input. It draws 4.9 uW from 1.2 V.
 
 ```
               electrode          C1n 20.2 pF                   Cfn 200 fF
@@ -55,49 +55,52 @@ conduction and stops it rectifying the signal.
 
 ## Results
 
-All figures below come from a run of `.ci/run` (`signoff run signoff/clair.toml`) on a clean
-clone at commit 7c49da7, which ended SIGNOFF PASS on every configuration in 1495 s. The runs
-at 67010e2 (1514 s) and 2f90cde (1515 s), each with an empty HOME, ended SIGNOFF PASS and
-printed the same figures. The runs at e58aea6 and d16d224 had printed the same figures for every row on the
-transistors. The last two rows are the model bench's, in the same runs. The figures are at
-the three corners of the specification: tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and
-ff (1.32 V, 70 C, bcs passives). The OTA, the bias and the
-pseudo-resistors are simulated from their extracted layouts (parasitics c). The capacitors,
-the trim array and the divider are not drawn and stay schematic with their estimated wire
-loads, which is why signoff's own table says "on the schematic" for the whole amplifier. The
-trim rows give the worst of 12 fixed-seed mismatch samples at each corner.
+All figures below come from a run of `.ci/run` (`signoff run` on every configuration) on a
+clean clone at commit 1c708cf with an empty HOME, which ended SIGNOFF PASS on every
+configuration in 3155 s. The figures are at the three corners of the specification: tt
+(1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). The OTA,
+the bias and the pseudo-resistors are simulated from their extracted layouts (parasitics c).
+The capacitors, the trim array and the divider are not drawn and stay schematic with their
+estimated wire loads, which is why signoff's own table says "on the schematic" for the whole
+amplifier. The trim rows give the worst of 12 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.89 dB | 39.96 dB | 39.65 dB | function |
-| Midband gain at 20 Hz | 39 to 41 dB | 39.89 dB | 39.96 dB | 39.65 dB | ac |
-| High-pass corner, at the settle point | at most 0.05 Hz | 0.00022 Hz | 0.00013 Hz | 0.0050 Hz | ac |
-| Low-pass corner, 5 pF load | at least 2 kHz | 5.30 kHz | 5.57 kHz | 4.75 kHz | ac |
-| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.57 uVrms | 4.38 uVrms | 5.03 uVrms | noise |
-| CMRR at 50 Hz after trim | at least 60 dB | 88.7 dB | 81.7 dB | 89.9 dB | trim |
-| CMRR at 50 Hz before trim | printed | 88.7 dB | 81.7 dB | 89.9 dB | trim |
-| Trim code against the swept optimum | at most 1 step | 0 | 0 | 0 | trim |
-| PSRR at 50 Hz | at least 55 dB | 70.8 dB | 71.8 dB | 68.4 dB | psrr |
-| Power, bias and reference included | at most 6 uW | 4.70 uW | | | power |
-| Loop phase margin, 5 pF load | at least 45 deg | 89.6 deg | 89.2 deg | 91.2 deg | stability |
-| THD, 4 mVpp at 10 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.49 % | thd |
-| THD, 4 mVpp at 1 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.68 % | thd |
+| Whole amplifier, transient gain at 10 Hz | 39 to 41 dB | 39.89 dB | 39.96 dB | 39.67 dB | function |
+| Midband gain at 20 Hz | 39 to 41 dB | 39.89 dB | 39.96 dB | 39.68 dB | ac |
+| High-pass corner, at the settle point | at most 0.05 Hz | 0.028 Hz | 0.030 Hz | 0.025 Hz | ac |
+| Low-pass corner, 5 pF load | at least 2 kHz | 5.30 kHz | 5.57 kHz | 4.74 kHz | ac |
+| Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.74 uVrms | 4.53 uVrms | 5.17 uVrms | noise |
+| CMRR at 50 Hz after trim | at least 60 dB | 86.3 dB | 78.6 dB | 84.4 dB | trim |
+| CMRR at 50 Hz before trim | printed | 85.7 dB | 75.8 dB | 87.0 dB | trim |
+| Trim code against the swept optimum | at most 1 step | 0 | 0 | 1 | trim |
+| PSRR at 50 Hz | at least 55 dB | 70.7 dB | 71.8 dB | 68.4 dB | psrr |
+| Power, bias and reference included | at most 6 uW | 4.91 uW | | | power |
+| Loop phase margin, 5 pF load | at least 45 deg | 89.6 deg | 89.2 deg | 91.0 deg | stability |
+| THD, 4 mVpp at 10 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.42 % | thd |
+| THD, 4 mVpp at 1 Hz (own row) | at most 1 % | 0.19 % | 0.11 % | 0.43 % | thd |
+| THD at the rest states with settle low, worst of 8 (own row) | at most 1 % | 0.19 % | 0.05 % | 0.43 % | state |
+| THD at the end of the rectification, 1 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.43 % | state |
+| out at the settle point (printed) | | 0.516 V | 0.533 V | 0.507 V | state |
+| out at the rest states, lowest to highest (printed) | | 0.515 to 0.517 V | 0.532 to 0.534 V | 0.499 to 0.515 V | state |
+| out at the end of the rectification (printed) | | 0.513 V | 0.534 V | 0.498 V | state |
+| out's mean 95 s to 100 s into a 1 Hz tone (printed) | | | | 0.497 V | rectify_approach |
 | Trim landing, added input capacitor (own row) | at most 1 step | 0 | 0 | 0 | trim_offset |
-| CMRR after trim, added input capacitor (own row) | at least 60 dB | 89.2 dB | 84.3 dB | 87.1 dB | trim_offset |
-| Settle point move, tolerances 1000 times tighter (own row) | at most 2 mV | 0 mV | 0 mV | 0.001 mV | op_point |
-| Settle point move, MIM series resistance ten times (own row) | at most 2 mV | 0 mV | 0 mV | 0.001 mV | op_point |
-| Rest level of ap - vx with settle low (printed) | | -130 mV | -66 mV | -38 mV | op_point |
-| Model's common-mode gain per step against the transistors, codes 144 to 176 | within 10 % | 0.21 % | 0.14 % | 0.41 % | model |
-| THD, 4 mVpp, from the model (stretch) | at most 1 % | 0.19 % | 0.045 % | 0.44 % | model |
+| CMRR after trim, added input capacitor (own row) | at least 60 dB | 89.0 dB | 84.3 dB | 87.6 dB | trim_offset |
+| Settle point move, tolerances 1000 times tighter (own row) | at most 2 mV | 0.00003 mV | 0.000004 mV | 0.0004 mV | op_point |
+| Settle point move, MIM series resistance ten times (own row) | at most 2 mV | 0.00003 mV | 0.00001 mV | 0.0001 mV | op_point |
+| Rest level of ap - vx with settle low (printed) | | -0.44 mV | -0.13 mV | -2.93 mV | op_point |
+| Model's common-mode gain per step against the transistors, codes 144 to 176 | within 10 % | 0.20 % | 0.13 % | 0.38 % | model |
+| THD, 4 mVpp, from the model (stretch) | at most 1 % | 0.18 % | 0.048 % | 0.39 % | model |
 
-The smallest margins are the gain at ff (0.65 dB from 39 dB), THD at 1 Hz at ff (0.68 %
-against 1 %) and the noise at ff (0.97 uVrms). Every mismatch sample lands on its swept
-optimum, which is code 128 on every sample, because the kit's MIM mismatch leaves a
-common-mode gain well under one trim step, so the trimmed and untrimmed figures are equal.
-The 200-sample run at tt (Crossings and mismatch, make mismatch at c0ca267) lands one sample
-one step off its optimum, within the specification's one step. The trim_offset rows give the worst of six cases with one added capacitor, without mismatch (see
-the design notes). The CMRR at ss is the lowest because the trim benches read right after
-settle is released, when the tail keeps only 114 mV there (design review, case K4).
+The rest states are the modelled junction leakage with a quarter more or less of it on ap or
+on an, and either electrode drifting at 0.1 mV/min of either sign. The smallest margins are
+the gain at ff (0.68 dB from 39 dB), the noise at ff (0.83 uVrms from 6 uVrms) and THD at ff
+(0.43 % against 1 %). The trim lands on its swept optimum on every sample but one at ff, which
+lands one step off, as the specification allows. The trim_offset rows give
+the worst of six cases with one added capacitor, without mismatch (see the design notes). The
+CMRR at ss is the lowest because the trim benches read right after settle is released, when
+the tail keeps only 114 mV there (design review, case K4).
 
 ## Getting started
 
@@ -117,6 +120,7 @@ ngspice processes at a time, and the records one corner after another:
 
 ```
 make crossings   # each block's shortest bench and the THD bench at the crossings of the ranges
+make window      # THD at 4 mVpp against out's DC level, at the corners and both supply ends
 make mismatch    # the trim bench on 200 fixed-seed mismatch samples at tt (SAMPLES=N for fewer)
 make records     # the model bench at tt, ss and ff with the model's long records
 make plots       # the datasheet's plots in doc/ from those records (installs matplotlib)
@@ -158,14 +162,17 @@ signoff/clair.toml uses the same three extracted netlists.
 
 | Cell | Area | DRC | LVS | Own row | tt | ss | ff |
 |---|---|---|---|---|---|---|---|
-| clair_bias | 1836 um2 | no marker | match | vx, at least 0.25 V | 0.362 V | 0.329 V | 0.406 V |
-| clair_ota | 16774 um2 | no marker | match | open-loop gain, at least 59.5 dB | 69.6 dB | 71.9 dB | 64.8 dB |
-| clair_pseudo | 2575 um2 | no marker | match | element with Cfn alone, at most 0.47 Hz | 0.0031 Hz | 0.0017 Hz | 0.070 Hz |
+| clair_bias | 3883 um2 | no marker | match | vx, at least 0.25 V | 0.362 V | 0.329 V | 0.407 V |
+| clair_ota | 19472 um2 | no marker | match | open-loop gain, at least 59.5 dB | 69.7 dB | 71.9 dB | 65.3 dB |
+| clair_pseudo | 2867 um2 | no marker | match | element with Cfn alone, 0.14 to 0.47 Hz | 0.306 Hz | 0.285 Hz | 0.331 Hz |
 
-The planted faults fault_layout_tie (ntap strips where the cascode row and the level-shift
-row need a ptap, caught by LU.b) and fault_pseudo_gate (the an-side element's gate strap on
-the settle track, a circuit slip drawn into the pseudo cell and caught by the pseudo row) are
-patches in tests/faults/. Pictures of the cells are in doc/layout_*.png.
+The pseudo cell's own row has a lower bound as well, because the rest state depends on a stiff
+element: below 0.14 Hz here a few fA of junction leakage would pull an away from fa. The
+planted faults fault_layout_tie (ntap strips where the cascode row and the level-shift row need
+a ptap, caught by LU.b) and fault_pseudo_gate (the an-side element's gate strapped to its own
+source at fa, the habit of the old MOS-bipolar element, which turns it off and is caught by the
+pseudo row's lower bound) are patches in tests/faults/. Pictures of the cells are in
+doc/layout_*.png.
 
 ## Design notes
 
@@ -247,9 +254,12 @@ patches in tests/faults/. Pictures of the cells are in doc/layout_*.png.
   folder, runs the model in Icarus and runs the whole amplifier's own ac, noise and 50 Hz
   common-mode analyses beside it. The main figure is the signed in-phase common-mode gain per
   step between codes 144 and 176, both on one side of the null, and the model comes within
-  0.21, 0.14 and 0.41 % of the transistors at tt, ss and ff (CI run at 7c49da7). The
-  datasheet (Real-number model) compares the rest, and Design failures keeps what the first
-  fits got wrong. The records too long for CI
+  0.20, 0.13 and 0.38 % of the transistors at tt, ss and ff (CI run at 1c708cf). The
+  model's high-pass corner now lies within 1 % of the transistors' at every corner, because
+  the element's conductance is no longer the PSP card's floor. Its noise reads 9 % under the
+  transistors', because the elements' own noise is not modelled. The datasheet (Real-number
+  model) compares the rest, and Design failures keeps what the first fits got wrong. The
+  records too long for CI
   (THD over amplitude, the common-mode gain at every code, the procedure with the model's
   noise, and ap over a day after a common-mode step) run with `make records`.
 
@@ -259,13 +269,18 @@ signoff/pending lists every row and part that is not met or not built yet, with 
 CI prints it. In short: every locked row is met at tt, ss and ff with the OTA, the bias and the
 pseudo-resistors extracted from their layouts, with the trim rows on 12 mismatch samples a
 corner, and the 4 mVpp linear range holds there. The model agrees with the transistors on its
-common-mode step at every corner. The three drawn cells pass DRC, LVS and their own rows.
-Six planted faults are listed and caught in CI: the pseudo-resistor's gate strap (f_hp of the
-pseudo cell), the missing substrate tie (LU.b), the trim bus wired in reversed order
-(model_cm_step), and a swapped sign, a factor of 2 and a dropped reading in trim/procedure.py
-(tests/test_procedure.py). What stays open is the leakage match of the two settle switches,
-which no model on this kit can show. The Repository table below says where the datasheet,
-the design review, the design failures and the crossings and mismatch record are.
+common-mode step at every corner. The state bench holds THD under 1 % with settle low at the
+rest states with a quarter more or less junction leakage on either input node, with either
+electrode drifting at 0.1 mV/min, and at the end of the pseudo-resistors' rectification. The
+three drawn cells pass DRC, LVS and their own rows. Six planted faults are listed and caught in
+CI: the an-side element's gate strapped to its source (f_hp of the pseudo cell), the missing
+substrate tie (LU.b), the trim bus wired in reversed order (model_cm_step), and a swapped sign,
+a factor of 2 and a dropped reading in trim/procedure.py (tests/test_procedure.py).
+signoff/pending is empty. Not covered by any run: a leakage imbalance larger than a quarter
+(the kit carries no junction mismatch, so no sample shows one), the settle-mode loop's margin
+(design review, case D10), and the crossings and mismatch record, which predate the present DC
+path. The Repository table below says where the datasheet, the design review, the design
+failures and the crossings and mismatch record are.
 
 ## Repository
 
@@ -273,10 +288,10 @@ the design review, the design failures and the crossings and mismatch record are
 |---|---|
 | ip/ | one leaf cell a file, and the top clair_amp.sp, which wires them |
 | layout/ | draw.py, the KLayout script that draws clair_ota, clair_bias and clair_pseudo |
-| benches/ | ngspice decks, the trim and model benches and the bench fixture |
+| benches/ | ngspice decks, the trim, model and state benches and the bench fixture |
 | trim/ | production trim procedure |
 | signoff/ | clair.toml, the locked clair.limits.toml, one configuration per drawn cell, and pending |
 | model/ | the real-number model, its testbench and its parameter fit |
-| sweeps/ | the crossing corners and the mismatch record |
+| sweeps/ | the crossing corners, the output-window sweep and the mismatch record |
 | tests/ | unit tests of the procedure, the benches, the model and the plots, and the planted faults |
 | doc/ | datasheet and its plot script, design review, failure notes, crossings and mismatch record, plots and pictures of the layout |
