@@ -56,6 +56,20 @@ DRIFT_CASES = ("drift_inp_plus", "drift_inp_minus", "drift_inn_plus", "drift_inn
 
 # Measurements
 
+def checked_series(x, y, minimum, what):
+    """x and y as float arrays, or BenchError where they are short, of unequal shapes,
+    non-finite, or x does not increase."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size < minimum:
+        raise BenchError(f"{what} has no usable samples")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise BenchError(f"{what} holds non-finite values")
+    if np.any(np.diff(x) <= 0):
+        raise BenchError(f"{what} does not increase along its axis")
+    return x, y
+
+
 def thd_fit(times, values, frequency, start, periods, points=THD_POINTS_PER_PERIOD):
     """Offset, drift and harmonics of a record over whole periods, fitted jointly.
 
@@ -65,14 +79,7 @@ def thd_fit(times, values, frequency, start, periods, points=THD_POINTS_PER_PERI
     which a plain projection on the harmonics would read as low-order distortion, out of the
     harmonics. The offset is the fitted level at the middle of the window, and THD is the
     root sum of the 2nd and 3rd amplitudes over the fundamental's, in percent."""
-    times = np.asarray(times, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if times.ndim != 1 or times.shape != values.shape or times.size < 4:
-        raise BenchError("record has no usable samples")
-    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
-        raise BenchError("record holds non-finite values")
-    if np.any(np.diff(times) <= 0):
-        raise BenchError("record times do not increase")
+    times, values = checked_series(times, values, 4, "record")
     if frequency <= 0 or periods < 1 or int(periods) != periods:
         raise BenchError(f"no fit over {periods} periods of {frequency} Hz")
     stop = start + periods / frequency
@@ -102,14 +109,8 @@ def find_zero(x, y, target=0.0):
 
     y must cross target once along x: a curve that never reaches it, or crosses it more than
     once (noise at the solver's floor), stops the bench rather than give a level."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float) - target
-    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
-        raise BenchError("curve has no usable points")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise BenchError("curve holds non-finite values")
-    if np.any(np.diff(x) <= 0):
-        raise BenchError("curve's x does not increase")
+    x, y = checked_series(x, y, 2, "curve")
+    y = y - target
     exact = np.flatnonzero(y == 0)
     sign = np.sign(y)
     changes = np.flatnonzero(sign[:-1] * sign[1:] < 0)
