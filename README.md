@@ -57,7 +57,8 @@ conduction and stops it rectifying the signal.
 
 All figures below come from a run of `.ci/run` (`signoff run` on every configuration) on a
 clean clone at commit 1c708cf with an empty HOME, which ended SIGNOFF PASS on every
-configuration in 3155 s. The figures are at the three corners of the specification: tt
+configuration in 3155 s. The run at 1110de4 (2951 s), whose code differs only by a merged
+input check in the state bench, ended SIGNOFF PASS and printed the same figures. The figures are at the three corners of the specification: tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). The OTA,
 the bias and the pseudo-resistors are simulated from their extracted layouts (parasitics c).
 The capacitors, the trim array and the divider are not drawn and stay schematic with their
@@ -183,9 +184,10 @@ doc/layout_*.png.
   29 dB from 150 ms to 350 ms after power-up (power_up bench), and the tail keeps 1.1 mV after
   a 0.3 V common-mode step (cm_range bench). The settle input closes two thick-oxide nmos
   switches (0.5 um by 1 um, 0.76 Mohm at ss) across the pseudo-resistors, ap to vx and an to
-  fa, and with a 5 ms pulse the gain at 2 kHz is back at 38.9 to 39.4 dB. The pulse is
-  counted from a valid bias, because the replicas' gates take about 3 ms to settle after
-  power-up (design review, case D15).
+  fa, and with a 5 ms pulse the gain at 2 kHz is back at 38.9 to 39.4 dB. While settle is
+  high, the bias block also feeds the replicas about five times their current, so that their
+  gates are at their level when the pulse ends and settle within a millisecond after it
+  (design review, case D15). The pulse is counted from a valid bias.
 - With settle low, the n+ junctions of the elements and switches leak a few fA to the
   substrate, and ap and an rest 0.44 mV (tt), 0.13 mV (ss) and 2.9 mV (ff) below vx and fa,
   equally on both sides (op_point). The state bench runs the whole amplifier from the rest
