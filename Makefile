@@ -1,5 +1,6 @@
 # CLAIR amplifier macro
 
+SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,10 +33,13 @@ unit: setup
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
+# Each run's wall, user and system seconds, children included, go to build/signoff_times.txt
 signoff: setup layout
 	@cat signoff/pending
+	@rm -f build/signoff_times.txt
 	@for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || exit 1; \
+		TIMEFORMAT="$$(basename $$config .toml) %R %U %S"; \
+		{ time $(SIGNOFF) run $$config 2>&3; } 3>&2 2>>build/signoff_times.txt || exit 1; \
 	done
 
 # One bench at one corner while designing: make sim BENCH=ac CORNER=ss
