@@ -17,10 +17,10 @@ build/.setup: requirements.txt
 	mkdir -p build
 	touch $@
 
-# The whole amplifier at the typical corner, on the drawn core
+# The whole amplifier at the typical corner, on the drawn core, without mismatch
 run: setup layout
 	@for bench in $(TYPICAL_BENCHES); do \
-		$(SIGNOFF) sim signoff/clair.toml $$bench --corner tt || exit 1; \
+		$(SIGNOFF) sim signoff/clair.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
 
 # Unit tests, then the sign-off of every configuration
@@ -42,13 +42,13 @@ signoff: setup layout
 		{ time $(SIGNOFF) run $$config 2>&3; } 3>&2 2>>build/signoff_times.txt || exit 1; \
 	done
 
-# One bench at one corner while designing: make sim BENCH=ac CORNER=ss
+# One bench at one corner while designing, without mismatch: make sim BENCH=ac CORNER=ss
 BENCH ?= function
 CORNER ?= tt
 sim: setup layout
-	$(SIGNOFF) sim signoff/clair.toml $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim signoff/clair.toml $(BENCH) --corner $(CORNER) --samples 0
 
-# Crossings of the specification's ranges, by hand and outside CI.
+# Crossings of the specification's ranges, by hand and outside CI, without mismatch.
 # Each run keeps its printout in build/crossings/NAME.txt, and a missed row does not
 # stop the runs after it.
 CROSSING_BENCHES := ota pseudo trim_array op_point ac thd
@@ -58,7 +58,7 @@ crossings: setup layout
 	@mkdir -p build/crossings
 	@run() { name=$$1; shift; \
 		echo "== $$name: $(SIGNOFF) sim $$* -j $(JOBS) --out build/crossings/$$name"; \
-		$(SIGNOFF) sim "$$@" -j $(JOBS) --out build/crossings/$$name > build/crossings/$$name.txt 2>&1; \
+		$(SIGNOFF) sim "$$@" -j $(JOBS) --samples 0 --out build/crossings/$$name > build/crossings/$$name.txt 2>&1; \
 		cat build/crossings/$$name.txt; }; \
 	run ss_1v32 signoff/clair.toml $(CROSSING_BENCHES) --corner ss --at vdd=1.32; \
 	run ff_1v08 signoff/clair.toml $(CROSSING_BENCHES) --corner ff --at vdd=1.08; \

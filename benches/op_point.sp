@@ -1,8 +1,7 @@
 CLAIR operating point of the input nodes
 * The amplifier is solved at the settle point, where hold.sp holds ap and an. The level
-* that each drifts to with settle low is where the pseudo cell's leakage is zero, so a
-* second copy of the cell, with its ends driven, is swept on its own: in the whole circuit
-* the choke's current of about 1e-16 A is lost in rounding. The OTA's gates draw under
+* that each drifts to with settle low is where the pseudo cell's leakage is zero, so the
+* driven copy of the cell in rest_copy.sp is swept on its own. The OTA's gates draw under
 * 2e-17 A and are left out. The settle point is solved again with tolerances a thousand
 * times tighter, and again with ten times the MIM series resistance of mim_esr.sp, and the
 * largest move of out, the tail's Vsd and the two rest levels is printed.
@@ -10,18 +9,10 @@ CLAIR operating point of the input nodes
 .include fixture.sp
 .include mim_esr.sp
 .include hold.sp
+.include rest_copy.sp
 
 Vdm_p sp vcm_src dc 0
 Vdm_n sn vcm_src dc 0
-
-* pseudo cell alone, both driven ends at vx and each input end offset from them, with the
-* elements' gates at the amplifier's own vprp and vprn
-Vx_copy x_copy 0 dc 0.36
-Vrest_p ap_copy x_copy dc 0
-Vrest_n an_copy x_copy dc 0
-Vprp_copy prp_copy 0 dc 0.7
-Vprn_copy prn_copy 0 dc 0.7
-Xpseudo_copy ap_copy x_copy an_copy x_copy x_copy prp_copy prn_copy 0 0 clair_pseudo
 
 .control
 set num_threads=1

@@ -15,9 +15,10 @@ import numpy as np  # noqa: E402
 
 import model_bench  # noqa: E402
 import trim_bench  # noqa: E402
+from tone_fit import RecordError, checked_series, thd_fit  # noqa: E402
 
 BenchError = trim_bench.BenchError
-FAILURES = (trim_bench.BenchError, model_bench.BenchError)
+FAILURES = (trim_bench.BenchError, model_bench.BenchError, RecordError)
 
 # Stimulus: 4 mVpp differential through the electrodes, split in antiphase as in thd.sp
 TONE_AMPLITUDE = 1e-3
@@ -48,7 +49,6 @@ GAIN_OFFSET = 1e-3
 # 0.001 % and the end level by 0.2 mV, in under half the time.
 REST_TRAN = (20e-6, 0.3, 0.1, 100e-6)
 END_TRAN = (200e-6, 3.0, 1.0, 1e-3)
-THD_POINTS_PER_PERIOD = 1000
 
 NODES = ("ap", "an", "vx", "fa", "ft", "vprp", "vprn")
 LEAK_CASES = ("leak_ap_plus", "leak_ap_minus", "leak_an_plus", "leak_an_minus")
@@ -56,54 +56,6 @@ DRIFT_CASES = ("drift_inp_plus", "drift_inp_minus", "drift_inn_plus", "drift_inn
 
 
 # Measurements
-
-def checked_series(x, y, minimum, what):
-    """x and y as float arrays, or BenchError where they are short, of unequal shapes,
-    non-finite, or x does not increase."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if x.ndim != 1 or x.shape != y.shape or x.size < minimum:
-        raise BenchError(f"{what} has no usable samples")
-    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
-        raise BenchError(f"{what} holds non-finite values")
-    if np.any(np.diff(x) <= 0):
-        raise BenchError(f"{what} does not increase along its axis")
-    return x, y
-
-
-def thd_fit(times, values, frequency, start, periods, points=THD_POINTS_PER_PERIOD):
-    """Offset, drift and harmonics of a record over whole periods, fitted jointly.
-
-    The record is interpolated onto an even grid over `periods` whole periods from `start`,
-    and fitted by least squares with an offset, a linear drift and the fundamental, 2nd and
-    3rd harmonics in sine and cosine. The drift term keeps the slow settling of ap and an,
-    which a plain projection on the harmonics would read as low-order distortion, out of the
-    harmonics. The offset is the fitted level at the middle of the window, and THD is the
-    root sum of the 2nd and 3rd amplitudes over the fundamental's, in percent."""
-    times, values = checked_series(times, values, 4, "record")
-    if frequency <= 0 or periods < 1 or int(periods) != periods:
-        raise BenchError(f"no fit over {periods} periods of {frequency} Hz")
-    stop = start + periods / frequency
-    if times[0] > start or times[-1] < stop * (1 - 1e-9):
-        raise BenchError(f"record {times[0]:g}..{times[-1]:g} s does not cover "
-                         f"{start:g}..{stop:g} s")
-    count = int(periods * points)
-    grid = start + np.arange(count) / (points * frequency)
-    signal = np.interp(grid, times, values)
-    middle = start + 0.5 * periods / frequency
-    phase = 2 * np.pi * frequency * grid
-    columns = [np.ones(count), grid - middle]
-    for harmonic in (1, 2, 3):
-        columns += [np.sin(harmonic * phase), np.cos(harmonic * phase)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), signal, rcond=None)
-    amplitudes = [math.hypot(solution[2 + 2 * index], solution[3 + 2 * index])
-                  for index in range(3)]
-    if not amplitudes[0] > 1e-9 * float(np.max(np.abs(signal))):
-        raise BenchError("no fundamental in the record")
-    return {"offset": float(solution[0]), "drift": float(solution[1]),
-            "h1": amplitudes[0], "h2": amplitudes[1], "h3": amplitudes[2],
-            "thd_pct": 100.0 * math.hypot(amplitudes[1], amplitudes[2]) / amplitudes[0]}
-
 
 def find_zero(x, y, target=0.0):
     """The x at which y crosses target, by linear interpolation between the bracketing points.

@@ -1,6 +1,11 @@
 CLAIR linear range
-* 4 mVpp differential through the electrodes, first at 10 Hz, then at 1 Hz. THD is
-* taken from the second and third harmonics over whole periods after the tone starts.
+* 4 mVpp differential through the electrodes, first at 10 Hz, then at 1 Hz. out is written
+* over each read window to thd_10hz.txt and thd_1hz.txt, and benches/thd_post.py prints
+* THD, gain and swing from them.
+* out still drifts slowly after the settle release, and a Fourier sum over whole periods
+* reads that drift as second harmonic. The post script therefore fits an offset and a linear
+* drift jointly with the fundamental, 2nd and 3rd harmonics by least squares over whole
+* periods, so the read windows can start early.
 * The tones are changed by alter, because a reset would undo the alters of mim_esr.sp.
 .include ../ip/clair_amp.sp
 .include fixture.sp
@@ -16,28 +21,16 @@ Vdm_n sn vcm_src dc 0 sin(0 -1m 10)
 .options method=gear
 .control
 set num_threads=1
-foreach tone 10 1
-  if $tone = 10
-    tran 20u 0.5 0.1 50u
-  else
-    alter @vdm_p[sin] = [ 0 1m 1 ]
-    alter @vdm_n[sin] = [ 0 -1m 1 ]
-    tran 200u 4 2 500u
-  end
-  linearize v(out)
-  let out_ac = v(out) - mean(v(out))
-  let w = 2*pi*$tone*time
-  let h1 = sqrt((2*mean(out_ac*sin(w)))^2 + (2*mean(out_ac*cos(w)))^2)
-  let h2 = sqrt((2*mean(out_ac*sin(2*w)))^2 + (2*mean(out_ac*cos(2*w)))^2)
-  let h3 = sqrt((2*mean(out_ac*sin(3*w)))^2 + (2*mean(out_ac*cos(3*w)))^2)
-  let thd_pct = 100*sqrt(h2^2 + h3^2)/h1
-  let gain_db = 20*log10(h1/2m)
-  let low_v = minimum(v(out))
-  let high_v = maximum(v(out))
-  echo "thd_{$tone}hz_pct = $&thd_pct"
-  echo "gain_{$tone}hz_db = $&gain_db"
-  echo "out_low_{$tone}hz_v = $&low_v"
-  echo "out_high_{$tone}hz_v = $&high_v"
-end
+
+* 10 Hz. thd_post.py holds the read windows. Each record starts a little ahead of its
+* window, because the first point saved falls after tstart.
+tran 20u 0.3 0.09 50u
+wrdata thd_10hz.txt v(out)
+
+* 1 Hz
+alter @vdm_p[sin] = [ 0 1m 1 ]
+alter @vdm_n[sin] = [ 0 -1m 1 ]
+tran 200u 2 0.9 1m
+wrdata thd_1hz.txt v(out)
 .endc
 .end
