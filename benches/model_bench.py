@@ -24,6 +24,7 @@ LOAD_CAPACITANCE = 5e-12
 # Model runs
 MODEL_SEED = 1
 MODEL_STEP = 20e-6
+COMMON_PERIODS = 4
 IMPULSE_HEIGHT = 20e-6
 THD_HZ = 10.0
 THD_MVPP = 4.0
@@ -401,8 +402,9 @@ def model_common(model, code):
     """Complex common-mode gain at 50 Hz at one code, noise off, over four periods."""
     _, times, values = model.run(f"common_{code}", code=code, common=procedure.TONE_AMPLITUDE,
                                  frequency=fit.CM_FREQUENCY, wait_s=0.02,
-                                 record_s=0.08 + 0.5 * MODEL_STEP, decimate=20)
-    return trim_bench.phasor(times, values) / procedure.TONE_AMPLITUDE
+                                 record_s=COMMON_PERIODS / fit.CM_FREQUENCY + 0.5 * MODEL_STEP,
+                                 decimate=20)
+    return trim_bench.phasor(times, values, COMMON_PERIODS) / procedure.TONE_AMPLITUDE
 
 
 def model_records(model, run_dir):
@@ -412,13 +414,15 @@ def model_records(model, run_dir):
     thd = [(amplitude, model_thd(model, amplitude)) for amplitude in THD_AMPLITUDES_MVPP]
     write_csv(run_dir / "model_thd.csv", ("amplitude_mvpp", "thd_pct"), thd)
 
+    record_s = COMMON_PERIODS / fit.CM_FREQUENCY + 0.5 * MODEL_STEP
     codes, times, values = model.run("cm_sweep", common=procedure.TONE_AMPLITUDE,
                                      frequency=fit.CM_FREQUENCY, sweep=1, code=0, wait_s=0.02,
-                                     record_s=0.08 + 0.5 * MODEL_STEP, decimate=20)
+                                     record_s=record_s, decimate=20)
     sweep = {}
     for code in range(256):
         mask = codes == code
-        sweep[code] = trim_bench.phasor(times[mask], values[mask]) / procedure.TONE_AMPLITUDE
+        sweep[code] = (trim_bench.phasor(times[mask], values[mask], COMMON_PERIODS)
+                       / procedure.TONE_AMPLITUDE)
     write_csv(run_dir / "model_cm_sweep.csv", ("code", "in_phase", "quadrature"),
               ((code, gain.real, gain.imag) for code, gain in sweep.items()))
     optimum = min(range(256), key=lambda code: abs(sweep[code]))

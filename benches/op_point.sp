@@ -3,7 +3,8 @@ CLAIR operating point of the input nodes
 * that each drifts to with settle low is where the pseudo cell's leakage is zero, so the
 * driven copy of the cell in rest_copy.sp is swept on its own. The OTA's gates draw under
 * 2e-17 A and are left out. The settle point is solved again with tolerances a thousand
-* times tighter, and again with ten times the MIM series resistance of mim_esr.sp, and the
+* times tighter, and again with ten times the MIM series resistance of mim_esr.sp (ten times
+* the kit's 55 mohm on the divider's lead capacitor, which mim_esr.sp leaves as drawn), and the
 * largest move of out, the tail's Vsd and the two rest levels is printed.
 .include ../ip/clair_amp.sp
 .include fixture.sp
@@ -42,6 +43,8 @@ foreach pass 1 2 3
     foreach piece xcfp xcfn
       alter @r.xdut.xcaps.{$piece}.r1[resistance] = 1e7
     end
+    * the divider's lead capacitor: ten times the kit's 55 mohm
+    alter @r.xdut.xdivider.xcff.r1[resistance] = 0.55
   end
 
   * settle point

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 import model_bench  # noqa: E402
 import trim_bench  # noqa: E402
-from tone_fit import RecordError, checked_series, thd_fit  # noqa: E402
+from tone_fit import RecordError, checked_series, print_figures, thd_fit  # noqa: E402
 
 BenchError = trim_bench.BenchError
 FAILURES = (trim_bench.BenchError, model_bench.BenchError, RecordError)
@@ -502,13 +502,7 @@ def main():
         print(f"state bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"state bench failed: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "state bench")
 
 
 if __name__ == "__main__":

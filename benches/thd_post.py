@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import model_bench  # noqa: E402
-from tone_fit import RecordError, thd_fit  # noqa: E402
+from tone_fit import RecordError, print_figures, thd_fit  # noqa: E402
 
 INPUT_AMPLITUDE = 2e-3
 
@@ -38,9 +38,7 @@ def main():
     except (KeyError, RecordError, model_bench.BenchError) as error:
         print(f"thd post failed: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures, "thd post")
 
 
 if __name__ == "__main__":

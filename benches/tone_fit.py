@@ -1,6 +1,7 @@
 """Tone fit shared by the thd and state benches: offset, drift and harmonics of a record."""
 
 import math
+import sys
 
 import numpy as np
 
@@ -57,3 +58,14 @@ def thd_fit(times, values, frequency, start, periods, points=POINTS_PER_PERIOD):
     return {"offset": float(solution[0]), "drift": float(solution[1]),
             "h1": amplitudes[0], "h2": amplitudes[1], "h3": amplitudes[2],
             "thd_pct": 100.0 * math.hypot(amplitudes[1], amplitudes[2]) / amplitudes[0]}
+
+
+def print_figures(figures, bench):
+    """Print each figure as NAME = VALUE for signoff; 1 and nothing printed if one is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{bench} failed: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

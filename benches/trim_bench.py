@@ -17,8 +17,13 @@ TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
 TONE_AMPLITUDE = 0.025
 TONE_HZ = 50.0
-SETTLE_PERIODS = 2
-READ_PERIODS = 4
+
+# Transient length
+# out settles within a millisecond of the release, and half a period later the electrodes'
+# 2.4 ms RC has decayed by e^-4. The demodulator fits the offset and drift with the tone, so
+# two read periods are enough on a noiseless transient.
+SETTLE_PERIODS = 0.5
+READ_PERIODS = 2
 TRAN_STEP = 20e-6
 READ_MAX_STEP = 100e-6
 
@@ -79,7 +84,11 @@ def fixture_text():
 
 
 def write_deck(run_dir, header, netlist, extra="", name="trim.sp"):
-    """The trim deck, with extra lines (a bench's own devices) after the fixture."""
+    """The trim deck, with extra lines (a bench's own devices) after the fixture.
+
+    The direct Newton solve of the settled operating point failed on every transient of the
+    CI run at 1110de4, and dynamic gmin stepping found the point each time, so noopiter goes
+    straight to gmin stepping and saves about a second of each transient."""
     esr = (ROOT / "benches" / "mim_esr.sp").read_text()
     deck = f"""CLAIR trim bench
 .include {header}
@@ -90,7 +99,7 @@ Vcm_tone cm vcm_src dc 0 sin(0 0 {TONE_HZ})
 Vdm_p sp cm dc 0 sin(0 0 {TONE_HZ})
 Vdm_n sn cm dc 0 sin(0 0 {TONE_HZ})
 {extra}
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noopiter
 {esr}
 .end
 """
@@ -155,19 +164,28 @@ class Session:
             self.log.close()
 
 
-def set_condition(session, code, vdd, temp, common=0.0, differential=0.0):
-    """Code, supply, temperature and tone amplitudes for the next transient.
+def settle_command(level):
+    return f"alter @vsettle[pulse] = [ {settle_pulse(level)} ]"
+
+
+def condition_commands(code, vdd, temp, common=0.0, differential=0.0):
+    """Code, supply, temperature and tone amplitudes, with settle left as it is.
 
     The differential tone is split evenly between the two electrodes in antiphase."""
-    commands = [f"alter vdd dc={vdd}", f"option temp={temp}",
-                f"alter @vsettle[pulse] = [ {settle_pulse(vdd)} ]"]
+    commands = [f"alter vdd dc={vdd}", f"option temp={temp}"]
     for bit in range(8):
         level = vdd if (code >> bit) & 1 else 0.0
         commands.append(f"alter vcode{bit} dc={level}")
     commands += [f"alter @vcm_tone[sin] = [ 0 {common:g} {TONE_HZ:g} ]",
                  f"alter @vdm_p[sin] = [ 0 {differential / 2:g} {TONE_HZ:g} ]",
                  f"alter @vdm_n[sin] = [ 0 {-differential / 2:g} {TONE_HZ:g} ]"]
-    session.command(*commands)
+    return commands
+
+
+def set_condition(session, code, vdd, temp, common=0.0, differential=0.0):
+    """Condition and settle for the next transient, which starts settled."""
+    session.command(*condition_commands(code, vdd, temp, common, differential),
+                    settle_command(vdd))
 
 
 def read_record(path):
@@ -189,29 +207,33 @@ def read_record(path):
 
 
 def record_transient(session, record, max_step):
-    """One transient from the settled state, with out written to record from the read start.
+    """One transient from the settled state, with out written to record around the read.
 
     The operating point is solved with settle high, which ties ap to vx and an to fa, and
     settle falls at SETTLE_RELEASE as it does on the tester. With settle low the operating
-    point of ap and an does not converge on every mismatch sample."""
+    point of ap and an does not converge on every mismatch sample. The record starts a
+    quarter period before the read, so that it holds READ_PERIODS whole periods whatever
+    the first time step after the start."""
     period = 1.0 / TONE_HZ
-    stop = (SETTLE_PERIODS + READ_PERIODS + 0.25) * period
-    session.command(f"tran {TRAN_STEP:g} {stop:g} {SETTLE_PERIODS * period:g} {max_step:g}",
+    stop = (SETTLE_PERIODS + READ_PERIODS) * period
+    start = (SETTLE_PERIODS - 0.25) * period
+    session.command(f"tran {TRAN_STEP:g} {stop:g} {start:g} {max_step:g}",
                     f"wrdata {record} v(out)", "destroy all")
     return read_record(record)
 
 
-def phasor(times, values):
-    """Output phasor of a record against the tone sin(2 pi f t), as in-phase plus j quadrature.
+def phasor(times, values, periods=READ_PERIODS):
+    """Output phasor over the last periods of a record against the tone sin(2 pi f t), as
+    in-phase plus j quadrature.
 
     Shifting the record's times by a quarter period turns the demodulator's sine into a
     cosine, which gives the quadrature. A tone A sin(wt) through a gain G then reads A G, as
     .ac gives it."""
     quarter = 0.25 / TONE_HZ
     try:
-        in_phase = procedure.demodulate(times, values, TONE_HZ, periods=READ_PERIODS)
+        in_phase = procedure.demodulate(times, values, TONE_HZ, periods=periods)
         quadrature = procedure.demodulate([time + quarter for time in times], values, TONE_HZ,
-                                          periods=READ_PERIODS)
+                                          periods=periods)
     except procedure.TrimError as error:
         raise BenchError(f"record cannot be demodulated: {error}") from error
     return complex(in_phase, quadrature)
@@ -260,21 +282,42 @@ def swept_optimum(session, folder):
     return min(sweep)[1], sweep, check_error
 
 
-def transient_reader(session, folder, readings_taken):
-    """read(code) for the procedure: a transient at 27 C and 1.2 V, demodulated in phase.
+class TransientReader:
+    """The tester for the procedure: transients at 27 C and 1.2 V, demodulated in phase.
 
     Each record is kept in folder as read_CODE.txt, and each reading is appended to
-    readings_taken as (code, amplitude).
+    readings as (code, amplitude).
     """
-    def read(code):
-        set_condition(session, code, TRIM_VDD, TRIM_TEMP, common=TONE_AMPLITUDE)
-        times, values = record_transient(session, Path(folder) / f"read_{code}.txt",
+
+    def __init__(self, session, folder):
+        self.session = session
+        self.folder = Path(folder)
+        self.code = None
+        self.settled = False
+        self.readings = []
+
+    def set_code(self, code):
+        self.session.command(*condition_commands(code, TRIM_VDD, TRIM_TEMP,
+                                                 common=TONE_AMPLITUDE),
+                             settle_command(0.0))
+        self.code = code
+        self.settled = False
+
+    def settle(self):
+        if self.code is None:
+            raise BenchError("settle before any code was set")
+        self.session.command(settle_command(TRIM_VDD))
+        self.settled = True
+
+    def read(self):
+        # A transient starts at an operating point, so an unsettled code change cannot be modelled
+        if not self.settled:
+            raise BenchError(f"reading at code {self.code} without settle since the code changed")
+        times, values = record_transient(self.session, self.folder / f"read_{self.code}.txt",
                                          READ_MAX_STEP)
         amplitude = procedure.demodulate(times, values, TONE_HZ, periods=READ_PERIODS)
-        readings_taken.append((code, amplitude))
+        self.readings.append((self.code, amplitude))
         return amplitude
-
-    return read
 
 
 def cmrr_db(differential, common):
@@ -297,17 +340,20 @@ def main():
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
     deck = write_deck(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     session = Session(deck, run_dir / "trim_session.log")
-    readings_taken = []
-    read = transient_reader(session, run_dir, readings_taken)
+    reader = TransientReader(session, run_dir)
 
     try:
-        result = procedure.trim(read, TONE_AMPLITUDE)
+        result = procedure.trim(reader, TONE_AMPLITUDE)
 
         optimum, sweep, check_error = swept_optimum(session, run_dir)
         corner = (corner_vdd, corner_temp)
         differential = tone_gain(session, run_dir, result.code, *corner, "differential")
         common_trimmed = tone_gain(session, run_dir, result.code, *corner, "common")
-        common_untrimmed = tone_gain(session, run_dir, 128, *corner, "common")
+        # At code 128 both gains come from the same transient
+        if result.code == 128:
+            common_untrimmed = common_trimmed
+        else:
+            common_untrimmed = tone_gain(session, run_dir, 128, *corner, "common")
     except (BenchError, procedure.TrimError) as error:
         print(f"trim bench failed: {error}", file=sys.stderr)
         return 1
@@ -333,7 +379,7 @@ def main():
         "sweep_check_steps": check_error,
     }
     with open(run_dir / "trim_readings.txt", "w") as handle:
-        for code, amplitude in readings_taken:
+        for code, amplitude in reader.readings:
             handle.write(f"{code} {amplitude:.6e}\n")
         for magnitude, code, gain in sweep:
             handle.write(f"sweep {code} {gain.real:.6e} {gain.imag:.6e}\n")

@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,6 +19,7 @@ NODES = ("ap", "an")
 SIDES_UM = (2.0, 3.8, 7.6)
 DEVICE = "xoffset"
 SERIES_RESISTANCE = 1e6
+MAX_WORKERS = 6
 
 # Typical cap_cmim, 1.5 fF/um2 and 40 aF/um of edge
 AREA_CAPACITANCE = 1.5e-15
@@ -61,16 +63,6 @@ def offset_line(node, side_um):
     return f"{DEVICE} xdut.{node} 0 cap_cmim w={side_um}u l={side_um}u"
 
 
-def resize_commands(side_um):
-    """Alters that resize the added capacitor.
-
-    The kit's cap_cmim hands its inner capacitor w and l divided by 1e-6, so the inner
-    device takes its size as plain numbers in micrometres.
-    """
-    typical_capacitance(side_um, side_um)
-    return [f"alter @c.{DEVICE}.c1[w]={side_um}", f"alter @c.{DEVICE}.c1[l]={side_um}"]
-
-
 def check_readback(capacitance, side_um):
     """Fail unless the simulated capacitance is the size's within the corners' spread."""
     expected = typical_capacitance(side_um, side_um)
@@ -83,8 +75,20 @@ def check_readback(capacitance, side_um):
     return capacitance
 
 
+def cases():
+    return [(case_name(node, side_um), node, side_um) for node in NODES for side_um in SIDES_UM]
+
+
 def case_names():
-    return [case_name(node, side_um) for node in NODES for side_um in SIDES_UM]
+    return [name for name, _, _ in cases()]
+
+
+def worker_count():
+    """Workers for the cases: one ngspice each, never more than the cores we may use."""
+    cores = os.cpu_count() or 1
+    if hasattr(os, "sched_getaffinity"):
+        cores = min(cores, len(os.sched_getaffinity(0)))
+    return max(1, min(MAX_WORKERS, len(cases()), cores))
 
 
 def worst(results):
@@ -101,15 +105,11 @@ def worst(results):
 
 def run_case(session, name, side_um, folder, corner_vdd, corner_temp):
     folder.mkdir(exist_ok=True)
-    session.command(*resize_commands(side_um))
-
-    readings_taken = []
-    read = trim_bench.transient_reader(session, folder, readings_taken)
-    result = procedure.trim(read, trim_bench.TONE_AMPLITUDE)
+    reader = trim_bench.TransientReader(session, folder)
+    result = procedure.trim(reader, trim_bench.TONE_AMPLITUDE)
     optimum, sweep, check_error = trim_bench.swept_optimum(session, folder)
 
-    # The new size only reaches the capacitance when the next analysis sets up, so the
-    # value that the analyses used is read back.
+    # The capacitance that the analyses used
     capacitance = check_readback(session.value(f"@c.{DEVICE}.c1[capacitance]"), side_um)
 
     corner = (corner_vdd, corner_temp)
@@ -117,7 +117,7 @@ def run_case(session, name, side_um, folder, corner_vdd, corner_temp):
     common = trim_bench.tone_gain(session, folder, result.code, *corner, "common")
 
     with open(folder / "trim_readings.txt", "w") as handle:
-        for code, amplitude in readings_taken:
+        for code, amplitude in reader.readings:
             handle.write(f"{code} {amplitude:.6e}\n")
         for magnitude, code, gain in sweep:
             handle.write(f"sweep {code} {gain.real:.6e} {gain.imag:.6e}\n")
@@ -128,35 +128,43 @@ def run_case(session, name, side_um, folder, corner_vdd, corner_temp):
                       sweep_check_steps=check_error, capacitance=capacitance)
 
 
+def run_case_in_folder(name, node, side_um, folder, header, netlist, corner_vdd, corner_temp):
+    """One case in its own folder and ngspice session: its result, or the procedure's refusal.
+
+    The added capacitor's series resistor is raised as mim_esr.sp raises the array's, to keep
+    the operating point of ap and an."""
+    folder.mkdir(exist_ok=True)
+    deck = trim_bench.write_deck(folder, header, netlist, extra=offset_line(node, side_um),
+                                 name="trim_offset.sp")
+    session = trim_bench.Session(deck, folder / "trim_session.log")
+    try:
+        session.command(f"alter @r.{DEVICE}.r1[resistance]={SERIES_RESISTANCE:g}")
+        return run_case(session, name, side_um, folder, corner_vdd, corner_temp)
+    except procedure.TrimError as error:
+        return f"{name}: {error}"
+    finally:
+        session.close()
+
+
 def main():
     run_dir = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     corner_temp = float(os.environ["SIGNOFF_TEMP"])
-    results = []
-    misses = []
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
 
-    # One session a node, resized between cases. The added capacitor's series resistor is
-    # raised as mim_esr.sp raises the array's, to keep the operating point of ap and an.
-    for node in NODES:
-        deck = trim_bench.write_deck(run_dir, os.environ["SIGNOFF_HEADER"],
-                                     os.environ["SIGNOFF_NETLIST"],
-                                     extra=offset_line(node, SIDES_UM[0]),
-                                     name=f"trim_offset_{node}.sp")
-        session = trim_bench.Session(deck, run_dir / f"trim_offset_{node}_session.log")
-        try:
-            session.command(f"alter @r.{DEVICE}.r1[resistance]={SERIES_RESISTANCE:g}")
-            for side_um in SIDES_UM:
-                name = case_name(node, side_um)
-                try:
-                    results.append(run_case(session, name, side_um, run_dir / name,
-                                            corner_vdd, corner_temp))
-                except procedure.TrimError as error:
-                    misses.append(f"{name}: {error}")
-        except trim_bench.BenchError as error:
-            print(f"trim offset bench failed: {error}", file=sys.stderr)
-            return 1
-        finally:
-            session.close()
+    # One worker and run folder a case
+    try:
+        with ProcessPoolExecutor(max_workers=worker_count()) as pool:
+            futures = [pool.submit(run_case_in_folder, name, node, side_um, run_dir / name,
+                                   header, netlist, corner_vdd, corner_temp)
+                       for name, node, side_um in cases()]
+            outcomes = [future.result() for future in futures]
+    except Exception as error:
+        print(f"trim offset bench failed: {error}", file=sys.stderr)
+        return 1
+    results = [outcome for outcome in outcomes if isinstance(outcome, CaseResult)]
+    misses = [outcome for outcome in outcomes if not isinstance(outcome, CaseResult)]
 
     # Per case, then the worst
     for result in results:

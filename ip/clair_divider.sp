@@ -15,4 +15,15 @@ xra fb fa vss rhigh w=0.5u l=5200u
 xrb1 fa ft vss rhigh w=0.5u l=444u
 xrb2 ft vx vss rhigh w=0.5u l=296u
 
+* lead for the loop while settle is high
+* With settle high the switch ties an to fa, and the divider's 2.1 Mohm at fa with the 20 pF
+* on an put a pole near 3 kHz into the loop, which crossed near 12 kHz with 35.5 to 37.4
+* degrees of margin. 0.87 pF (24 um square, 576 um2) across the upper leg puts a zero near
+* that crossing and leaves 66 to 70 degrees at tt, ss and ff (stability bench, extracted
+* core). A larger one lifts the loop gain above the zero and gives part of the margin back
+* (2.3 pF: 55 degrees at ss). The top plate sits on fa, so the bottom plate's load falls on
+* the level shift. fa has a DC path of a few Mohm, so the kit's 55 mohm plate resistance is
+* kept.
+xcff fa fb cap_cmim w=24u l=24u
+
 .ends clair_divider

@@ -91,3 +91,6 @@ class FakeSession:
     def value(self, expression):
         assert expression == "@c.xoffset.c1[capacitance]"
         return complex(self.capacitance, 0.0)
+
+    def close(self):
+        self.closed = True

@@ -27,10 +27,17 @@ FREQUENCY = 50.0
 OMEGA = 2 * math.pi * FREQUENCY
 AMPLITUDE = TONE_AMPLITUDE
 CURVATURE = 5e-5
+STRANDED_STEPS_PER_CODE = 0.1
 
 
 def uniform_grid(periods, points_per_period=200, start=0.0):
     return start + np.arange(periods * points_per_period + 1) / (points_per_period * FREQUENCY)
+
+
+def millivolt_record(seconds):
+    """A 1 mV tone in phase, two periods longer than asked for."""
+    times = uniform_grid(round(seconds * FREQUENCY) + 2, points_per_period=40)
+    return times, 1e-3 * np.sin(OMEGA * times)
 
 
 def ragged_grid(periods, seed, start=0.0):
@@ -45,7 +52,12 @@ def ragged_grid(periods, seed, start=0.0):
 
 
 class Amplifier:
-    """Common-mode output of a trimmed part: linear in code with slight curvature."""
+    """A part on the tester, whose common-mode output is linear in code with slight curvature.
+
+    Without settle, the charge that a code change strands on ap stays there, and we let it
+    add a tenth of a step per code moved to every later reading. The part starts settled at
+    code 0.
+    """
 
     def __init__(self, null, step=DESIGN_STEP_GAIN, curvature=CURVATURE, reverse_bus=False,
                  noise=0.0, seed=0):
@@ -55,6 +67,9 @@ class Amplifier:
         self.reverse_bus = reverse_bus
         self.noise = noise
         self.rng = np.random.default_rng(seed)
+        self.code = 0
+        self.stranded_steps = 0.0
+        self.sequence = []
         self.calls = []
         self.returned = []
 
@@ -64,9 +79,20 @@ class Amplifier:
         offset = code - self.null
         return self.step * (offset + self.curvature * offset**2)
 
-    def read(self, code):
+    def set_code(self, code):
+        self.sequence.append(("set_code", code))
+        self.stranded_steps += STRANDED_STEPS_PER_CODE * (code - self.code)
+        self.code = code
+
+    def settle(self):
+        self.sequence.append(("settle", self.code))
+        self.stranded_steps = 0.0
+
+    def read(self):
+        code = self.code
+        self.sequence.append(("read", code))
         self.calls.append(code)
-        value = AMPLITUDE * self.gain(code)
+        value = AMPLITUDE * (self.gain(code) + self.step * self.stranded_steps)
         if self.noise:
             value += self.rng.normal(0.0, self.noise)
         self.returned.append(value)
@@ -74,6 +100,29 @@ class Amplifier:
 
     def swept_optimum(self):
         return min(range(256), key=lambda code: abs(self.gain(code)))
+
+
+class Altered:
+    """A part whose readings pass through change(code, value) on their way to the procedure."""
+
+    def __init__(self, part, change):
+        self.part = part
+        self.change = change
+
+    def set_code(self, code):
+        self.part.set_code(code)
+
+    def settle(self):
+        self.part.settle()
+
+    def read(self):
+        return self.change(self.part.code, self.part.read())
+
+
+def settled_reading(reader, code):
+    reader.set_code(code)
+    reader.settle()
+    return reader.read()
 
 
 # Demodulator known answers
@@ -188,7 +237,7 @@ def test_white_noise_sigma_matches_budget():
 @pytest.mark.parametrize("curvature", [CURVATURE, -CURVATURE])
 def test_trim_lands_on_null(null, curvature):
     part = Amplifier(null, curvature=curvature)
-    result = trim(part.read, AMPLITUDE)
+    result = trim(part, AMPLITUDE)
     assert abs(result.code - null) <= 1
     assert abs(result.code - part.swept_optimum()) <= 1
     assert abs(result.null_code - null) < 1
@@ -197,7 +246,7 @@ def test_trim_lands_on_null(null, curvature):
 
 def test_trim_reports_every_reading():
     part = Amplifier(201.7)
-    result = trim(part.read, AMPLITUDE)
+    result = trim(part, AMPLITUDE)
     assert part.calls == list(READ_CODES) + [result.code]
     assert result.readings == dict(zip(READ_CODES, part.returned[:4]))
     assert result.final_gain == pytest.approx(part.gain(result.code), rel=1e-12)
@@ -206,14 +255,14 @@ def test_trim_reports_every_reading():
 
 def test_trim_on_unsorted_codes():
     part = Amplifier(20.4)
-    result = trim(part.read, AMPLITUDE, codes=(176, 0, 255, 80))
+    result = trim(part, AMPLITUDE, codes=(176, 0, 255, 80))
     assert result.code == 20
 
 
 @pytest.mark.parametrize("null", [80.0, 176.0])
 def test_trim_exact_reading_at_null(null):
     part = Amplifier(null)
-    result = trim(part.read, AMPLITUDE)
+    result = trim(part, AMPLITUDE)
     assert result.code == null
     assert result.null_code == pytest.approx(null)
 
@@ -221,7 +270,7 @@ def test_trim_exact_reading_at_null(null):
 @pytest.mark.parametrize("null, code", [(254.7, 255), (0.4, 0)])
 def test_trim_at_the_ends_of_the_range(null, code):
     part = Amplifier(null, curvature=0.0)
-    assert trim(part.read, AMPLITUDE).code == code
+    assert trim(part, AMPLITUDE).code == code
 
 
 def test_trim_through_demodulated_records():
@@ -229,11 +278,50 @@ def test_trim_through_demodulated_records():
 
     def acquire(code, seconds):
         times = ragged_grid(seconds * FREQUENCY + 3, seed=code)
-        output = part.read(code)
+        output = settled_reading(part, code)
         return times, output * np.sin(OMEGA * times) + 0.48 + 0.05 * times
 
     result = trim(make_reader(acquire), AMPLITUDE)
     assert result.code == 96
+
+
+# Settle after every code change
+
+def test_part_strands_charge_without_settle():
+    part = Amplifier(96.3, curvature=0.0)
+    settled_reading(part, 80)
+    part.set_code(176)
+    stranded = part.read() - AMPLITUDE * part.gain(176)
+    assert stranded == pytest.approx(9.6 * AMPLITUDE * DESIGN_STEP_GAIN)
+    part.settle()
+    assert part.read() == pytest.approx(AMPLITUDE * part.gain(176))
+
+
+def test_trim_settles_after_every_code_change():
+    part = Amplifier(201.7)
+    result = trim(part, AMPLITUDE)
+    assert abs(result.code - part.swept_optimum()) <= 1
+    expected = []
+    for code in list(READ_CODES) + [result.code]:
+        expected += [("set_code", code), ("settle", code), ("read", code)]
+    assert part.sequence == expected
+
+
+def test_record_reader_refuses_a_reading_without_settle():
+    acquired = []
+
+    def acquire(code, seconds):
+        acquired.append(code)
+        return millivolt_record(seconds)
+
+    reader = make_reader(acquire)
+    with pytest.raises(TrimError, match="without settle"):
+        reader.read()
+    assert settled_reading(reader, 80) == pytest.approx(1e-3, rel=1e-3)
+    reader.set_code(176)
+    with pytest.raises(TrimError, match="without settle"):
+        reader.read()
+    assert acquired == [80]
 
 
 # Faults the procedure must refuse
@@ -242,25 +330,24 @@ def test_trim_through_demodulated_records():
 def test_reversed_bus_fails(null):
     part = Amplifier(null, reverse_bus=True)
     with pytest.raises(TrimError):
-        trim(part.read, AMPLITUDE)
+        trim(part, AMPLITUDE)
 
 
 @pytest.mark.parametrize("null", [20.4, 201.7, 96.3])
 def test_reversed_bus_caught_by_last_reading(null):
     part = Amplifier(null, reverse_bus=True)
     with pytest.raises(TrimError, match="from null"):
-        trim(part.read, AMPLITUDE, tolerance=100.0)
+        trim(part, AMPLITUDE, tolerance=100.0)
 
 
 def spoiled_reader(part, where, replacement):
-    """part.read with the reading at code `where`, or the last reading, replaced."""
+    """part with the reading at code `where`, or the last reading, replaced."""
 
-    def read(code):
-        value = part.read(code)
+    def change(code, value):
         last = where == "final" and len(part.calls) == len(READ_CODES) + 1
         return replacement if code == where or last else value
 
-    return read
+    return Altered(part, change)
 
 
 @pytest.mark.parametrize("missing", list(READ_CODES) + ["final"])
@@ -281,20 +368,21 @@ def test_garbled_reading_fails(garbage, where):
 def test_no_sign_change_fails(null):
     part = Amplifier(null)
     with pytest.raises(TrimError, match="change sign"):
-        trim(part.read, AMPLITUDE)
+        trim(part, AMPLITUDE)
 
 
 def test_two_sign_changes_fail():
     readings = {0: -1e-3, 80: 1e-3, 176: -1e-3, 255: 1e-3}
+    part = Altered(Amplifier(128.0), lambda code, value: readings.get(code))
     with pytest.raises(TrimError, match="more than once"):
-        trim(readings.get, AMPLITUDE)
+        trim(part, AMPLITUDE)
 
 
 @pytest.mark.parametrize("null", [20.4, 201.7])
 def test_swapped_sign_fails(null):
     part = Amplifier(null)
     with pytest.raises(TrimError, match="wrong sign"):
-        trim(lambda code: -part.read(code), AMPLITUDE)
+        trim(Altered(part, lambda code, value: -value), AMPLITUDE)
 
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
@@ -302,62 +390,60 @@ def test_swapped_sign_fails(null):
 def test_factor_of_two_fails(factor, null):
     part = Amplifier(null)
     with pytest.raises(TrimError, match="times the design"):
-        trim(lambda code: factor * part.read(code), AMPLITUDE)
+        trim(Altered(part, lambda code, value: factor * value), AMPLITUDE)
 
 
 @pytest.mark.parametrize("null, wrong_code", [(201.7, 0), (20.4, 255)])
 def test_one_doubled_reading_outside_the_bracket_fails(null, wrong_code):
     part = Amplifier(null)
 
-    def read(code):
-        value = part.read(code)
+    def change(code, value):
         return 2 * value if code == wrong_code and len(part.calls) <= len(READ_CODES) else value
 
     with pytest.raises(TrimError, match="times the design"):
-        trim(read, AMPLITUDE)
+        trim(Altered(part, change), AMPLITUDE)
 
 
 def test_wrong_tone_amplitude_fails():
     part = Amplifier(96.3)
     with pytest.raises(TrimError, match="times the design"):
-        trim(part.read, AMPLITUDE / 2)
+        trim(part, AMPLITUDE / 2)
 
 
 @pytest.mark.parametrize("scale, accepted", [(1.2, True), (0.8, True), (1.3, False), (0.7, False)])
 def test_slope_tolerance(scale, accepted):
     part = Amplifier(127.6, step=scale * DESIGN_STEP_GAIN, curvature=0.0)
     if accepted:
-        assert trim(part.read, AMPLITUDE).code == 128
+        assert trim(part, AMPLITUDE).code == 128
     else:
         with pytest.raises(TrimError):
-            trim(part.read, AMPLITUDE)
+            trim(part, AMPLITUDE)
 
 
 def test_final_reading_off_null_fails():
     part = Amplifier(96.3, curvature=0.0)
 
-    def read(code):
-        value = part.read(code)
+    def change(code, value):
         if len(part.calls) == len(READ_CODES) + 1:
             value += 1.5 * AMPLITUDE * DESIGN_STEP_GAIN
         return value
 
     with pytest.raises(TrimError, match="from null"):
-        trim(read, AMPLITUDE)
+        trim(Altered(part, change), AMPLITUDE)
 
 
 @pytest.mark.parametrize("amplitude", [0.0, -0.025, math.nan, None, "0.025"])
 def test_bad_tone_amplitude_fails(amplitude):
     part = Amplifier(96.3)
     with pytest.raises(TrimError):
-        trim(part.read, amplitude)
+        trim(part, amplitude)
 
 
 @pytest.mark.parametrize("codes", [(0,), (0, 80, 80, 255), (0, 80, 300), (0, 80.5, 255)])
 def test_bad_read_codes_fail(codes):
     part = Amplifier(96.3)
     with pytest.raises(TrimError):
-        trim(part.read, AMPLITUDE, codes=codes)
+        trim(part, AMPLITUDE, codes=codes)
 
 
 # False rejects from amplifier noise
@@ -369,7 +455,7 @@ def false_reject_rate(periods, density, trials, seed):
     for trial in range(trials):
         part = Amplifier(rng.uniform(90.0, 166.0), noise=sigma, seed=seed * 100003 + trial)
         try:
-            trim(part.read, AMPLITUDE)
+            trim(part, AMPLITUDE)
         except TrimError:
             rejects += 1
     return rejects / trials
@@ -397,10 +483,9 @@ def test_reader_asks_for_production_length():
 
     def acquire(code, seconds):
         requested.append(seconds)
-        times = uniform_grid(round(seconds * FREQUENCY) + 2, points_per_period=40)
-        return times, 1e-3 * np.sin(OMEGA * times)
+        return millivolt_record(seconds)
 
-    assert make_reader(acquire)(0) == pytest.approx(1e-3, rel=1e-3)
+    assert settled_reading(make_reader(acquire), 0) == pytest.approx(1e-3, rel=1e-3)
     assert requested == [pytest.approx(READ_PERIODS / TONE_FREQUENCY)]
 
 
@@ -410,7 +495,7 @@ def test_reader_refuses_short_record():
         return times, np.sin(OMEGA * times)
 
     with pytest.raises(TrimError):
-        make_reader(acquire)(0)
+        settled_reading(make_reader(acquire), 0)
 
 
 def test_reader_passes_missing_record():

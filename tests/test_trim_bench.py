@@ -136,7 +136,7 @@ def test_phasor_matches_the_sign_convention_of_ac():
 
 
 def test_phasor_of_a_short_record_fails():
-    times, values = tone_record(1e-3 + 0j, periods=3.5)
+    times, values = tone_record(1e-3 + 0j, periods=trim_bench.READ_PERIODS - 0.5)
     with pytest.raises(trim_bench.BenchError):
         trim_bench.phasor(times, values)
 
@@ -204,19 +204,61 @@ def test_sweep_check_at_the_end_of_the_range(tmp_path):
 @pytest.mark.parametrize("null, code", [(128.3, 128), (40.7, 41)])
 def test_reader_gives_the_procedure_the_in_phase_amplitude(tmp_path, null, code):
     session = FakeSession(common=lambda value: common_gain(value, null=null))
-    taken = []
-    read = trim_bench.transient_reader(session, tmp_path, taken)
-    result = procedure.trim(read, trim_bench.TONE_AMPLITUDE)
+    reader = trim_bench.TransientReader(session, tmp_path)
+    result = procedure.trim(reader, trim_bench.TONE_AMPLITUDE)
     assert result.code == code
     assert result.null_code == pytest.approx(null, abs=1e-4)
-    assert [reading[0] for reading in taken] == [0, 80, 176, 255, code]
-    assert taken[0][1] == pytest.approx(0.025 * STEP_GAIN * -null, rel=1e-5)
-    assert all(record["max_step"] == 100e-6 for record in session.transients)
+    assert [reading[0] for reading in reader.readings] == [0, 80, 176, 255, code]
+    assert reader.readings[0][1] == pytest.approx(0.025 * STEP_GAIN * -null, rel=1e-5)
+    assert [record["code"] for record in session.transients] == [0, 80, 176, 255, code]
+    assert all(record["max_step"] == trim_bench.READ_MAX_STEP for record in session.transients)
     assert all(record["tones"]["vcm_tone"] == 0.025 for record in session.transients)
+    assert session.vdd == 1.2
     assert (tmp_path / "read_80.txt").exists()
 
 
-def test_reader_fails_on_a_garbled_record(tmp_path):
-    read = trim_bench.transient_reader(FakeSession(garble=True), tmp_path, [])
+def test_code_change_releases_settle_and_settle_asserts_it(tmp_path):
+    session = FakeSession()
+    reader = trim_bench.TransientReader(session, tmp_path)
+    reader.set_code(176)
+    assert session.code() == 176 and session.settle[0] == 0.0
+    reader.settle()
+    assert session.settle == [1.2, 0.0, 1e-6, 1e-9, 1e-9, 1.0, 2.0]
+
+
+def test_reading_without_settle_since_the_code_change_fails(tmp_path):
+    session = FakeSession()
+    reader = trim_bench.TransientReader(session, tmp_path)
+    reader.set_code(80)
+    with pytest.raises(trim_bench.BenchError, match="without settle"):
+        reader.read()
+    reader.settle()
+    reader.read()
+    reader.read()
+    reader.set_code(176)
+    with pytest.raises(trim_bench.BenchError, match="without settle"):
+        reader.read()
+    assert [record["code"] for record in session.transients] == [80, 80]
+
+
+def test_settle_before_any_code_fails(tmp_path):
     with pytest.raises(trim_bench.BenchError):
-        read(80)
+        trim_bench.TransientReader(FakeSession(), tmp_path).settle()
+
+
+def test_reader_fails_on_a_garbled_record(tmp_path):
+    reader = trim_bench.TransientReader(FakeSession(garble=True), tmp_path)
+    reader.set_code(80)
+    reader.settle()
+    with pytest.raises(trim_bench.BenchError):
+        reader.read()
+
+
+def test_read_window_starts_after_the_settle_periods(tmp_path):
+    session = FakeSession()
+    trim_bench.set_condition(session, 128, 1.2, 27.0, common=0.01)
+    times, _ = trim_bench.record_transient(session, tmp_path / "r.txt", 50e-6)
+    period = 1 / trim_bench.TONE_HZ
+    read_start = trim_bench.SETTLE_PERIODS * period
+    assert times[-1] == pytest.approx(read_start + trim_bench.READ_PERIODS * period)
+    assert times[0] < read_start

@@ -1,6 +1,7 @@
 """Tests of the trim offset bench's sizes, device lines, cases and worst-case figures."""
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -46,8 +47,6 @@ def test_largest_case_is_about_forty_steps_and_inside_the_span():
 def test_bad_size_fails(side):
     with pytest.raises(BenchError):
         bench.typical_capacitance(side, 2.0)
-    with pytest.raises(BenchError):
-        bench.resize_commands(side)
 
 
 def test_six_cases_named_by_node_and_typical_size():
@@ -62,11 +61,6 @@ def test_top_plate_goes_on_the_input_node_and_bottom_plate_on_vss():
 def test_offset_on_another_node_fails(node):
     with pytest.raises(BenchError):
         bench.offset_line(node, 2.0)
-
-
-def test_resize_gives_the_inner_capacitor_micrometres():
-    assert bench.resize_commands(7.6) == ["alter @c.xoffset.c1[w]=7.6",
-                                          "alter @c.xoffset.c1[l]=7.6"]
 
 
 @pytest.mark.parametrize("scale", [1.0, 1.1, 0.9])
@@ -126,7 +120,61 @@ def test_case_takes_every_figure_from_settle_released_transients(tmp_path):
     assert session.vdd == 1.08
 
 
-def test_case_with_a_failed_resize_fails(tmp_path):
+def test_case_with_the_capacitance_of_another_size_fails(tmp_path):
     session = FakeSession(capacitance=bench.typical_capacitance(2.0, 2.0))
     with pytest.raises(BenchError):
         bench.run_case(session, "an_88f", 7.6, tmp_path / "an_88f", 1.2, 27.0)
+
+
+@pytest.mark.parametrize("cores, usable, workers", [(64, 64, 6), (8, 8, 6), (8, 2, 2),
+                                                    (4, 4, 4), (1, 1, 1)])
+def test_workers_never_exceed_six_or_the_cores(monkeypatch, cores, usable, workers):
+    monkeypatch.setattr(bench.os, "cpu_count", lambda: cores)
+    monkeypatch.setattr(bench.os, "sched_getaffinity", lambda pid: set(range(usable)),
+                        raising=False)
+    assert bench.worker_count() == workers
+
+
+def fake_case_session(fail_on=None):
+    """Session stand-in that reads its case from the deck, as each worker starts one."""
+
+    def start(deck, log_path):
+        line = re.search(r"^xoffset xdut\.(\w+) 0 cap_cmim w=(\S+)u l=\S+$",
+                         Path(deck).read_text(), re.M)
+        node, side_um = line.group(1), float(line.group(2))
+        if bench.case_name(node, side_um) == fail_on:
+            raise BenchError(f"ngspice ended early in {fail_on}")
+        shift = bench.typical_capacitance(side_um, side_um) / procedure.UNIT_CAPACITANCE
+        null = 128.3 + (shift if node == "ap" else -shift)
+        return FakeSession(common=lambda code: common_gain(code, null=null),
+                           capacitance=bench.typical_capacitance(side_um, side_um))
+
+    return start
+
+
+def run_main(monkeypatch, tmp_path, start):
+    monkeypatch.setattr(bench.trim_bench, "Session", start)
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.08",
+                        "SIGNOFF_TEMP": "0", "SIGNOFF_HEADER": "header.spice",
+                        "SIGNOFF_NETLIST": "cells.spice"}.items():
+        monkeypatch.setenv(name, value)
+    return bench.main()
+
+
+def test_every_case_runs_in_its_own_folder(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, fake_case_session()) == 0
+    printed = capsys.readouterr().out
+    assert "landing_steps = 0" in printed
+    for name in bench.case_names():
+        assert (tmp_path / name / "trim_offset.sp").exists()
+        assert (tmp_path / name / "trim_readings.txt").exists()
+        assert f"landing_{name}_steps = 0" in printed
+    assert re.search(r"^code_ap_88f = 169$", printed, re.M)
+    assert re.search(r"^code_an_88f = 87$", printed, re.M)
+
+
+def test_a_failed_worker_fails_the_bench(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, fake_case_session(fail_on="an_22f")) == 1
+    captured = capsys.readouterr()
+    assert "an_22f" in captured.err
+    assert "landing_steps" not in captured.out

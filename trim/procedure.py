@@ -1,7 +1,7 @@
 """Production common-mode trim of the CLAIR amplifier.
 
-The tester drives both inputs with a 50 Hz common-mode tone, sets each of a few trim codes
-and reads the in-phase output amplitude after settling. We interpolate the code where the
+The tester drives both inputs with a 50 Hz common-mode tone, sets each of a few trim codes,
+asserts settle and reads the in-phase output amplitude. We interpolate the code where the
 common-mode gain changes sign between the two readings that bracket it. The code is accepted
 only when the slope per step matches the design and a last reading there lies within one
 step of null.
@@ -10,6 +10,7 @@ step of null.
 import math
 from dataclasses import dataclass
 from numbers import Real
+from typing import Protocol
 
 import numpy as np
 
@@ -120,21 +121,61 @@ def demodulate(times, values, frequency=50.0, periods=None):
     return float(solution[0])
 
 
-def make_reader(acquire, frequency=TONE_FREQUENCY, periods=READ_PERIODS):
-    """Build read(code) from acquire(code, seconds) -> (times, values) or None."""
+class Reader(Protocol):
+    """The tester as the procedure sees it."""
 
-    def read(code):
-        record = acquire(code, periods / frequency)
+    def set_code(self, code):
+        """Apply a trim code."""
+
+    def settle(self):
+        """Assert settle and release it, so that ap and an start again from vx and fa."""
+
+    def read(self):
+        """In-phase output amplitude in volts at the present code, or None."""
+
+
+class RecordReader:
+    """A Reader over acquire(code, seconds) -> (times, values) or None.
+
+    Each record starts settled at its code, so a reading asked for after a code change
+    without settle is refused rather than taken from a settled record.
+    """
+
+    def __init__(self, acquire, frequency=TONE_FREQUENCY, periods=READ_PERIODS):
+        self.acquire = acquire
+        self.frequency = frequency
+        self.periods = periods
+        self.code = None
+        self.settled = False
+
+    def set_code(self, code):
+        self.code = code
+        self.settled = False
+
+    def settle(self):
+        self.settled = True
+
+    def read(self):
+        if self.code is None or not self.settled:
+            raise TrimError(f"reading at code {self.code} without settle since the code changed")
+        record = self.acquire(self.code, self.periods / self.frequency)
         if record is None:
             return None
         times, values = record
-        return demodulate(times, values, frequency, periods)
-
-    return read
+        return demodulate(times, values, self.frequency, self.periods)
 
 
-def _take_reading(read, code):
-    reading = read(code)
+def make_reader(acquire, frequency=TONE_FREQUENCY, periods=READ_PERIODS):
+    """A Reader from acquire(code, seconds) -> (times, values) or None."""
+    return RecordReader(acquire, frequency, periods)
+
+
+def _take_reading(reader, code):
+    # A code change with the tone on strands charge on ap that decays over hours, so every
+    # reading is taken after settle, and settle follows every code change.
+    reader.set_code(code)
+    reader.settle()
+    reading = reader.read()
     if reading is None:
         raise TrimError(f"no reading at code {code}")
     if isinstance(reading, bool) or not isinstance(reading, Real):
@@ -178,13 +219,13 @@ def _bracketed_null(codes, gains):
     return nulls[0]
 
 
-def trim(read, tone_amplitude, step_gain=DESIGN_STEP_GAIN, codes=READ_CODES, tolerance=0.25):
+def trim(reader, tone_amplitude, step_gain=DESIGN_STEP_GAIN, codes=READ_CODES, tolerance=0.25):
     """Find the trim code from readings of the in-phase common-mode output.
 
-    read(code) returns the demodulated output amplitude in volts, or None when the tester
-    has no reading. The slope is fitted by least squares over every read code rather than
-    taken from the bracketing pair, so a wrong reading anywhere moves it and the slope check
-    sees it, and noise is averaged over the widest span of codes.
+    reader is a Reader, whose read() returns the demodulated output amplitude in volts, or
+    None when the tester has no reading. The slope is fitted by least squares over every read
+    code rather than taken from the bracketing pair, so a wrong reading anywhere moves it and
+    the slope check sees it, and noise is averaged over the widest span of codes.
     """
     if isinstance(tone_amplitude, bool) or not isinstance(tone_amplitude, Real):
         raise TrimError(f"bad tone amplitude {tone_amplitude!r}")
@@ -195,7 +236,7 @@ def trim(read, tone_amplitude, step_gain=DESIGN_STEP_GAIN, codes=READ_CODES, tol
     codes = _check_codes(codes)
 
     # Readings
-    readings = {code: _take_reading(read, code) for code in codes}
+    readings = {code: _take_reading(reader, code) for code in codes}
     gains = {code: readings[code] / tone_amplitude for code in codes}
 
     # Null
@@ -213,7 +254,7 @@ def trim(read, tone_amplitude, step_gain=DESIGN_STEP_GAIN, codes=READ_CODES, tol
         raise TrimError(f"slope {slope:.4g} per step is {ratio:.3f} times the design's")
 
     # Last reading
-    final_gain = _take_reading(read, code) / tone_amplitude
+    final_gain = _take_reading(reader, code) / tone_amplitude
     if abs(final_gain) > abs(slope):
         raise TrimError(
             f"gain {final_gain:.4g} at code {code} is more than one step ({slope:.4g}) from null"
