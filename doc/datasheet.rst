@@ -179,10 +179,14 @@ the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse at 
 not finished settling in that window. How long it takes after such a step is not measured on the
 transistors.
 
-Note that out is not usable while settle is high. With an tied to fa, the divider's Thevenin
-resistance of about 2 Mohm and the capacitance on an make a pole near 4 kHz, and the loop then
-has 36 to 39 degrees of margin (a run with a stand-in OTA, design review, case D10). In the
-cm_range bench at ss out touches the bottom rail during the settle pulse after the step.
+While settle is high out carries no signal, because the switches hold ap and an, but the loop
+stays closed and out is defined. With an tied to fa, the divider's Thevenin resistance of about
+2 Mohm and the capacitance on an make a pole near 3 kHz, and without compensation the loop had
+35.5 to 37.4 degrees of margin there. A 0.87 pF capacitor across the divider's upper leg puts a
+zero near the 12 kHz crossing, and the stability bench's pass with settle at vdd gives 70.3
+degrees (tt), 68.8 (ss) and 65.5 (ff) against at least 45 degrees in an own row
+(settle_stability, CI run at 8ff4501, extracted core with the divider on its schematic;
+design review, case R32).
 
 With settle low, the n+ junctions of the switches and of the elements leak to the substrate,
 and ap and an settle where that leakage balances the elements' conduction. At 4e-13 S that
@@ -299,7 +303,7 @@ wire loads. The sign-off printout therefore labels these rows "on the schematic"
 rows give the worst of 12 fixed-seed mismatch samples at each corner, and the code is chosen
 at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: Locked rows of the specification, from the CI run at 1c708cf (signoff run of
+.. list-table:: Locked rows of the specification, from the CI run at 8ff4501 (signoff run of
    the whole amplifier). model_cm_step and thd_stretch come from the model bench in the
    same run
    :header-rows: 1
@@ -364,25 +368,25 @@ at 27 C and 1.2 V and kept at every corner.
    * - cmrr
      - CMRR at 50 Hz after trim
      - at least 60 dB
-     - 86.3 dB
-     - 78.6 dB
-     - 84.4 dB
+     - 86.0 dB
+     - 78.4 dB
+     - 88.1 dB
      - trim
      - extracted core
    * - cmrr_untrimmed
      - CMRR at 50 Hz before trim
      - printed
-     - 85.7 dB
-     - 75.8 dB
-     - 87.0 dB
+     - 86.6 dB
+     - 76.1 dB
+     - 88.1 dB
      - trim
      - extracted core
    * - trim_landing
      - Trim code against the swept optimum
      - at most 1 step
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
      - trim
      - extracted core
    * - psrr
@@ -420,9 +424,9 @@ at 27 C and 1.2 V and kept at every corner.
    * - cmrr_stretch
      - CMRR at 50 Hz after trim (stretch)
      - at least 70 dB
-     - 86.3 dB
-     - 78.6 dB
-     - 84.4 dB
+     - 86.0 dB
+     - 78.4 dB
+     - 88.1 dB
      - trim
      - extracted core
    * - thd_stretch
@@ -439,15 +443,109 @@ trim bench lost its operating point on one mismatch sample (Design failures, "Tr
 the operating point on one mismatch sample"). In this run all 36 samples finished.
 
 The smallest margins are the gain at ff (0.67 dB from 39 dB), the noise at ff (0.83 uVrms
-from 6 uVrms) and the CMRR at ss against its stretch row (8.6 dB above 70 dB). The closed-loop
+from 6 uVrms) and the CMRR at ss against its stretch row (8.4 dB above 70 dB). The closed-loop
 gain sits below C1/Cf because the OTA's open-loop gain is only 65.3 dB at ff to 71.9 dB at ss
-(clair_ota on its own extracted netlist, signoff run of its configuration in the CI run at
-1c708cf, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
+(clair_ota on its own extracted netlist, signoff run of its configuration in the
+CI run at 8ff4501, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
 
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase of the extracted core at tt, ss and ff, from the model bench's own run of
    the whole amplifier (make records at b123cc4, extracted core).
+
+Rows on mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+These rows run on 12 fixed-seed mismatch samples (seeds 1 to 12) at each corner, and every
+sample must meet the limit. THD, the gain, both corners and out's level are own rows beside
+the locked nominal ones, and the last two are the locked trim rows. out's level is judged against the
+window of 0.44 V to 0.61 V in which 4 mVpp stays under 1 % THD at all three corners (see
+Linear range), rounded inward. The rest level is out's DC level with ap and an at the rest
+offsets of a driven copy of the pseudo cell, which draws its own mismatch (out_level bench).
+
+.. list-table:: Rows on 12 fixed-seed mismatch samples at each corner, worst sample and, in
+   brackets, the median, CI run at 8ff4501, extracted core. For out's level the lowest and
+   highest sample are given
+   :header-rows: 1
+   :widths: 26 14 14 15 15 15 9
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Bench
+     - Own row
+   * - THD, 4 mVpp at 10 Hz
+     - at most 1 %
+     - 0.202 % (0.187 %)
+     - 0.063 % (0.050 %)
+     - 0.444 % (0.421 %)
+     - thd
+     - thd_10hz_samples
+   * - THD, 4 mVpp at 1 Hz
+     - at most 1 %
+     - 0.204 % (0.192 %)
+     - 0.068 % (0.053 %)
+     - 0.450 % (0.430 %)
+     - thd
+     - thd_1hz_samples
+   * - Midband gain at 20 Hz
+     - 39 to 41 dB
+     - 39.87 dB (39.89 dB)
+     - 39.95 dB (39.96 dB)
+     - 39.64 dB (39.67 dB)
+     - ac
+     - gain_samples
+   * - High-pass corner, at the settle point
+     - at most 0.05 Hz
+     - 0.032 Hz (0.027 Hz)
+     - 0.036 Hz (0.028 Hz)
+     - 0.028 Hz (0.023 Hz)
+     - ac
+     - f_hp_samples
+   * - Low-pass corner, 5 pF load
+     - at least 2 kHz
+     - 5.19 kHz (5.29 kHz)
+     - 5.45 kHz (5.56 kHz)
+     - 4.64 kHz (4.73 kHz)
+     - ac
+     - f_lp_samples
+   * - out at the settle point, lowest to highest
+     - 0.44 to 0.61 V
+     - 0.505 to 0.526 V (0.517 V)
+     - 0.523 to 0.543 V (0.534 V)
+     - 0.495 to 0.517 V (0.507 V)
+     - out_level
+     - out_settle_samples
+   * - out at rest, lowest to highest
+     - 0.44 to 0.61 V
+     - 0.505 to 0.526 V (0.517 V)
+     - 0.523 to 0.543 V (0.534 V)
+     - 0.494 to 0.518 V (0.509 V)
+     - out_level
+     - out_rest_samples
+   * - CMRR at 50 Hz after trim
+     - at least 60 dB
+     - 86.0 dB (92.9 dB)
+     - 78.4 dB (87.3 dB)
+     - 88.1 dB (94.0 dB)
+     - trim
+     - cmrr
+   * - Trim code against the swept optimum
+     - at most 1 step
+     - 1 (0)
+     - 0 (0)
+     - 0 (0)
+     - trim
+     - trim_landing
+
+On these samples out's level spreads over 21 mV at each corner (sigma 6.0 mV at tt, 5.8 mV at
+ss and 6.1 mV at ff at the settle point), which leaves at least 54 mV to the window's bottom
+(ff, sample 11, at rest) and 67 mV to its top (ss, sample 5). The rest offsets move out by at
+most 5.9 mV from the settle point on any sample. THD stays at 0.45 % or less on every sample.
+The trim lands one step from its swept optimum on one sample at tt (sample 6), as the
+specification allows, and on it everywhere else.
 
 Common-mode rejection and trim
 ------------------------------
@@ -456,7 +554,7 @@ CMRR is the differential gain over the common-mode gain at 50 Hz, both taken fro
 with matched electrodes that start right after settle is released. The code is chosen by the
 production procedure at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: CMRR at 50 Hz, worst of 12 fixed-seed mismatch samples, the CI run at 1c708cf,
+.. list-table:: CMRR at 50 Hz, worst of 12 fixed-seed mismatch samples, the CI run at 8ff4501,
    extracted core
    :header-rows: 1
 
@@ -467,36 +565,37 @@ production procedure at 27 C and 1.2 V and kept at every corner.
      - ff
    * - Before trim, code 128
      - printed
-     - 85.7 dB
-     - 75.8 dB
-     - 87.0 dB
+     - 86.6 dB
+     - 76.1 dB
+     - 88.1 dB
    * - After trim
      - at least 60 dB (stretch 70 dB)
-     - 86.3 dB
-     - 78.6 dB
-     - 84.4 dB
+     - 86.0 dB
+     - 78.4 dB
+     - 88.1 dB
    * - Trim code against the swept optimum
      - at most 1 step
-     - 0
-     - 0
      - 1
+     - 0
+     - 0
 
 The kit's MIM mismatch leaves a common-mode gain well under one trim step. Eleven samples trim
 to code 128, their swept optimum, at every corner, and their figures before and after trim are
-equal. Sample 6 has its null at 127.45 at tt (127.42 at ss and 127.49 at ff, each read at 27 C
-and 1.2 V) and trims to 127. That is its swept optimum at tt and ss, and the trim raises its
-CMRR from 85.7 dB to 86.3 dB at tt and from 75.8 dB to 83.9 dB at ss. At ff its swept optimum at
-1.32 V and 70 C is 128, so the code lands one step off, which the specification allows, and its
-CMRR falls from 87.0 dB to 84.4 dB. The interpolated nulls of all samples lie between 127.42 and
-128.18. CMRR is lowest at ss because the trim benches read right after settle is released, when
-the OTA's tail keeps only 114 mV there (op_point bench, same run, design review, case K4).
+equal. Sample 6 has its null at 127.48 at tt, 127.45 at ss and 127.52 at ff, each read at
+27 C and 1.2 V on that corner's models, so it trims to 127 at tt and ss and to 128 at ff. At ss
+127 is its swept optimum, and the trim raises its CMRR from 76.1 dB to 84.1 dB. At tt the swept
+optimum at the corner's supply and temperature is 128, so the code lands one step off, which
+the specification allows, and its CMRR falls from 86.6 dB to 86.0 dB. The interpolated nulls of
+all samples lie between 127.45 and 128.29. CMRR is lowest at ss because the trim benches read
+right after settle is released, when the OTA's tail keeps only 114 mV there (op_point bench,
+same run, design review, case K4).
 
 To exercise the trim, the trim_offset bench adds one kit cap_cmim from ap or from an to vss,
 which moves the null by about 3, 10 and 40 steps. Extra capacitance on ap needs more units on
 inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in every
 case:
 
-.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 1c708cf,
+.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 8ff4501,
    extracted core, no mismatch
    :header-rows: 1
 
@@ -551,9 +650,9 @@ case:
    * - Worst CMRR after trim
      -
      -
-     - 89.0 dB
-     - 84.3 dB
-     - 87.6 dB
+     - 88.8 dB
+     - 84.2 dB
+     - 87.7 dB
 
 With an added capacitor, the CMRR after trim is set by the rounding of the null to a whole
 code.
@@ -579,8 +678,8 @@ The common-mode gain at 50 Hz rises by Cu/Cfn = 2.15 fF / 200.2 fF = 0.01074 per
 
 1. Power up with the settle sequence above.
 2. For each read code, in the order 0, 80, 176, 255, set the code, assert settle and release
-   it, wait two periods of the tone (as the trim bench does), and read out over the next 50
-   periods (1 s). The reading is the in-phase amplitude against sin(2 pi 50 Hz t), fitted
+   it, wait half a period of the tone (10 ms, as the trim bench does), and read out over the
+   next 50 periods (1 s). settle follows every code change and comes before every reading. The reading is the in-phase amplitude against sin(2 pi 50 Hz t), fitted
    together with the quadrature, an offset and a linear drift over those 50 whole periods,
    with each sample weighted by its share of the window. The gain at that code is the reading
    divided by 25 mV.
@@ -612,13 +711,19 @@ A reading of 50 periods has a noise sigma of 0.071 step at the input noise that 
 assumes near 50 Hz (0.19 uV/rtHz), and 0.104 step at the specification's noise limit. That
 keeps the false-reject rate of good parts under 0.1 % at the noise limit, where a reading of
 four periods would reject about 6 % (seeded noise trials of the procedure's unit tests, on
-synthetic records). ngspice transients are noiseless, so the trim benches read four periods.
+synthetic records). ngspice transients are noiseless, so the trim benches read two periods,
+with the offset and drift fitted as in step 2. Out settles within a millisecond of the
+release, and half a period later the electrodes' 2.4 ms time constant has decayed by e^-4.
 
-Note that the code must not be changed while the tone is on without a settle pulse after it.
-Such a change strands charge on ap (0.66 mV on ap for a 64-code step at 100 mV of tone, on the
+The code must not be changed while the tone is on without a settle pulse after it. Such a
+change strands charge on ap (0.66 mV on ap for a 64-code step at 100 mV of tone, on the
 schematic of the earlier DC path, design review, case R24), which the pseudo-resistor then
 removes with a time constant of about C1 over its conductance, 40 s to 70 s (design review,
-case D12).
+case D12). The procedure in trim/procedure.py therefore sees the tester through a reader with
+three calls, set_code, settle and read, and takes every reading as that sequence. Its unit
+test test_trim_settles_after_every_code_change fails on synthetic readings when a reading
+follows a code change without settle, and the trim benches' reader refuses such a reading
+(design review, case R33).
 
 .. figure:: datasheet_cm_trim.png
 
@@ -734,8 +839,8 @@ At 4 mVpp the output swings 0.4 Vpp around its DC level, from 0.32 V to 0.71 V a
 0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz), and Rn sees at most 25 mV on fa.
 The THD rows run on the transistors at the settle point:
 
-.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 1c708cf,
-   extracted core
+.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 8ff4501,
+   extracted core, without mismatch
    :header-rows: 1
 
    * - Figure
@@ -747,13 +852,13 @@ The THD rows run on the transistors at the settle point:
    * - THD at 10 Hz
      - at most 1 %
      - 0.19 %
-     - 0.046 %
+     - 0.049 %
      - 0.42 %
      - extracted core
    * - THD at 1 Hz
      - at most 1 %
      - 0.19 %
-     - 0.11 %
+     - 0.051 %
      - 0.43 %
      - extracted core
    * - THD from the model (thd_stretch)
@@ -763,7 +868,9 @@ The THD rows run on the transistors at the settle point:
      - 0.39 %
      - model
 
-THD at 1 Hz at ff (0.43 %) is the highest of these rows. The pseudo-resistors' rectification
+The thd bench fits an offset, a linear drift and the first three harmonics jointly by least
+squares over whole periods, so out's slow drift after the settle release is not read as second
+harmonic (design review, case R31). THD at 1 Hz at ff (0.43 %) is the highest of these rows. The pseudo-resistors' rectification
 of the signal moves out's level by 9 mV at most, most of it within seconds and the rest over a
 minute or more, longer than the thd bench runs (see Rest state and drift).
 
@@ -1097,12 +1204,11 @@ No run covers the following, and the datasheet gives no figure for them:
   out's DC level at ss, 1.32 V and ff, 1.08 V (make window). The other pairings of transistors
   and passives and iref at 160 nA and 240 nA were run on the earlier DC path only.
 - A leakage imbalance between ap and an larger than a quarter of the modelled leakage, and the
-  junction mismatch itself, which the kit does not model. The margins under Rest state and
-  drift are extrapolated from the quarter that the state bench runs.
+  junction mismatch itself, which the kit does not model, so the sampled rest levels carry the
+  transistors' mismatch only. The margins under Rest state and drift are extrapolated from the
+  quarter that the state bench runs.
 - Electrode drift for more than one day, or faster than 0.1 mV/min.
-- The time out takes to settle after the settle pulse that follows a common-mode step, and
-  the loop while settle is high, whose margin is known from a run with a stand-in OTA only
-  (design review, case D10).
+- The time out takes to settle after the settle pulse that follows a common-mode step.
 - The return of ap after a common-mode step with settle low, on the transistors. The model
   gives it (see Records through the model), and its rest level is off by about 2 mV.
 - The model's output compression beyond 4 mVpp, and the pseudo-resistors' distortion and noise
@@ -1111,8 +1217,12 @@ No run covers the following, and the datasheet gives no figure for them:
   wire loads, they have no DRC or LVS, and the macro has no outline or area.
 - Power at ss and ff.
 - Noise, PSRR, stability, CMRR and power at the crossings.
-- Mismatch on any row but the trim rows. The gain, the corners, the noise, PSRR, stability,
-  THD and the rest states are simulated without mismatch.
+- Mismatch on the noise, PSRR, power, the loop's margin with settle low or high, the function
+  and power_up benches, the state bench's rest states and the rectification. THD at 10 Hz and
+  1 Hz, the ac bench's gain, f_hp and f_lp, out's DC level at the settle point and at rest,
+  and the trim rows run on 12 samples at each corner (see Rows on mismatch samples).
+- THD against out's window (make window) with the drift fitted: that deck still sums the
+  Fourier series over whole periods.
 - Mismatch beyond 12 samples a corner, and the 200-sample record on the present DC path.
 - Noise in the trim readings on the transistors. ngspice transients are noiseless, so the
   false-reject rate comes from synthetic records, and the procedure with noise runs on the

@@ -14,7 +14,9 @@ Rows R21 to R25 are that reader's findings. Rows R26 to R29 come from reading th
 macro for the hours after the last settle pulse, with extra decks of the form of the
 project's benches. Their fix changed the DC path, so the revised plan was read by one more
 reader who had only the specification and that plan and who checked its claims with small
-runs on the kit's models. Rows D9 to D15 are that reader's findings. The runs named here are
+runs on the kit's models. Rows D9 to D15 are that reader's findings. Rows R30 to R33 come
+from running the project's benches on 16 and 6 fixed-seed mismatch samples and with longer
+read windows, and from reading the settle-high loop and the trim procedure. The runs named here are
 benches of signoff/clair.toml unless another file is named. Every simulated figure comes from
 the schematic, except where a row names a CI run, whose whole amplifier uses the extracted
 OTA, bias and pseudo cells.
@@ -250,11 +252,11 @@ OTA, bias and pseudo cells.
        an makes a pole near 17 kHz, so the loop crosses at 24 to 29 kHz with 23 to 27
        degrees of margin and rings.
      - risk
-     - A 2.6 pF capacitor across the 3.5 Mohm resistor would compensate it. A cap_cmim
-       there lost the operating point at ss and ff (its 55 mohm series resistance is on a
-       node that mim_esr.sp does not alter), so it was dropped. The settle phase lasts 5 ms
-       and the power_up bench shows the gain back at 39.4 to 39.9 dB after it.
-     - power_up (settled_gain_2k)
+     - A cap_cmim across the divider's upper leg, first tried at 2.6 pF, lost the operating
+       point at ss and ff on the earlier DC path and was dropped. The stiffer DC path of R26
+       moved the pole (D10), and the case stands as R32, where a 0.87 pF lead capacitor
+       fixes it.
+     - stability (settle_stability), power_up (settled_gain_2k)
    * - R23
      - Rn still rectifies the 25 mV on fa, and the dc shift it builds at out (up to 20 mV at
        ff) settles over 61 s to half an hour, far longer than the thd bench.
@@ -266,9 +268,9 @@ OTA, bias and pseudo cells.
      - A code change while the 50 Hz tone is on strands charge on ap that decays over hours
        (0.66 mV on ap for a 64-code step at 100 mV of tone).
      - risk
-     - The procedure is to change codes with the tone off, or assert settle after a
-       change. Listed as open for the procedure.
-     - signoff/pending
+     - The procedure now asserts settle after every code change and before every reading
+       (R33).
+     - test_procedure (test_trim_settles_after_every_code_change), trim, trim_offset
    * - R25
      - The pmos output mirror sits at its knee at ss (0.207 V against a 0.200 V saturation
        voltage), so its output resistance is 40 to 60 times lower than in saturation.
@@ -350,10 +352,9 @@ OTA, bias and pseudo cells.
        out touched the bottom rail during the settle pulse that follows a 0.3 V common-mode
        step, and the time step collapsed until the deck's relative tolerance was tightened.
      - risk
-     - None yet. About 2.3 pF across the upper leg would give 63 to 69 degrees (reader's
-       run). out is not used while settle is high, and the gain after the 5 ms pulse is back
-       (power_up, cm_range).
-     - power_up (settled gains), cm_range (settled gain and phase)
+     - Fixed with R32: 0.87 pF across the divider's upper leg.
+     - stability (settle_stability), power_up (settled gains), cm_range (settled gain and
+       phase)
    * - D11
      - The replica current was stated as about 70 pA, and the reader's runs gave 47 to 50 pA,
        so every leakage budget is 1.4 to 1.8 times worse than stated.
@@ -395,3 +396,61 @@ OTA, bias and pseudo cells.
        within a millisecond of release. Without it, ngspice's operating point also lost the
        gates on one mismatch sample of the trim bench (Design failures).
      - power_up (settled gains), trim (every sample)
+   * - R30
+     - Offset on samples. The OTA's input offset and the spread of the rest levels reach out
+       through the DC gain of 11 to 13: over 16 fixed-seed samples at ff, out at the settle
+       point lay from 0.460 V to 0.481 V (sigma 5.5 mV), and the rest levels of ap and an had
+       sigmas of 0.55 and 0.75 mV, about 12 mV sigma at out (op_point on samples). No row
+       but the trim rows ran on samples.
+     - serious
+     - Rows on 12 fixed-seed samples at tt, ss and ff: out's DC level at the settle point and
+       at rest against the window of 0.44 V to 0.61 V in which THD at 4 mVpp stays under 1 %
+       at all three corners (out_level bench), THD at 10 Hz and 1 Hz, and the ac bench's
+       gain, f_hp and f_lp. Over 12 samples a corner out lay from 0.495 V (ff) to 0.543 V (ss) at the settle point and
+       from 0.494 V to 0.543 V at rest, with 21 mV of spread and a sigma of 5.8 to 6.1 mV at each
+       corner, at least 54 mV inside the window. THD was at most 0.450 % (1 Hz, ff), the gain
+       at least 39.64 dB, f_hp at most 0.036 Hz and f_lp at least 4.64 kHz (CI run at 8ff4501,
+       extracted core). The models carry no junction mismatch (R21), so
+       the rest levels' spread on these samples comes from the transistors' mismatch only.
+     - out_level (out_settle_samples, out_rest_samples), thd (thd_10hz_samples,
+       thd_1hz_samples), ac (gain_samples, f_hp_samples, f_lp_samples)
+   * - R31
+     - THD read with drift. A Fourier sum over a few periods read out's slow drift after the
+       settle release as second harmonic: at ff the 1 Hz figure fell from 0.68 % to 0.46 %
+       when the drift was fitted jointly with the harmonics, 3 s to 11 s after the release.
+     - note
+     - The thd and state benches fit an offset, a linear drift and the first three harmonics
+       jointly by least squares over whole periods (benches/tone_fit.py). On the extracted
+       core, without mismatch, the 1 Hz figure at ss fell from 0.107 % with the Fourier sum
+       to 0.051 % with the fit, and moved from 0.435 % to 0.428 % at ff and from 0.187 % to
+       0.192 % at tt (thd bench, signoff sim at 7c845e4 and its parent). The out_window deck,
+       run by hand (make window), still uses the Fourier sum.
+     - thd (thd_10hz, thd_1hz and the sampled rows), state
+   * - R32
+     - Settle-mode loop (R22, D10). With settle high the loop had 23 to 27 degrees of margin
+       and out rang. The stability bench's own pass with settle at vdd, added for this case,
+       gave 35.5 to 37.4 degrees at tt, ss and ff on the extracted core with the present
+       divider (signoff sim of that bench at each corner without a lead capacitor).
+     - risk
+     - 0.87 pF (a 24 um square cap_cmim) across the divider's upper leg puts a zero near the
+       crossing: 70.3 degrees (tt), 68.8 (ss) and 65.5 (ff), against at least 45 degrees in
+       an own row (stability bench, CI run at 8ff4501, extracted core with the divider on its
+       schematic). 2.3 pF gave back part of it (55 degrees at ss, signoff sim). The
+       settle-low margin stays 89.6, 89.2 and 91.0 degrees, and the gain, f_hp, f_lp, noise
+       and PSRR print the same figures as in the CI run at 1c708cf, to the digits given in
+       the README.
+     - stability (settle_stability, stability), op_point (op_esr_move with the lead
+       capacitor's series resistance ten times the kit's)
+   * - R33
+     - Code change with the tone on (R24). A code change with the 50 Hz tone on strands
+       charge on ap that decays over hours, and the procedure itself had no settle step: it
+       asked a read(code) function for each reading.
+     - risk
+     - The procedure now sees the tester through a reader with set_code, settle and read, and
+       takes every reading as set_code, settle, read. The unit test
+       test_trim_settles_after_every_code_change records the calls on synthetic readings and
+       fails when a reading follows a code change without settle; the planted fault
+       procedure_dropped_settle removes the settle call and is caught by it. The trim benches'
+       reader drives settle low with each code change, raises it only in settle(), and
+       refuses a transient reading without it.
+     - test_procedure, fault procedure_dropped_settle, trim, trim_offset

@@ -321,3 +321,37 @@ current while settle is high (xmsp and xmsn through xmtp and xmtn). A first try 
 gates up with followers from vdd, but the replicas passed their microamperes into vx, which
 rose 160 mV at ff during the pulse, and ap kept that level after release (power_up bench at
 ff, schematic). Shown by the trim bench on every sample of the CI run named in the README.
+
+THD read drift as second harmonic
+---------------------------------
+The thd bench summed the Fourier series of out over whole periods a few seconds after the
+settle release, while out was still drifting slowly to its level. A ramp over a window has
+content at every harmonic, so the drift was read as distortion: at ss the 1 Hz figure was
+0.107 %, and 0.051 % with an offset and a linear drift fitted jointly with the fundamental,
+2nd and 3rd harmonics by least squares over whole periods (extracted core, without mismatch,
+thd bench in signoff sim at 7c845e4 and at its parent). The thd and state benches now use
+that fit (benches/tone_fit.py). The out_window deck, run by hand, still uses the Fourier sum.
+Found by the design review, case R31.
+
+Settle-high loop with 36 degrees of margin
+------------------------------------------
+With settle high the switch ties an to fa, and the divider's 2.1 Mohm at fa with the 20 pF on
+an put a pole near 3 kHz into the loop. The stability bench's pass with settle at vdd gave 35.5
+to 37.4 degrees of margin at tt, ss and ff (signoff sim of that bench at each corner without
+the capacitor, extracted core, divider on its schematic). A cap_cmim of 0.87 pF across the
+divider's upper leg puts a zero near the 12 kHz crossing: 70.3, 68.8 and 65.5 degrees
+(stability bench, CI run at 8ff4501). 2.3 pF, the size first estimated, lifted the loop gain
+above the zero and left 55 degrees at ss (signoff sim at ss). Found by the design review,
+cases R22, D10 and R32.
+
+Trim readings without settle
+----------------------------
+The procedure asked a read(code) function for each of its five readings and never asserted
+settle, so on a tester that changes the code with the tone on, each reading after a change
+would carry the charge stranded on ap (design review, case R24). The trim benches started every
+transient at the settle point, so they could not show the miss. The procedure now sees the
+tester as a reader with set_code, settle and read, and takes every reading as that sequence.
+With settle dropped, the synthetic part of the unit tests, which strands a tenth of a step per
+code moved, lands on code 183 against a null at 201.7 with the slope check passed; with settle
+it lands on the null (tests/test_procedure.py, and the planted fault procedure_dropped_settle).
+Found by the design review, case R33.

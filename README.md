@@ -56,9 +56,8 @@ conduction and stops it rectifying the signal.
 ## Results
 
 All figures below come from a run of `.ci/run` (`signoff run` on every configuration) on a
-clean clone at commit 1c708cf with an empty HOME, which ended SIGNOFF PASS on every
-configuration in 3155 s. The run at 1110de4 (2951 s), whose code differs only by a merged
-input check in the state bench, ended SIGNOFF PASS and printed the same figures. The figures are at the three corners of the specification: tt
+clean clone at commit 8ff4501 with an empty HOME, which ended SIGNOFF PASS on every
+configuration in 1582 s. The figures are at the three corners of the specification: tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). The OTA,
 the bias and the pseudo-resistors are simulated from their extracted layouts (parasitics c).
 The capacitors, the trim array and the divider are not drawn and stay schematic with their
@@ -72,24 +71,25 @@ amplifier. The trim rows give the worst of 12 fixed-seed mismatch samples at eac
 | High-pass corner, at the settle point | at most 0.05 Hz | 0.028 Hz | 0.030 Hz | 0.025 Hz | ac |
 | Low-pass corner, 5 pF load | at least 2 kHz | 5.30 kHz | 5.57 kHz | 4.74 kHz | ac |
 | Input noise, 0.5 Hz to 1 kHz | at most 6 uVrms | 4.74 uVrms | 4.53 uVrms | 5.17 uVrms | noise |
-| CMRR at 50 Hz after trim | at least 60 dB | 86.3 dB | 78.6 dB | 84.4 dB | trim |
-| CMRR at 50 Hz before trim | printed | 85.7 dB | 75.8 dB | 87.0 dB | trim |
-| Trim code against the swept optimum | at most 1 step | 0 | 0 | 1 | trim |
+| CMRR at 50 Hz after trim | at least 60 dB | 86.0 dB | 78.4 dB | 88.1 dB | trim |
+| CMRR at 50 Hz before trim | printed | 86.6 dB | 76.1 dB | 88.1 dB | trim |
+| Trim code against the swept optimum | at most 1 step | 1 | 0 | 0 | trim |
 | PSRR at 50 Hz | at least 55 dB | 70.7 dB | 71.8 dB | 68.4 dB | psrr |
 | Power, bias and reference included | at most 6 uW | 4.91 uW | | | power |
 | Loop phase margin, 5 pF load | at least 45 deg | 89.6 deg | 89.2 deg | 91.0 deg | stability |
-| THD, 4 mVpp at 10 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.42 % | thd |
-| THD, 4 mVpp at 1 Hz (own row) | at most 1 % | 0.19 % | 0.11 % | 0.43 % | thd |
-| THD at the rest states with settle low, worst of 8 (own row) | at most 1 % | 0.19 % | 0.05 % | 0.43 % | state |
-| THD at the end of the rectification, 1 Hz (own row) | at most 1 % | 0.19 % | 0.05 % | 0.43 % | state |
+| Loop phase margin with settle high, 5 pF load (own row) | at least 45 deg | 70.3 deg | 68.8 deg | 65.5 deg | stability |
+| THD, 4 mVpp at 10 Hz (own row) | at most 1 % | 0.19 % | 0.049 % | 0.42 % | thd |
+| THD, 4 mVpp at 1 Hz (own row) | at most 1 % | 0.19 % | 0.051 % | 0.43 % | thd |
+| THD at the rest states with settle low, worst of 8 (own row) | at most 1 % | 0.19 % | 0.049 % | 0.43 % | state |
+| THD at the end of the rectification, 1 Hz (own row) | at most 1 % | 0.19 % | 0.054 % | 0.43 % | state |
 | out at the settle point (printed) | | 0.516 V | 0.533 V | 0.507 V | state |
 | out at the rest states, lowest to highest (printed) | | 0.515 to 0.517 V | 0.532 to 0.534 V | 0.499 to 0.515 V | state |
 | out at the end of the rectification (printed) | | 0.513 V | 0.534 V | 0.498 V | state |
 | out's mean 95 s to 100 s into a 1 Hz tone (printed) | | | | 0.497 V | rectify_approach |
 | Trim landing, added input capacitor (own row) | at most 1 step | 0 | 0 | 0 | trim_offset |
-| CMRR after trim, added input capacitor (own row) | at least 60 dB | 89.0 dB | 84.3 dB | 87.6 dB | trim_offset |
-| Settle point move, tolerances 1000 times tighter (own row) | at most 2 mV | 0.00003 mV | 0.000004 mV | 0.0004 mV | op_point |
-| Settle point move, MIM series resistance ten times (own row) | at most 2 mV | 0.00003 mV | 0.00001 mV | 0.0001 mV | op_point |
+| CMRR after trim, added input capacitor (own row) | at least 60 dB | 88.8 dB | 84.2 dB | 87.7 dB | trim_offset |
+| Settle point move, tolerances 1000 times tighter (own row) | at most 2 mV | 0.00003 mV | 0.000004 mV | 0.0001 mV | op_point |
+| Settle point move, MIM series resistance ten times (own row) | at most 2 mV | 0.00004 mV | 0.001 mV | 0.00007 mV | op_point |
 | Rest level of ap - vx with settle low (printed) | | -0.44 mV | -0.13 mV | -2.93 mV | op_point |
 | Model's common-mode gain per step against the transistors, codes 144 to 176 | within 10 % | 0.20 % | 0.13 % | 0.38 % | model |
 | THD, 4 mVpp, from the model (stretch) | at most 1 % | 0.18 % | 0.048 % | 0.39 % | model |
@@ -97,11 +97,43 @@ amplifier. The trim rows give the worst of 12 fixed-seed mismatch samples at eac
 The rest states are the modelled junction leakage with a quarter more or less of it on ap or
 on an, and either electrode drifting at 0.1 mV/min of either sign. The smallest margins are
 the gain at ff (0.68 dB from 39 dB), the noise at ff (0.83 uVrms from 6 uVrms) and THD at ff
-(0.43 % against 1 %). The trim lands on its swept optimum on every sample but one at ff, which
-lands one step off, as the specification allows. The trim_offset rows give
+(0.43 % against 1 %). The trim lands on its swept optimum on every sample but one at tt
+(sample 6), which lands one step off, as the specification allows. The trim_offset rows give
 the worst of six cases with one added capacitor, without mismatch (see the design notes). The
 CMRR at ss is the lowest because the trim benches read right after settle is released, when
 the tail keeps only 114 mV there (design review, case K4).
+
+The rows below run on 12 fixed-seed mismatch samples (seeds 1 to 12) at each corner, and
+every sample must meet the limit. THD, the gain, both corners and out's level are own rows
+beside the specification's nominal ones, and the last two are the specification's trim rows. The table gives the worst sample and, in brackets, the
+median; for out's level, the lowest and highest sample. out's level is judged against the
+window of 0.44 V to 0.61 V in which 4 mVpp stays under 1 % THD at all three corners (datasheet,
+Linear range), and at rest ap and an sit at the rest offsets of a driven copy of the pseudo
+cell with its own mismatch. The kit carries no junction mismatch, so those rest offsets carry
+the transistors' mismatch only.
+
+| Row, 12 samples a corner | Limit | tt, worst (median) | ss | ff | Bench |
+|---|---|---|---|---|---|
+| THD, 4 mVpp at 10 Hz (thd_10hz_samples) | at most 1 % | 0.202 % (0.187 %) | 0.063 % (0.050 %) | 0.444 % (0.421 %) | thd |
+| THD, 4 mVpp at 1 Hz (thd_1hz_samples) | at most 1 % | 0.204 % (0.192 %) | 0.068 % (0.053 %) | 0.450 % (0.430 %) | thd |
+| Midband gain at 20 Hz (gain_samples) | 39 to 41 dB | 39.87 dB (39.89 dB) | 39.95 dB (39.96 dB) | 39.64 dB (39.67 dB) | ac |
+| High-pass corner, at the settle point (f_hp_samples) | at most 0.05 Hz | 0.032 Hz (0.027 Hz) | 0.036 Hz (0.028 Hz) | 0.028 Hz (0.023 Hz) | ac |
+| Low-pass corner, 5 pF load (f_lp_samples) | at least 2 kHz | 5.19 kHz (5.29 kHz) | 5.45 kHz (5.56 kHz) | 4.64 kHz (4.73 kHz) | ac |
+| out at the settle point, lowest to highest (out_settle_samples) | 0.44 to 0.61 V | 0.505 to 0.526 V (0.517 V) | 0.523 to 0.543 V (0.534 V) | 0.495 to 0.517 V (0.507 V) | out_level |
+| out at rest, lowest to highest (out_rest_samples) | 0.44 to 0.61 V | 0.505 to 0.526 V (0.517 V) | 0.523 to 0.543 V (0.534 V) | 0.494 to 0.518 V (0.509 V) | out_level |
+| CMRR at 50 Hz after trim (cmrr) | at least 60 dB | 86.0 dB (92.9 dB) | 78.4 dB (87.3 dB) | 88.1 dB (94.0 dB) | trim |
+| Trim code against the swept optimum (trim_landing) | at most 1 step | 1 (0) | 0 (0) | 0 (0) | trim |
+
+CI time: .ci/run prints its wall time, each signoff run's wall and CPU time, children
+included, and the longest single bench run. In the CI run at 8ff4501 on this machine's 8 cores
+the whole run took 1582 s, and the four signoff runs took 1573 s of wall time and 10425 s
+(2.90 h) of CPU time, 10352 s of it in signoff/clair.toml. The longest single bench run was
+the state bench at ss (382 s), and the trim bench's 36 runs took 3288 s between them. The trim
+benches read two periods half a period after the release, and trim_offset runs its six cases
+in parallel workers, one run folder each: its runs took 320 s to 331 s a corner in this run,
+where one process a node took about 1380 s in the CI run at 1110de4. On 2 cores the same CPU time would take about 87 minutes, plus the set-up, the
+layout and the unit tests (under a minute here): an estimate from this run's CPU time, not a
+run, against the 120 minutes allowed.
 
 ## Getting started
 
@@ -222,20 +254,24 @@ doc/layout_*.png.
 - The production trim procedure is trim/procedure.py. It reads the in-phase output at codes 0,
   80, 176 and 255 over 50 periods of a 50 Hz common-mode tone each, interpolates the code where
   the gain changes sign, checks the slope per step against Cu/Cfn within 25 %, and takes a last
-  reading at the chosen code, which must lie within one step of null. The transistor bench
-  (benches/trim_bench.py) uses four periods, because ngspice transients are noiseless.
+  reading at the chosen code, which must lie within one step of null. It sees the tester
+  through a reader with set_code, settle and read, and takes every reading as that sequence,
+  because a code change with the tone on strands charge on ap (design review, cases R24 and
+  R33). The transistor bench (benches/trim_bench.py) reads two periods, because ngspice
+  transients are noiseless, and its reader refuses a reading without settle.
 - The trim bench takes the procedure's readings, the swept optimum and both CMRR figures from
   transients that start with settle released, as on the tester. The settle input is high for the
   operating point and falls 1 us into each transient, and the 50 Hz tone is demodulated in phase
-  and in quadrature after two settling periods. The swept optimum is built from code 0 and the
+  and in quadrature, with an offset and a drift, over two periods that start half a period
+  after the release. The swept optimum is built from code 0 and the
   eight one-bit codes, since the common-mode gain is affine in the code bits, and checked by
-  direct transients at the optimum and its neighbours (the sweep_check row, within 0.014 steps in
+  direct transients at the optimum and its neighbours (the sweep_check row, within 0.018 steps in
   the CI run named under Results, 12 samples at each corner).
 - Because the mismatch samples' null sits at mid-scale, the trim_offset bench
   (benches/trim_offset_bench.py) moves it with one kit cap_cmim from ap or from an to vss. It
-  runs the same procedure, sweep and CMRR measurement as the trim bench for each case. The
-  capacitor is resized by alter within one ngspice session a node, and the bench reads the
-  simulated capacitance back. Extra capacitance on ap needs more units on inp, so the code
+  runs the same procedure, sweep and CMRR measurement as the trim bench for each case. Each of
+  the six cases has its own run folder and ngspice session, and up to six run at once in
+  parallel workers. The bench reads the simulated capacitance back. Extra capacitance on ap needs more units on inp, so the code
   rises, and on an it falls. The codes below come from the runs named under Results.
 
   | Added cap_cmim | Typical | Node | tt | ss | ff |
@@ -248,7 +284,7 @@ doc/layout_*.png.
   | 7.6 um square | 88 fF | an | 88 | 88 | 89 |
 
   Every code equals the swept optimum. The CMRR after trim is set by the rounding of the null
-  to a whole code (worst 84.3 dB, at ss).
+  to a whole code (worst 84.2 dB, at ss).
 
 - The real-number model is model/clair_amp.sv, with its testbench model/clair_amp_tb.sv and
   its parameter fit model/fit.py. The model bench (benches/model_bench.py) simulates the
@@ -270,18 +306,21 @@ doc/layout_*.png.
 signoff/pending lists every row and part that is not met or not built yet, with its reason, and
 CI prints it. In short: every locked row is met at tt, ss and ff with the OTA, the bias and the
 pseudo-resistors extracted from their layouts, with the trim rows on 12 mismatch samples a
-corner, and the 4 mVpp linear range holds there. The model agrees with the transistors on its
+corner, and the 4 mVpp linear range holds there. THD at 10 Hz and 1 Hz, the gain, both
+corners and out's DC level at the settle point and at rest hold on 12 samples a corner too,
+and the loop keeps at least 65 degrees of margin with settle high. The model agrees with the transistors on its
 common-mode step at every corner. The state bench holds THD under 1 % with settle low at the
 rest states with a quarter more or less junction leakage on either input node, with either
 electrode drifting at 0.1 mV/min, and at the end of the pseudo-resistors' rectification. The
-three drawn cells pass DRC, LVS and their own rows. Six planted faults are listed and caught in
-CI: the an-side element's gate strapped to its source (f_hp of the pseudo cell), the missing
+three drawn cells pass DRC, LVS and their own rows. Seven planted faults are listed and caught
+in CI: the an-side element's gate strapped to its source (f_hp of the pseudo cell), the missing
 substrate tie (LU.b), the trim bus wired in reversed order (model_cm_step), and a swapped sign,
-a factor of 2 and a dropped reading in trim/procedure.py (tests/test_procedure.py).
+a factor of 2, a dropped reading and a dropped settle in trim/procedure.py
+(tests/test_procedure.py).
 signoff/pending is empty. Not covered by any run: a leakage imbalance larger than a quarter
-(the kit carries no junction mismatch, so no sample shows one), the settle-mode loop's margin
-(design review, case D10), and the crossings and mismatch record, which predate the present DC
-path. The Repository table below says where the datasheet, the design review, the design
+(the kit carries no junction mismatch, so no sample shows one), mismatch on the noise, PSRR,
+power, the loop's margin and the state bench's rest states, and the crossings and mismatch
+record, which predate the present DC path. The Repository table below says where the datasheet, the design review, the design
 failures and the crossings and mismatch record are.
 
 ## Repository
