@@ -25,6 +25,8 @@ LOAD_CAPACITANCE = 5e-12
 MODEL_SEED = 1
 MODEL_STEP = 20e-6
 COMMON_PERIODS = 4
+# Common-mode records: COMMON_PERIODS whole periods and half a step
+COMMON_RECORD_S = COMMON_PERIODS / fit.CM_FREQUENCY + 0.5 * MODEL_STEP
 IMPULSE_HEIGHT = 20e-6
 THD_HZ = 10.0
 THD_MVPP = 4.0
@@ -402,8 +404,7 @@ def model_common(model, code):
     """Complex common-mode gain at 50 Hz at one code, noise off, over four periods."""
     _, times, values = model.run(f"common_{code}", code=code, common=procedure.TONE_AMPLITUDE,
                                  frequency=fit.CM_FREQUENCY, wait_s=0.02,
-                                 record_s=COMMON_PERIODS / fit.CM_FREQUENCY + 0.5 * MODEL_STEP,
-                                 decimate=20)
+                                 record_s=COMMON_RECORD_S, decimate=20)
     return trim_bench.phasor(times, values, COMMON_PERIODS) / procedure.TONE_AMPLITUDE
 
 
@@ -414,10 +415,9 @@ def model_records(model, run_dir):
     thd = [(amplitude, model_thd(model, amplitude)) for amplitude in THD_AMPLITUDES_MVPP]
     write_csv(run_dir / "model_thd.csv", ("amplitude_mvpp", "thd_pct"), thd)
 
-    record_s = COMMON_PERIODS / fit.CM_FREQUENCY + 0.5 * MODEL_STEP
     codes, times, values = model.run("cm_sweep", common=procedure.TONE_AMPLITUDE,
                                      frequency=fit.CM_FREQUENCY, sweep=1, code=0, wait_s=0.02,
-                                     record_s=record_s, decimate=20)
+                                     record_s=COMMON_RECORD_S, decimate=20)
     sweep = {}
     for code in range(256):
         mask = codes == code

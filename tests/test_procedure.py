@@ -70,7 +70,6 @@ class Amplifier:
         self.code = 0
         self.stranded_steps = 0.0
         self.sequence = []
-        self.calls = []
         self.returned = []
 
     def gain(self, code):
@@ -91,12 +90,16 @@ class Amplifier:
     def read(self):
         code = self.code
         self.sequence.append(("read", code))
-        self.calls.append(code)
         value = AMPLITUDE * (self.gain(code) + self.step * self.stranded_steps)
         if self.noise:
             value += self.rng.normal(0.0, self.noise)
         self.returned.append(value)
         return value
+
+    @property
+    def calls(self):
+        """The codes read, in order."""
+        return [code for step, code in self.sequence if step == "read"]
 
     def swept_optimum(self):
         return min(range(256), key=lambda code: abs(self.gain(code)))
