@@ -41,8 +41,8 @@ xm12 out vcp uo vdd sg13_lv_pmos w=8u l=2u ng=1
 * less one pmos Vsg. The window in which out can swing 0.4 Vpp has its top 0.5 V below vdd,
 * so at 1.08 V it spans only 0.39 to 0.61 V at ss and 0.43 to 0.58 V at ff and 70 C. out is
 * placed near the middle of that common window at every process and temperature corner:
-* 0.53 V at ss, 0.52 V at tt, 0.51 V at ff. One nmos Vgs alone fell from 0.21 V at ss to 0.07 V at
-* ff, and vx rises 0.08 V, and one nmos over one pmos rose 0.17 V. xmu is wide and runs at
+* 0.53 V at ss, 0.52 V at tt, 0.51 V at ff. One nmos Vgs alone fell from 0.21 V at ss to
+* 0.07 V at ff, and vx rises 0.08 V, and one nmos over one pmos rose 0.17 V. xmu is wide and runs at
 * 50 nA for a small Vsg, so pu stays 0.09 V below vdd at the top of the swing at ss.
 xmy pu vbp vdd vdd sg13_lv_pmos w=1u l=4u ng=1
 xmu vss out pu pu sg13_lv_pmos w=32u l=1u ng=2

@@ -359,8 +359,9 @@ def pseudo_law(voltages, currents, span=0.1, forward_from=0.2, forward_to=math.i
     The exponential is fitted first to the log of the current between forward_from and
     forward_to on the side where the element conducts exponentially, where it is all there
     is. For an nmos element with a fixed gate that is the negative side, and PSEUDO_SCALE and
-    PSEUDO_VOLTAGE come out negative. The slope is then fitted to what is left within span of the sweep's own zero
-    crossing, the rest level, and the leak is set so that the law crosses zero exactly there."""
+    PSEUDO_VOLTAGE come out negative. The slope is then fitted to what is left within span of
+    the sweep's own zero crossing, the rest level, and the leak is set so that the law crosses
+    zero exactly there."""
     voltages = np.asarray(voltages, dtype=float)
     currents = np.asarray(currents, dtype=float)
     if voltages.size < 2 or currents.shape != voltages.shape:
