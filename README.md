@@ -57,7 +57,9 @@ conduction and stops it rectifying the signal.
 
 All figures below come from a run of `.ci/run` (`signoff run` on every configuration) on a
 clean clone at commit 8ff4501 with an empty HOME, which ended SIGNOFF PASS on every
-configuration in 1582 s. The figures are at the three corners of the specification: tt
+configuration in 1582 s. The run at 5242444 (1685 s), whose code differs by a shared constant
+in the model bench, a derived list in the procedure's tests and comments, ended SIGNOFF PASS
+and printed the same figures in every row quoted here (compared row by row). The figures are at the three corners of the specification: tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). The OTA,
 the bias and the pseudo-resistors are simulated from their extracted layouts (parasitics c).
 The capacitors, the trim array and the divider are not drawn and stay schematic with their
@@ -131,8 +133,10 @@ the whole run took 1582 s, and the four signoff runs took 1573 s of wall time an
 the state bench at ss (382 s), and the trim bench's 36 runs took 3288 s between them. The trim
 benches read two periods half a period after the release, and trim_offset runs its six cases
 in parallel workers, one run folder each: its runs took 320 s to 331 s a corner in this run,
-where one process a node took about 1380 s in the CI run at 1110de4. On 2 cores the same CPU time would take about 87 minutes, plus the set-up, the
-layout and the unit tests (under a minute here): an estimate from this run's CPU time, not a
+where one process a node took about 1380 s in the CI run at 1110de4. The run at 5242444 took
+1685 s, with 11094 s (3.08 h) of signoff CPU time and the state bench at ss as its longest
+run (409 s). On 2 cores that CPU time would take about 87 to 92 minutes, plus the set-up, the
+layout and the unit tests (under a minute here): an estimate from these runs' CPU time, not a
 run, against the 120 minutes allowed.
 
 ## Getting started
