@@ -29,9 +29,10 @@ test: unit signoff
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# Drawn cells into build/layout, with their pictures in doc/
+# Drawn cells into build/layout, with their pictures in doc/; LAYOUT_CELLS=clair_trim draws one
+LAYOUT_CELLS ?=
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
+	LAYOUT_CELLS="$(LAYOUT_CELLS)" KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/draw.py
 
 # Each run's wall, user and system seconds, children included, go to build/signoff_times.txt
 signoff: setup layout
