@@ -1,5 +1,6 @@
-* CLAIR feedback capacitors
+* CLAIR input and feedback capacitors
 
+* The layout adds dummy plates around C1 and Cf, each with both plates on vcm, which LVS drops.
 .subckt clair_caps inp inn ap an out vcm
 
 * C1p base, four equal instances because one device may not exceed 5625 um2.
