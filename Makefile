@@ -17,11 +17,11 @@ build/.setup: requirements.txt
 	mkdir -p build
 	touch $@
 
-# The whole amplifier at the typical corner, on the drawn core, without mismatch
+# The whole amplifier at the typical corner, on the drawn cells, without mismatch: the
+# benches side by side, one per core, and every row printed together at the end
+CORES ?= $(shell nproc)
 run: setup layout
-	@for bench in $(TYPICAL_BENCHES); do \
-		$(SIGNOFF) sim signoff/clair.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/clair.toml $(TYPICAL_BENCHES) --corner tt --samples 0 -j $(CORES)
 
 # Unit tests, then the sign-off of every configuration
 test: unit signoff

@@ -267,7 +267,7 @@ vps_an pan vx dc 0 ac 0
 def amplifier_deck(header, netlist, vdd):
     """The whole amplifier at the settle point: differential ac sweep, noise, and the
     common-mode gain at 50 Hz at codes 128, 144 and 176."""
-    esr = (ROOT / "benches" / "mim_esr.sp").read_text()
+    esr = trim_bench.esr_text("amplifier")
     hold = (ROOT / "benches" / "hold.sp").read_text()
     control = [
         "set num_threads=1",

@@ -25,26 +25,10 @@ foreach pass 1 2 3
   end
   if $pass = 3
     option abstol=1e-12 vntol=1e-6
-    foreach side p n
-      let bit = 0
-      while bit < 8
-        let unit = 0
-        let count = 2^bit
-        while unit < count
-          alter @r.xdut.xtrim.xcu{$side}{$&bit}_{$&unit}.r1[resistance] = 1e7
-          let unit = unit + 1
-        end
-        let bit = bit + 1
-      end
-    end
-    foreach piece xc1p1 xc1p2 xc1p3 xc1p4 xc1n1 xc1n2 xc1n3 xc1n4
-      alter @r.xdut.xcaps.{$piece}.r1[resistance] = 1e6
-    end
-    foreach piece xcfp xcfn
-      alter @r.xdut.xcaps.{$piece}.r1[resistance] = 1e7
-    end
-    * the divider's lead capacitor: ten times the kit's 55 mohm
-    alter @r.xdut.xdivider.xcff.r1[resistance] = 0.55
+    * ten times the raised resistance on ap and an, and ten times the kit's 55 mohm on the
+    * divider's lead capacitor, found as mim_esr.sp finds them
+    shell python3 $ROOT/benches/mim_esr.py mim_esr.listing mim_esr_ten.ngs --scale 10
+    source mim_esr_ten.ngs
   end
 
   * settle point

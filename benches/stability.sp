@@ -29,6 +29,7 @@ Xcaps inp inn ap an out vcm clair_caps
 Xpseudo ap vx an fa ft vprp vprn settle vss clair_pseudo
 Xdivider fb fa ft vx vss clair_divider
 Xtrim vdd vss inp inn vcm ap an code_low code_low code_low code_low code_low code_low code_low code_high clair_trim
+* clair_amp.sp's estimated loads of the wires between the cells
 Xwire_ap ap vss cparasitic c=8f
 Xwire_an an vss cparasitic c=8f
 Xwire_out out vss cparasitic c=12f

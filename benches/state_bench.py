@@ -13,12 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import numpy as np  # noqa: E402
 
+import mim_esr  # noqa: E402
 import model_bench  # noqa: E402
 import trim_bench  # noqa: E402
 from tone_fit import RecordError, checked_series, print_figures, thd_fit  # noqa: E402
 
 BenchError = trim_bench.BenchError
-FAILURES = (trim_bench.BenchError, model_bench.BenchError, RecordError)
+FAILURES = (trim_bench.BenchError, model_bench.BenchError, RecordError, mim_esr.EsrError)
 
 # Stimulus: 4 mVpp differential through the electrodes, split in antiphase as in thd.sp
 TONE_AMPLITUDE = 1e-3
@@ -29,8 +30,9 @@ END_HZ = 1.0
 LEAK_SHARE = 0.25
 LEAK_FLOOR = 10e-18
 DRIFT_RATE = 1.667e-6
-C1_PIECES = ("xc1p1", "xc1p2", "xc1p3", "xc1p4")
+C1_PIECES = 4
 C1_TRIM_UNITS = 128
+C1_TRIM_UNITS_ON_AP = 255
 
 # Copy of the pseudo cell: the offset of the floating end is swept, and the rectification is
 # averaged over PHASES operating points a cycle. Where a zero falls outside the sweep the
@@ -135,11 +137,11 @@ def output_level(out_settle, gains, offsets):
 
 # Decks
 
-def whole_text(title, header, netlist, frequency, extra, phase=0.0):
+def whole_text(title, stem, header, netlist, frequency, extra, phase=0.0):
     """The whole amplifier with settle low and a 4 mVpp differential tone at frequency,
-    starting at phase (degrees) at t = 0."""
+    starting at phase (degrees) at t = 0, for the deck stem.sp."""
     fixture = (ROOT / "benches" / "fixture.sp").read_text()
-    esr = (ROOT / "benches" / "mim_esr.sp").read_text()
+    esr = trim_bench.esr_text(stem)
     return f"""CLAIR state bench, {title}
 .include {header}
 .include {netlist}
@@ -165,7 +167,8 @@ Vofs_p hold_p xdut.vx dc 0
 Lhold_n xdut.an hold_n 1e25
 Vofs_n hold_n xdut.fa dc 0"""
     path = run_dir / "state_hold.sp"
-    path.write_text(whole_text("operating points", header, netlist, END_HZ, chokes) + ".end\n")
+    path.write_text(whole_text("operating points", path.stem, header, netlist, END_HZ, chokes)
+                    + ".end\n")
     return path
 
 
@@ -220,7 +223,7 @@ let an_off = v(xdut.an) - v(xdut.fa)
 wrdata {name}.txt v(out) ap_off an_off
 .endc"""
     path = run_dir / f"{name}.sp"
-    path.write_text(whole_text(name, header, netlist, frequency, extra, phase) + ".end\n")
+    path.write_text(whole_text(name, name, header, netlist, frequency, extra, phase) + ".end\n")
     return path
 
 
@@ -240,12 +243,22 @@ def settle_point(hold, offsets=(0.0, 0.0)):
             **{node: values[f"v(xdut.{node})"] for node in NODES}}
 
 
-def read_c1(hold):
-    """C1 of the p side at code 128: its four base pieces and the 128 units of bit 7."""
-    pieces = sum(hold.value(f"@c.xdut.xcaps.{piece}.c1[capacitance]").real
-                 for piece in C1_PIECES)
-    unit = hold.value("@c.xdut.xtrim.xcup7_0.c1[capacitance]").real
-    c1 = pieces + C1_TRIM_UNITS * unit
+def read_c1(hold, listing):
+    """C1 of the p side at code 128: its base pieces and 128 trim units, found by plates and
+    size in the listing of the netlist as simulated, and read from the sample."""
+    on_ap = mim_esr.amplifier_mims(mim_esr.read_listing(listing.read_text()), ("ap",))
+    if not on_ap:
+        raise BenchError(f"no cap_cmim on ap in {listing}")
+    # inp is a port of the top cell, so it keeps the bench's own name in the listing
+    pieces = [mim for mim in on_ap if mim.bottom.split(".")[-1] == "inp"]
+    smallest = min(mim.width_um * mim.length_um for mim in on_ap)
+    units = [mim for mim in on_ap if mim.width_um * mim.length_um == smallest]
+    if len(pieces) != C1_PIECES or len(units) != C1_TRIM_UNITS_ON_AP:
+        raise BenchError(f"{len(pieces)} C1 pieces and {len(units)} trim units on ap in the "
+                         f"netlist, not {C1_PIECES} and {C1_TRIM_UNITS_ON_AP}")
+    base = sum(hold.value(f"@c.{mim.path}.c1[capacitance]").real for mim in pieces)
+    unit = hold.value(f"@c.{units[0].path}.c1[capacitance]").real
+    c1 = base + C1_TRIM_UNITS * unit
     if not 10e-12 < c1 < 40e-12:
         raise BenchError(f"C1 read from the netlist is {c1:g} F")
     return c1
@@ -401,7 +414,7 @@ def main():
                                           run_dir / "copy.log")
         sessions.append(copy_session)
         point = settle_point(hold)
-        c1 = read_c1(hold)
+        c1 = read_c1(hold, run_dir / "state_hold_esr.listing")
         phasors, out_end_phasor = swing_phasors(hold, END_HZ)
         _, out_rest_phasor = swing_phasors(hold, REST_HZ)
         phase = {"rest": start_phase(out_rest_phasor), "end": start_phase(out_end_phasor)}

@@ -83,13 +83,22 @@ def fixture_text():
     return "\n".join(lines)
 
 
+def esr_text(stem):
+    """mim_esr.sp for a deck of a command bench. signoff fills in $ROOT only in its own decks,
+    and decks that share a run folder need their own file names."""
+    text = (ROOT / "benches" / "mim_esr.sp").read_text().replace("$ROOT", str(ROOT))
+    for suffix in ("listing", "ngs"):
+        text = text.replace(f"mim_esr.{suffix}", f"{stem}_esr.{suffix}")
+    return text
+
+
 def write_deck(run_dir, header, netlist, extra="", name="trim.sp"):
     """The trim deck, with extra lines (a bench's own devices) after the fixture.
 
     The direct Newton solve of the settled operating point failed on every transient of the
     CI run at 1110de4, and dynamic gmin stepping found the point each time, so noopiter goes
     straight to gmin stepping and saves about a second of each transient."""
-    esr = (ROOT / "benches" / "mim_esr.sp").read_text()
+    esr = esr_text(Path(name).stem)
     deck = f"""CLAIR trim bench
 .include {header}
 .include {netlist}

@@ -16,7 +16,9 @@ project's benches. Their fix changed the DC path, so the revised plan was read b
 reader who had only the specification and that plan and who checked its claims with small
 runs on the kit's models. Rows D9 to D15 are that reader's findings. Rows R30 to R33 come
 from running the project's benches on 16 and 6 fixed-seed mismatch samples and with longer
-read windows, and from reading the settle-high loop and the trim procedure. The runs named here are
+read windows, and from reading the settle-high loop and the trim procedure. Rows E1 to E3
+come from one reader who had only the specification and the plan for the drawn macro and its
+modes, and who checked its claims with two single-device runs. The runs named here are
 benches of signoff/clair.toml unless another file is named. Every simulated figure comes from
 the schematic, except where a row names a CI run, whose whole amplifier uses the extracted
 OTA, bias and pseudo cells.
@@ -454,3 +456,44 @@ OTA, bias and pseudo cells.
        reader drives settle low with each code change, raises it only in settle(), and
        refuses a transient reading without it.
      - test_procedure, fault procedure_dropped_settle, trim, trim_offset
+   * - E1
+     - Fast restore that watches out alone cannot see a common-mode overload. A +0.3 V
+       common-mode step at ss, 0 C and 1.08 V lifts ap and an together, so out stays in its
+       window and the 10 Hz gain stays at 39.7 dB, but the tail keeps 1 to 3 mV (cm_range),
+       its current falls to 5 to 12 %, f_lp falls to 0.3 to 0.7 kHz and the noise rises to
+       about 7 uVrms for the minutes that Rp's saturated current needs to bring ap back.
+     - serious
+     - Open until the fast-restore mode is built: a second trigger on the tail's headroom,
+       ORed into the restore pulse, and recovery judged on out's window, the tail's Vsd and
+       the 2 kHz gain, with the +0.3 V common-mode step at ss as a row.
+     - none yet
+   * - E2
+     - Extraction renumbers devices, and a flat macro has no xcaps or xtrim level. The
+       decks raised 520 MIM series resistors by their schematic paths (mim_esr.sp), op_point
+       altered the C1 pieces and the lead capacitor and the state bench read C1 and a trim
+       unit by path, so on the drawn input network every deck would fail. With the kit's
+       55 mohm left in place, f_hp at tt read 0.0296 Hz in place of 0.0281 Hz (ac, signoff
+       sim at tt with mim_esr.sp emptied, caps, trim and divider on their schematics), so
+       the raise is still needed.
+     - serious
+     - benches/mim_esr.py reads ngspice's expanded listing of the netlist as simulated,
+       finds every cap_cmim on ap and an by its plates, raises each series resistor to 1 ns
+       over its capacitance and stops the run when the count differs from the schematics'.
+       op_point raises them ten times further the same way, and the state bench reads C1 from
+       the same listing. The raise of 100 kohm and 1 Mohm used before put poles near the
+       loop's crossover and read f_lp 1 % low (5303 Hz against 5352 Hz at tt, and 5352 Hz
+       with 10 ohm or 1 kohm, same runs).
+     - tests/test_mim_esr.py, every deck that includes mim_esr.sp, op_point (op_esr_move),
+       state
+   * - E3
+     - Recovery without fast restore from a 300 mV differential or 0.3 V common-mode step
+       takes about 0.29 V x 20.7 pF / 1e-14 A, 600 s, which is 30 to 36 minutes of one
+       thread for each run on the drawn core. Six to nine such runs would add 3 to 5 hours
+       of CPU to CI, and a clocked timer in d_cosim puts a breakpoint at every clock edge.
+     - serious
+     - Open until the modes are built: recovery without fast restore comes from the model,
+       calibrated by a short run of the element's saturated current, the long transistor
+       runs are a make target whose results are recorded, CI's overload runs stop at about
+       0.3 s, and the timer is an unclocked drawn one-shot or a clock gated by the
+       comparator.
+     - none yet

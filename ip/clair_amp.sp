@@ -16,8 +16,9 @@ Xdivider fb fa ft vx vss clair_divider
 Xtrim vdd vss inp inn vcm ap an code0 code1 code2 code3 code4 code5 code6 code7 clair_trim
 
 * estimated wire loads
-* About 0.1 fF/um of Metal2 to substrate over the planned routes. The two input nodes get
-* equal loads because their routes are mirrored.
+* The wires between the cells, until the macro is drawn and extracted. Every wire inside a
+* cell comes from that cell's extraction. About 0.1 fF/um of Metal2 to substrate over the
+* planned routes, and the two input nodes get equal loads because their routes are mirrored.
 Xwire_ap ap vss cparasitic c=8f
 Xwire_an an vss cparasitic c=8f
 Xwire_out out vss cparasitic c=12f

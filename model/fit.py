@@ -69,33 +69,49 @@ def instances(lines, model):
     return found
 
 
+def capacitors(lines):
+    """(nodes, farads) of every plain capacitor, such as those an extraction adds."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        if fields[0][0] in "cC" and len(fields) >= 4:
+            found.append(((fields[1].lower(), fields[2].lower()), _value(fields[3])))
+    return found
+
+
 def read_network(netlist_text, top_text):
     """The capacitors and wire loads on ap and an, read from the netlists.
 
-    Returns a dict of capacitor groups, each a list of (w, l) sizes of cap_cmim, and the
-    estimated wire loads in farads. The trim array's units are grouped by bit.
+    Returns a dict of capacitor groups, each a list of (w, l) sizes of cap_cmim, and the wire
+    loads in farads: the estimated ones of the top cell and of schematic cells, and the
+    capacitors of extracted cells, each counted on its node as a load to ground. The trim
+    array's units are grouped by bit. Dummy capacitors, with both plates on one net, are
+    left out, and so are devices' names, which an extraction renumbers.
     """
-    caps = instances(subcircuit(netlist_text, "clair_caps"), "cap_cmim")
+    caps_lines = subcircuit(netlist_text, "clair_caps")
     trim_lines = subcircuit(netlist_text, "clair_trim")
-    trim_caps = instances(trim_lines, "cap_cmim")
-    trim_wires = instances(trim_lines, "cparasitic")
+    divider_lines = subcircuit(netlist_text, "clair_divider")
     top_wires = instances(subcircuit(top_text, "clair_amp"), "cparasitic")
+    cell_wires = instances(caps_lines + trim_lines + divider_lines, "cparasitic")
+    extracted = capacitors(caps_lines + trim_lines + divider_lines)
+
+    def working(lines):
+        return [(name, tuple(node.lower() for node in nodes[:2]), parameters)
+                for name, nodes, parameters in instances(lines, "cap_cmim")
+                if nodes[0].lower() != nodes[1].lower()]
 
     network = {"c1p": [], "c1n": [], "cfp": [], "cfn": []}
-    for name, nodes, parameters in caps:
-        size = (parameters["w"], parameters["l"])
-        pair = tuple(node.lower() for node in nodes[:2])
+    for name, pair, parameters in working(caps_lines):
         group = {("ap", "inp"): "c1p", ("an", "inn"): "c1n",
                  ("ap", "vcm"): "cfp", ("an", "out"): "cfn"}.get(pair)
         if group is None:
             raise FitError(f"clair_caps: {name} on {pair} is not a known capacitor")
-        network[group].append(size)
+        network[group].append((parameters["w"], parameters["l"]))
 
     for side in "pn":
         for bit in range(8):
             network[f"trim_{side}{bit}"] = []
-    for name, nodes, parameters in trim_caps:
-        top, bottom = (node.lower() for node in nodes[:2])
+    for name, (top, bottom), parameters in working(trim_lines):
         match = re.fullmatch(r"b([pn])(\d)", bottom)
         if not match or top != {"p": "ap", "n": "an"}[match.group(1)]:
             raise FitError(f"clair_trim: {name} on {top}, {bottom} is not a trim unit")
@@ -108,10 +124,14 @@ def read_network(netlist_text, top_text):
                                f"{len(network[f'trim_{side}{bit}'])} units, not {1 << bit}")
 
     wires = {"ap": 0.0, "an": 0.0, "out": 0.0}
-    for name, nodes, parameters in trim_wires + top_wires:
+    for name, nodes, parameters in cell_wires + top_wires:
         node = nodes[0].lower()
         if node in wires:
             wires[node] += parameters["c"]
+    for pair, farads in extracted:
+        for node, other in (pair, pair[::-1]):
+            if node in wires and other != node:
+                wires[node] += farads
     network["wires"] = wires
     for group in ("c1p", "c1n", "cfp", "cfn"):
         if not network[group]:
@@ -120,15 +140,23 @@ def read_network(netlist_text, top_text):
 
 
 def replica_code(netlist_text):
-    """The code that the replica array on an is wired at, from its inverters' gates."""
-    code = 0
+    """The code that the replica array on an is wired at, from its first inverters.
+
+    Each bit's first inverter drives sn<bit>b, and its nmos is the only one with a channel
+    end on that net, so the gate of that nmos (vdd or vss) is the bit."""
+    code, found = 0, set()
     for name, nodes, parameters in instances(subcircuit(netlist_text, "clair_trim"), "sg13_lv_nmos"):
-        match = re.fullmatch(r"xmin(\d)n", name.lower())
-        if match:
-            gate = nodes[1].lower()
+        drain, gate, source = (node.lower() for node in nodes[:3])
+        for end in (drain, source):
+            match = re.fullmatch(r"sn(\d)b", end)
+            if not match:
+                continue
             if gate not in ("vss", "vdd"):
                 raise FitError(f"replica inverter {name} has its gate on {gate}")
+            found.add(int(match.group(1)))
             code |= (gate == "vdd") << int(match.group(1))
+    if not found:
+        raise FitError("clair_trim has no replica inverter on an sn<bit>b net")
     return code
 
 

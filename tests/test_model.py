@@ -174,6 +174,36 @@ XCwan an vss cparasitic c=12f
 XMin7n sn7b vdd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMin6n sn6b vss vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 .ends clair_trim
+.subckt clair_divider fb fa ft vx vss
+xu1 fb fa vss rhigh w=0.5u l=148.5u
+xcff fa fb cap_cmim w=24u l=24u
+.ends clair_divider
+"""
+
+# The same cells as an extraction writes them: devices renumbered, dummy plates on vcm,
+# channel ends in either order and the wiring as plain capacitors
+EXTRACTED = """
+.subckt clair_caps inp inn ap an out vcm
+X0 vcm vcm cap_cmim w=50u l=50u
+X1 ap inp cap_cmim w=50u l=50u
+X2 an inn cap_cmim w=50u l=50u
+X3 ap vcm cap_cmim w=10u l=10u
+X4 an out cap_cmim w=10u l=10u
+Cw0 ap vcm 3e-15
+Cw1 an ap 1e-15
+.ends clair_caps
+.subckt clair_trim vdd vss inp inn vcm ap an code0 code1 code2 code3 code4 code5 code6 code7
+{units}
+X900 vss vdd sn7b vss sg13_lv_nmos w=0.3u l=0.13u
+X901 sn6b vss vss vss sg13_lv_nmos w=0.3u l=0.13u
+X902 sn0b vdd vss vss sg13_lv_nmos w=0.3u l=0.13u
+X903 sn0 sn0b vss vss sg13_lv_nmos w=0.3u l=0.13u
+Cw2 ap bp3 2e-16
+.ends clair_trim
+.subckt clair_divider fb fa ft vx vss
+X0 fb u1 vss rhigh w=0.5u l=148.5u
+X1 fa fb cap_cmim w=24u l=24u
+.ends clair_divider
 """
 
 TOP = """
@@ -202,6 +232,22 @@ def test_read_network_groups_the_capacitors():
     assert network["wires"]["ap"] == pytest.approx(20e-15)
     assert network["wires"]["out"] == pytest.approx(12e-15)
     assert fit.replica_code(NETLIST.format(units=trim_units())) == 128
+
+
+def test_read_network_reads_an_extraction():
+    units = trim_units().replace("XCu", "X")
+    network = fit.read_network(EXTRACTED.format(units=units), TOP)
+    assert network["c1p"] == [(50e-6, 50e-6)] and network["cfp"] == [(10e-6, 10e-6)]
+    assert len(network["trim_n7"]) == 128
+    assert network["wires"]["ap"] == pytest.approx(8e-15 + 3e-15 + 1e-15 + 0.2e-15)
+    assert network["wires"]["an"] == pytest.approx(8e-15 + 1e-15)
+    assert fit.replica_code(EXTRACTED.format(units=units)) == 129
+
+
+def test_replica_code_refuses_an_inverter_on_a_signal():
+    text = NETLIST.format(units=trim_units()).replace("XMin7n sn7b vdd", "XMin7n sn7b code7")
+    with pytest.raises(fit.FitError, match="gate on code7"):
+        fit.replica_code(text)
 
 
 def test_read_network_refuses_a_missing_unit():

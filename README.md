@@ -184,7 +184,7 @@ The project needs these tools on the machine:
 | iref | input | 200 nA sunk from this pin, drawn from vdd through the bias |
 | code0 to code7 | input | static trim code, CMOS levels, 128 is mid-scale |
 | settle | input | CMOS level; high shorts both pseudo-resistors, and it must be held high for about 5 ms after power-up and after electrode contact |
-| out | output | single-ended, DC about 0.5 V (one follower Vgs above vx), drives 5 pF, 0.4 Vpp linear (THD under 1 % at a 4 mVpp input) |
+| out | output | single-ended, drives 5 pF, 0.4 Vpp linear (THD under 1 % at a 4 mVpp input); DC 0.51 V to 0.53 V over the corners, about 0.16 V above fb, which the loop holds at vx through the divider |
 
 ## Layout
 
