@@ -1,4 +1,4 @@
-"""clair_caps: C1p and C1n as one common-centroid array of MIM pieces in a ring of dummies, Cfp and Cfn below it."""
+"""clair_caps: C1p and C1n as one common-centroid array of MIM pieces in a ring of narrow dummies, Cfp and Cfn below it."""
 import pya
 
 from sheet import Sheet, snap, um
@@ -17,6 +17,11 @@ LANE = 1.64
 WIRE = 2.0  # TopMetal2
 INSET = 1.5  # a TopVia2 from the corner of a top plate
 BUS = 2.0  # Metal4
+
+# The dummies are strips this deep rather than whole pieces. A dummy only has to give an outer piece
+# what an inner one sees across each gap: a MIM edge GAP away and the same metal beyond it.
+DUMMY = 10.0
+FEEDBACK_DUMMY = 5.0
 
 # ABBA over BAAB: (column, row) of the pieces on ap and inp, the rest are on an and inn
 C1P = {(0, 1), (3, 1), (1, 0), (2, 0)}
@@ -53,14 +58,16 @@ class Plate:
             s.rect(TOP_VIA1, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
 
 
-def block(s, size, columns, rows, actives, left, bottom):
-    """A grid of plates, the actives at their own sizes and the rest dummies of size on vcm, joined
-    in Metal5 with a rim around them."""
-    width, length = size
+def block(s, widths, lengths, actives, left, bottom):
+    """A grid of plates GAP apart, with a width for each column and a length for each row. The actives
+    take their own sizes and the rest are dummies on vcm, joined in Metal5 with a rim around them."""
+    columns, rows = len(widths), len(lengths)
     plates = {}
     for column in range(columns):
         for row in range(rows):
-            x, y = left + column * (width + GAP), bottom + row * (length + GAP)
+            x = left + sum(widths[:column]) + column * GAP
+            y = bottom + sum(lengths[:row]) + row * GAP
+            size = (widths[column], lengths[row])
             plates[column, row] = Plate(s, *actives.get((column, row), size), x, y)
     dummies = {place for place in plates if place not in actives}
 
@@ -141,7 +148,8 @@ def draw():
 
     # C1 array in its ring: block columns 0 to 5 and rows 0 to 3, pieces in columns 1 to 4, rows 1 and 2
     actives = {(column + 1, row + 1): PIECE for column in range(4) for row in range(2)}
-    plates, ring = block(s, PIECE, 6, 4, actives, -3 * pitch_x + GAP / 2, -2 * pitch_y + GAP / 2)
+    plates, ring = block(s, [DUMMY] + 4 * [width] + [DUMMY], [DUMMY] + 2 * [length] + [DUMMY], actives,
+                         -2 * pitch_x - GAP / 2 - DUMMY, -pitch_y - GAP / 2 - DUMMY)
     ap_pieces = [(column + 1, row + 1) for column, row in C1P]
     an_pieces = sorted(set(actives) - set(ap_pieces))
 
@@ -159,8 +167,10 @@ def draw():
     feedback_pitch = FEEDBACK + GAP
     feedback_top = ring.bottom - BAND - RIM - 0.6
     cfp_cfn = {(1, 1): (FEEDBACK, FEEDBACK), (2, 1): (FEEDBACK, FEEDBACK)}
-    feedback, feedback_ring = block(s, (FEEDBACK, FEEDBACK), 4, 3, cfp_cfn,
-                                    -2 * feedback_pitch + GAP / 2, feedback_top - 3 * FEEDBACK - 2 * GAP)
+    feedback, feedback_ring = block(s, [FEEDBACK_DUMMY] + 2 * [FEEDBACK] + [FEEDBACK_DUMMY],
+                                    [FEEDBACK_DUMMY, FEEDBACK, FEEDBACK_DUMMY], cfp_cfn,
+                                    -feedback_pitch - GAP / 2 - FEEDBACK_DUMMY,
+                                    feedback_top - 2 * FEEDBACK_DUMMY - FEEDBACK - 2 * GAP)
     bottom = feedback_ring.bottom
 
     # ap and an leave from a bottom corner of a piece, the an exit being the ap exit moved by two
@@ -170,7 +180,7 @@ def draw():
         top = plates[piece].top
         start = (top.left + INSET, top.bottom + INSET)
         top_via(s, *start)
-        wire(s, start[0], start[1], x, bottom)
+        wire(s, start[0], start[1], x, bottom + WIRE / 2)
         center = feedback[feedback_piece].center
         top_via(s, center.x, center.y)
         wire(s, x, branch_y, center.x, center.y)
