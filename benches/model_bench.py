@@ -306,6 +306,10 @@ Vcm_tone cm vcm_src dc 0 ac 0
 Vdm_p sp cm dc 0 ac 0
 Vdm_n sn cm dc 0 ac 0
 {hold}
+* The direct Newton solve of an operating point after a code alter can warn of a singular
+* matrix on the extracted divider's inner nodes before gmin stepping finds it, and the
+* warning voids the run. noopiter goes straight to gmin stepping.
+.options noopiter
 {esr}
 .control
 {chr(10).join(control)}
@@ -491,8 +495,8 @@ def main():
         top_text = (ROOT / "ip" / "clair_amp.sp").read_text()
         network = fit.read_network(netlist_text, top_text)
         replica = fit.replica_code(netlist_text)
-        sizes = sorted({size for group, members in network.items() if group != "wires"
-                        for size in members})
+        sizes = sorted({size for group, members in network.items()
+                        if group not in ("wires", "bit_wires") for size in members})
 
         # Transistors: blocks, then the whole amplifier
         blocks_path = run_dir / "blocks.sp"

@@ -123,16 +123,23 @@ def read_network(netlist_text, top_text):
                 raise FitError(f"clair_trim: bit {bit} on the {side} side has "
                                f"{len(network[f'trim_{side}{bit}'])} units, not {1 << bit}")
 
+    # An extracted capacitor from a top plate to its own bit's bottom plates switches with
+    # the bit, so it joins that bit's weight; any other is a load on its node.
     wires = {"ap": 0.0, "an": 0.0, "out": 0.0}
+    bit_wires = {f"{side}{bit}": 0.0 for side in "pn" for bit in range(8)}
     for name, nodes, parameters in cell_wires + top_wires:
         node = nodes[0].lower()
         if node in wires:
             wires[node] += parameters["c"]
     for pair, farads in extracted:
         for node, other in (pair, pair[::-1]):
-            if node in wires and other != node:
+            match = re.fullmatch(r"b([pn])(\d)", other)
+            if match and node == {"p": "ap", "n": "an"}[match.group(1)]:
+                bit_wires[match.group(1) + match.group(2)] += farads
+            elif node in wires and other != node:
                 wires[node] += farads
     network["wires"] = wires
+    network["bit_wires"] = bit_wires
     for group in ("c1p", "c1n", "cfp", "cfn"):
         if not network[group]:
             raise FitError(f"clair_caps has no {group}")
@@ -167,10 +174,13 @@ def node_capacitances(network, sizes, blocks, code, replica):
     def total(group):
         return sum(sizes[size] for size in network[group])
 
-    selected_p = sum(total(f"trim_p{bit}") for bit in range(8) if (code >> bit) & 1)
-    unselected_p = sum(total(f"trim_p{bit}") for bit in range(8) if not (code >> bit) & 1)
-    selected_n = sum(total(f"trim_n{bit}") for bit in range(8) if (replica >> bit) & 1)
-    unselected_n = sum(total(f"trim_n{bit}") for bit in range(8) if not (replica >> bit) & 1)
+    def bit_total(side, bit):
+        return total(f"trim_{side}{bit}") + network["bit_wires"][f"{side}{bit}"]
+
+    selected_p = sum(bit_total("p", bit) for bit in range(8) if (code >> bit) & 1)
+    unselected_p = sum(bit_total("p", bit) for bit in range(8) if not (code >> bit) & 1)
+    selected_n = sum(bit_total("n", bit) for bit in range(8) if (replica >> bit) & 1)
+    unselected_n = sum(bit_total("n", bit) for bit in range(8) if not (replica >> bit) & 1)
     wires = network["wires"]
     return {
         "c1p": total("c1p") + selected_p,

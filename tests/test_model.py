@@ -239,8 +239,10 @@ def test_read_network_reads_an_extraction():
     network = fit.read_network(EXTRACTED.format(units=units), TOP)
     assert network["c1p"] == [(50e-6, 50e-6)] and network["cfp"] == [(10e-6, 10e-6)]
     assert len(network["trim_n7"]) == 128
-    assert network["wires"]["ap"] == pytest.approx(8e-15 + 3e-15 + 1e-15 + 0.2e-15)
+    assert network["wires"]["ap"] == pytest.approx(8e-15 + 3e-15 + 1e-15)
     assert network["wires"]["an"] == pytest.approx(8e-15 + 1e-15)
+    assert network["bit_wires"]["p3"] == pytest.approx(0.2e-15)
+    assert sum(network["bit_wires"].values()) == pytest.approx(0.2e-15)
     assert fit.replica_code(EXTRACTED.format(units=units)) == 129
 
 
