@@ -4,7 +4,7 @@ import sys
 
 import pya
 
-from sheet import METAL1, METAL2, PAD, TRACK, TRACK_PITCH, Device, Sheet, well
+from sheet import METAL1, METAL2, PAD, TRACK, TRACK_PITCH, Device, Sheet, static_copies, well
 
 sys.path.insert(0, os.path.join(os.getcwd(), "ip"))
 
@@ -291,14 +291,7 @@ def draw():
     s.cell.insert(pya.DCellInstArray(half.cell.cell_index(), pya.DCplxTrans(1, 0, False, 0, 0)))
     s.cell.insert(pya.DCellInstArray(half.cell.cell_index(), pya.DCplxTrans(1, 180, True, 2 * centre_line, 0)))
 
-    # static copies of the half's PCells, named for this cell
-    for instance in list(half.cell.each_inst()):
-        if instance.cell.is_proxy():
-            instance.convert_to_static()
-    s.layout.cleanup()
-    for number, index in enumerate(sorted(half.cell.each_child_cell())):
-        child = s.layout.cell(index)
-        child.name = f"clair_trim_{child.name.split('$')[0]}_{number}"
+    static_copies(s.layout, half.cell, "clair_trim")
 
     def mirrored(x):
         return 2 * centre_line - x

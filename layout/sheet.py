@@ -89,14 +89,7 @@ class Sheet:
         return (bottom + top) / 2
 
     def finish(self):
-        # Static copies with the cell's name in front, so that the three GDS files merge without clashes
-        for instance in list(self.cell.each_inst()):
-            if instance.cell.is_proxy():
-                instance.convert_to_static()
-        self.layout.cleanup()
-        for number, index in enumerate(sorted(self.cell.each_child_cell())):
-            child = self.layout.cell(index)
-            child.name = f"{self.name}_{child.name.split('$')[0]}_{number}"
+        static_copies(self.layout, self.cell, self.name)
         path = os.path.join(ROOT, "build/layout", self.name + ".gds")
         os.makedirs(os.path.dirname(path), exist_ok=True)
         self.layout.write(path)
@@ -193,6 +186,18 @@ class Device:
         """Gate strap joined to the first column on Metal1, for a gate on its own source."""
         x = self.x + COLUMN
         self.sheet.rect(METAL1, x - 0.08, self.gy(self.finger - 0.05), self.gate_left, self.gy(self.finger + 0.48))
+
+
+def static_copies(layout, cell, prefix):
+    """The PCells placed in cell as static copies with prefix in front of their names, so that
+    the cells' GDS files merge without clashes."""
+    for instance in list(cell.each_inst()):
+        if instance.cell.is_proxy():
+            instance.convert_to_static()
+    layout.cleanup()
+    for number, index in enumerate(sorted(cell.each_child_cell())):
+        child = layout.cell(index)
+        child.name = f"{prefix}_{child.name.split('$')[0]}_{number}"
 
 
 def span(*groups):
