@@ -355,3 +355,77 @@ With settle dropped, the synthetic part of the unit tests, which strands a tenth
 code moved, lands on code 183 against a null at 201.7 with the slope check passed; with settle
 it lands on the null (tests/test_procedure.py, and the planted fault procedure_dropped_settle).
 Found by the design review, case R33.
+
+The kit's MIM series resistance left in place on the drawn input network
+------------------------------------------------------------------------
+The benches raised the 55 mohm inside each cap_cmim on ap and an by device path, and an
+extraction renumbers devices, so on the drawn capacitors and trim array every deck would have
+stopped. With the kit's value left in place, f_hp at tt read 0.0296 Hz in place of 0.0281 Hz,
+because a 55 mohm stamp beside a trim unit's 4e-16 S at 0.03 Hz is lost in rounding (ac bench,
+signoff sim at tt with mim_esr.sp emptied, capacitors, trim array and divider on their
+schematics). The raise of 100 kohm and 1 Mohm used until then put poles near the loop's
+crossover and read f_lp 1 % low, 5303 Hz against 5352 Hz with 10 ohm or 1 kohm (same runs).
+benches/mim_esr.py now finds every MIM on ap and an in ngspice's expanded listing of the
+netlist as simulated, raises each to a 1 ns pole and stops the run when their count differs
+from the schematics'. Shown by tests/test_mim_esr.py and by every deck that includes
+benches/mim_esr.sp (design review, case E2).
+
+Full-size dummies doubled the capacitor cell
+--------------------------------------------
+The first drawing of clair_caps ringed the eight C1 pieces with sixteen dummies of the pieces'
+own size, 372.91 um by 311.24 um (116,065 um2, signoff run of signoff/clair_caps.toml), where
+the macro's whole budget was about 80,000 um2. A dummy only has to give the outer pieces the
+same neighbour at the same gap, so the ring is now 10 um strips and corners (5 um around the
+feedback pair): 278.34 um by 199.82 um, 55,618 um2, with the ratio row at 2e-5 % (same run on
+the second drawing).
+
+Capacitor ratio read plate to plate
+-----------------------------------
+Taken plate to plate, C1p/Cfp against C1n/Cfn read 9.8 % (tt) on a balanced drawing, because
+ap's coupling to the dummies and shields on vcm counted as Cfp while an's equal coupling
+counted nowhere. In common mode inp and inn move together while vcm, out and the substrate
+stay still, so the null needs the ratio over whole nodes. benches/caps_ratio.sp now takes C1p
+as everything that inp and inn couple into ap, and Cfp as the rest of ap's capacitance apart
+from its coupling to an, and likewise on an: 2e-5 % at every corner (extracted clair_caps).
+The plate-to-plate figures are still printed.
+
+Trim array not monotonic on its first extraction
+------------------------------------------------
+The first drawing of clair_trim read a smallest code-to-code step of 0.32 to 0.42 steps and a
+bit error of up to 0.46 steps (trim_weights bench on the extraction). The bottom-plate tracks
+crossed the gaps between unit rows on Metal4 under the ap sheet, which coupled about 0.05 fF a
+unit to ap for bits 0 to 3 and 0.01 fF for bit 6, and the spare slot's unit was shorted on ap,
+so its plate coupled about 0.45 fF to each of its four bit-7 neighbours. The tracks now run on
+Metal3 under a vss Metal4 shield over every row gap and the spare slot is a bare plate on vss:
+0.06 steps of bit error and a smallest step of 0.86 steps (signoff run of
+signoff/clair_trim.toml, tt).
+
+Via edges snapped one by one
+----------------------------
+The first drawing of clair_caps failed V4.a, TV1.a and TV1.b, because each via's edges were
+snapped to the 5 nm grid from an off-grid centre, which left 0.185 um and 0.195 um vias and
+uneven spaces. The centre is now snapped first and half-widths that are multiples of 5 nm
+added to it (kit DRC in signoff run of signoff/clair_caps.toml).
+
+Metal1 pads too close, then too small, in the trim switches
+-----------------------------------------------------------
+The shared riser's wide pads on the two columns of each transmission-gate device lay 0.16 um
+apart (M1.b, 64 markers). The plain via pad then fell under the Metal1 minimum area (M1.d),
+and lengthening it brought it 0.16 um from the vss bus. The pad is now 0.29 um by 0.35 um along
+its column (kit DRC in signoff run of signoff/clair_trim.toml).
+
+Divider wire drawn short
+------------------------
+The first extraction of clair_divider failed LVS with "port vx lacks 1 rhigh end": the drawing's
+Metal2 wire helper padded the wrong ends of a wire drawn downwards, so vx's wire stopped short
+of its label. The helper now orders a wire's corners before padding (signoff run of
+signoff/clair_divider.toml, LVS match).
+
+Singular-matrix warning on the extracted divider
+------------------------------------------------
+With the drawn divider, the model bench's amplifier deck stopped at tt on "Warning: singular
+matrix: check node xdut.xdivider.net_4_2_148_5", an inner node between two rhigh units, which
+the direct Newton solve of an operating point after a code alter met before gmin stepping
+found the point (signoff sim of the model bench at tt). The same deck run with noopiter, which
+goes straight to gmin stepping as the trim and state benches do, printed no warning and the
+same common-mode gains (amp_cm_176_re 0.496124 in both, standalone ngspice).
