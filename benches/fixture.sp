@@ -54,3 +54,10 @@ Rsettle settle_src settle 1k
 * amplifier and its load
 Xdut vdd 0 inp inn vcm iref code0 code1 code2 code3 code4 code5 code6 code7 settle out clair_amp
 Cload out 0 5p
+
+* operating-point guesses for the loop
+* With the divider drawn as forty rhigh units in series, Newton, gmin stepping and source
+* stepping lost the operating point on some mismatch samples, with a singular matrix on the
+* divider's inner nodes. out sits at 0.51 V to 0.53 V and fb, fa and vx at 0.33 V to 0.41 V
+* over the corners, and a start there converges.
+.nodeset v(out)=0.52 v(xdut.fb)=0.36 v(xdut.fa)=0.36 v(xdut.vx)=0.36

@@ -429,3 +429,15 @@ the direct Newton solve of an operating point after a code alter met before gmin
 found the point (signoff sim of the model bench at tt). The same deck run with noopiter, which
 goes straight to gmin stepping as the trim and state benches do, printed no warning and the
 same common-mode gains (amp_cm_176_re 0.496124 in both, standalone ngspice).
+
+Operating point lost on mismatch samples with the drawn divider
+---------------------------------------------------------------
+With the divider drawn as forty rhigh units in series, out_level's operating point failed on
+tt sample 7 and ss sample 5: Newton, dynamic and true gmin stepping and source stepping all
+stopped on a singular matrix at the divider's inner nodes, and the transient operating point
+on the hold chokes ran out of time step (CI run at c142a7e, 34 of 36 runs met). The same
+ss sample with the old three-resistor divider on its schematic converged, and noopiter, a
+higher itl1, more gmin or source steps, and gear with reltol 1e-4 did not help (signoff sim of
+variants of out_level at ss, samples 1 to 5). The fixture now gives nodesets for out (0.52 V)
+and for fb, fa and vx (0.36 V), near where they sit at every corner, and all 36 runs converge
+with no singular-matrix warning (out_level at tt, ss and ff, 12 samples each, signoff sim).
