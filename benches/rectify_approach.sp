@@ -4,11 +4,14 @@ CLAIR approach to the rectification end level
 * one way, so the swing across each element (vx against ap for Rp, fa against an for Rn)
 * moves its floating end by a cycle-averaged current, and out's mean moves with it
 * towards the end level that state_bench.py finds quasi-statically (out_end_formula_v).
-* At ff on the schematic of 25 Dec, out's mean fell from 6 mV above that level at 2-7 s to
-* within 1.5 mV of it by 45 s, and moved under 1 mV in the last 50 s. ap and an are not printed: on these nodes, whose only DC
-* path is 4e-13 S, the integrator's charge error moves both together by 10 to 30 uV/s, and
-* the sign of that move changes with the time step (0.25 ms to 2 ms), while out, which sees
-* their difference, agrees within 0.15 mV at every step.
+* ap and an are not printed: on these nodes, whose only DC path is 4e-13 S, the integrator's
+* charge error moves both together by 10 to 30 uV/s, and the sign of that move changes with
+* the time step. With the input network on its schematic out, which sees their difference,
+* agreed within 0.15 mV from 0.25 ms to 2 ms steps, and its mean fell to within 1.5 mV of
+* the end level. With the drawn input network it no longer does: at ff out's mean at 95 s to
+* 100 s read 0.5029 V, 0.4977 V and 0.5022 V at 0.5, 1 and 2 ms steps (CI run at c142a7e
+* for 2 ms, signoff sim of copies of this deck for the others), so this run shows the
+* approach only to within about 5 mV.
 * out's mean is taken over whole periods early (2-7 s), midway (45-50 s) and late
 * (95-100 s); the late minus the midway mean says whether it is still moving.
 .include ../ip/clair_amp.sp
