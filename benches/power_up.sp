@@ -8,6 +8,10 @@ CLAIR power-up from discharged capacitors
 .include fixture.sp
 .include mim_esr.sp
 
+* uic starts a node at its nodeset where it has one, so the fixture's loop nodes are set
+* back to 0 V here.
+.ic v(out)=0 v(xdut.fb)=0 v(xdut.fa)=0 v(xdut.vx)=0
+
 .param vdd_before=0
 .param t_supply=1u
 .param settle_level=vdd

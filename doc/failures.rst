@@ -441,3 +441,13 @@ higher itl1, more gmin or source steps, and gear with reltol 1e-4 did not help (
 variants of out_level at ss, samples 1 to 5). The fixture now gives nodesets for out (0.52 V)
 and for fb, fa and vx (0.36 V), near where they sit at every corner, and all 36 runs converge
 with no singular-matrix warning (out_level at tt, ss and ff, 12 samples each, signoff sim).
+
+Power-up bench started from the nodesets
+----------------------------------------
+With the fixture's nodesets, the power_up bench no longer started from discharged capacitors:
+its transient runs with uic, and ngspice then starts a node at its nodeset where it has one.
+With settle left low the gain at 10 Hz read 33.5 dB (tt) and 32.8 dB (ss) from 150 ms to 350 ms
+after power-up, against 39.88 dB and 39.95 dB without the nodesets (CI runs at 7b77aee and
+c142a7e), while every settle-high figure agreed within 0.001 dB. The deck now sets out, fb, fa
+and vx back to 0 V by .ic, which uic takes over a nodeset, and prints the figures of the run at
+c142a7e again (power_up at tt, ss and ff, signoff sim).
