@@ -6,7 +6,7 @@ SG13G2 for a wearable patch chip. Each electrode input drives 20.2 pF of MIM cap
 into one input node of an OTA, and 200 fF (Cf) closes the loop, so the midband gain is C1/Cf,
 or 40 dB. The OTA is a PMOS-input current-mirror OTA with cascoded outputs, biased in weak
 inversion from a 200 nA reference current, and the whole macro draws 4.91 uW from 1.2 V at the
-typical corner (the CI run at 1c708cf, extracted core).
+typical corner (the CI run at 7b77aee, on the six extracted cells).
 
 .. code-block:: text
 
@@ -33,10 +33,11 @@ of 0.3 um by 200 um in weak inversion, whose gate is held by a diode-connected r
 fingers of 0.3 um by 2 um) that the bias block feeds with about 57 pA. The element then
 conducts about 4e-13 S at zero bias at every corner, which puts the high-pass corner at 0.025
 to 0.030 Hz. Rp ties ap to vx, the inputs' DC level, which the bias block builds up from vcm.
-Rn ties an to fa, the tap of an eight-to-one divider from fb to vx (16.8, 1.44 and 0.96 Mohm at
-tt in the kit's model). Three source followers in the OTA cell, a wide pmos up and two nmos
-down, drive fb 0.15 V below out at tt (0.10 V at ff to 0.20 V at ss, the CI run at
-1c708cf). At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V, in the middle of
+Rn ties an to fa, the tap of an eight-to-one divider from fb to vx (35, 3 and 2 equal units of
+rhigh, 16.8, 1.44 and 0.96 Mohm at tt in the kit's model). Three source followers in the OTA
+cell, a wide pmos up and two nmos down, drive fb 0.15 V below out at tt (0.10 V at ff to
+0.20 V at ss, out's level less vx in the op_point and ota benches of the CI run at 7b77aee).
+At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V, in the middle of
 its swing. At signal frequencies fa carries an eighth of the output, so Rn sees at most 25 mV
 at a 4 mVpp input.
 
@@ -137,11 +138,13 @@ contact, C1 carries the step onto ap and an. Above vx the pseudo-resistor satura
 brings ap back only slowly. After a 0.3 V common-mode step ap is still 74 to 91 mV above vx
 three minutes later, and it comes within 1 mV of its rest level after about eight minutes
 (model, see Records through the model). Meanwhile the OTA's tail can be starved. At ss with
-settle left low, the tail keeps 4.2 mV and the gain at 2 kHz falls to 29.1 dB from 150 ms to
-350 ms after power-up, with ap 196 mV above vx (power_up bench), and a 0.3 V common-mode step
-leaves the tail 1.1 mV (cm_range bench), both in the CI run at 1c708cf on the extracted
-core. The gain at 10 Hz holds (39.97 dB and 39.73 dB), because the OTA's gain does not depend
-on its current in weak inversion, but its bandwidth is gone (design review, cases R4 and S1).
+settle left low, the tail keeps 4.3 mV and the gain at 2 kHz falls to 29.2 dB from 150 ms to
+350 ms after power-up, with ap 195 mV above vx (power_up bench in the CI run at c142a7e, the
+last run that started it from discharged capacitors, see below). A 0.3 V common-mode step
+leaves the tail 1.1 mV (cm_range bench in the CI run at 7b77aee). Both runs are on the six
+extracted cells. The gain at 10 Hz holds (39.95 dB and 39.71 dB), because the OTA's gain does
+not depend on its current in weak inversion, but its bandwidth is gone (design review, cases
+R4, S1 and E1).
 
 settle closes two thick-oxide nmos switches of 0.5 um by 1 um, one from ap to vx and one from
 an to fa. Each is about 0.76 Mohm at ss with settle at vdd (schematic), so ap and an reach vx
@@ -171,29 +174,39 @@ The system drives settle as follows:
 
 The power_up bench holds settle high for the first 5 ms from the start of the supply ramp, which
 is shorter than the sequence asks for. From 150 ms to 350 ms after power-up the gain at 10 Hz is
-then 39.90 dB (tt), 39.98 dB (ss) and 39.67 dB (ff), the gain at 2 kHz is 39.28, 39.41 and
-38.93 dB, and the tail keeps 316, 137 and 513 mV, with ap 22 mV to 23 mV below vx (CI run at
-1c708cf, extracted core). After a 0.3 V common-mode step at ss, followed by a 5 ms settle pulse,
-the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse at 40.02 dB and
-16.2 degrees (same run). A settled loop reads 39.96 dB and close to 0 degrees there, so out has
-not finished settling in that window. How long it takes after such a step is not measured on the
-transistors.
+then 39.87 dB (tt), 39.96 dB (ss) and 39.64 dB (ff), the gain at 2 kHz is 39.26, 39.40 and
+38.89 dB, and the tail keeps 316, 137 and 513 mV, with ap 22 mV to 23 mV below vx (CI run at
+7b77aee, six extracted cells). After a 0.3 V common-mode step at ss, followed by a 5 ms settle
+pulse, the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse at 40.00 dB
+and 16.0 degrees (same run). A settled loop reads 39.94 dB and close to 0 degrees there, so out
+has not finished settling in that window. How long it takes after such a step is not measured on
+the transistors.
+
+The pass with settle left low in the CI run at 7b77aee did not start from discharged capacitors.
+The power_up deck runs its transient with uic, and ngspice then starts from the fixture's
+nodesets (out at 0.52 V, and fb, fa and vx at 0.36 V), which were added for the operating point
+with the drawn divider (design review, case R34). From that start the bench read 32.8 dB at
+10 Hz, 25.9 dB at 2 kHz and a tail of 4.3 mV at ss, with ap 188 mV above vx, and 33.5 dB at
+10 Hz at tt. These figures describe that start, not a power-up from discharged capacitors, so
+the settle-low figures above come from the CI run at c142a7e, which had no nodesets. The passes
+with settle high agree between the two runs within 0.001 dB and 0.001 mV, because the pulse
+sets ap and an afresh.
 
 While settle is high out carries no signal, because the switches hold ap and an, but the loop
 stays closed and out is defined. With an tied to fa, the divider's Thevenin resistance of about
 2 Mohm and the capacitance on an make a pole near 3 kHz, and without compensation the loop had
 35.5 to 37.4 degrees of margin there. A 0.87 pF capacitor across the divider's upper leg puts a
-zero near the 12 kHz crossing, and the stability bench's pass with settle at vdd gives 70.3
-degrees (tt), 68.8 (ss) and 65.5 (ff) against at least 45 degrees in an own row
-(settle_stability, CI run at 8ff4501, extracted core with the divider on its schematic;
-design review, case R32).
+zero near the 12 kHz crossing, and the stability bench's pass with settle at vdd gives 67.1
+degrees (tt), 66.2 (ss) and 61.9 (ff) against at least 45 degrees in an own row
+(settle_stability, CI run at 7b77aee, six extracted cells, design review, case R32). With the
+divider on its schematic the same pass gave 70.3, 68.8 and 65.5 degrees (CI run at 8ff4501).
 
 With settle low, the n+ junctions of the switches and of the elements leak to the substrate,
 and ap and an settle where that leakage balances the elements' conduction. At 4e-13 S that
 level is a few mV below vx and fa, and equal on both sides within 0.001 mV:
 
 .. list-table:: Rest level of ap - vx and an - fa with settle low, op_point bench, the
-   CI run at 1c708cf, extracted core
+   CI run at 7b77aee, six extracted cells
    :header-rows: 1
 
    * - tt
@@ -201,7 +214,7 @@ level is a few mV below vx and fa, and equal on both sides within 0.001 mV:
      - ff
    * - -0.44 mV
      - -0.13 mV
-     - -2.92 mV
+     - -2.93 mV
 
 Every figure under Performance is taken at the settle point (ap at vx and an at fa) or from a
 transient that starts right after settle is released, which is where the tester trims. The
@@ -212,7 +225,7 @@ Rest state and drift
 
 A few minutes after the last settle pulse, each input node rests where the currents on it
 balance: the junction leakage on the node, any current that a drifting electrode drives through
-C1, and the element's own conduction. The DC gain from ap - vx to out is 10.8 to 11.3 and from
+C1, and the element's own conduction. The DC gain from ap - vx to out is 10.7 to 11.3 and from
 an - fa it is the same with the opposite sign, so out's DC level follows the difference between
 the two offsets, not the offsets themselves. The state bench finds each rest state on a driven
 copy of the pseudo cell, where a node's few fA can be resolved, and then runs the whole
@@ -220,8 +233,8 @@ amplifier from there with settle low and 4 mVpp at its input. It also finds the 
 pseudo-resistors' rectification of a 4 mVpp, 1 Hz tone ends at, from the cycle-averaged current
 of each element, and runs a 1 Hz transient from there.
 
-.. list-table:: Rest states with settle low, state bench, the CI run at 1c708cf,
-   extracted core. out's level is the offset of a joint fit of offset, drift and harmonics
+.. list-table:: Rest states with settle low, state bench, the CI run at 7b77aee,
+   six extracted cells. out's level is the offset of a joint fit of offset, drift and harmonics
    under the 4 mVpp tone
    :header-rows: 1
    :widths: 40 20 20 20
@@ -249,7 +262,7 @@ of each element, and runs a 1 Hz transient from there.
    * - out, inp or inn drifting at +0.1 or -0.1 mV/min (four states)
      - 0.515 to 0.517 V
      - 0.532 to 0.534 V
-     - 0.506 to 0.507 V
+     - 0.506 to 0.508 V
    * - THD at 10 Hz, worst of those four states
      - 0.19 %
      - 0.048 %
@@ -257,14 +270,14 @@ of each element, and runs a 1 Hz transient from there.
    * - ap - vx and an - fa at the end of the rectification, 4 mVpp at 1 Hz
      - -0.03, +0.24 mV
      - +0.07, +0.01 mV
-     - -2.03, -1.26 mV
+     - -2.03, -1.27 mV
    * - out at the end of the rectification
      - 0.513 V
      - 0.534 V
      - 0.498 V
    * - THD at 1 Hz there
      - 0.19 %
-     - 0.051 %
+     - 0.049 %
      - 0.43 %
 
 A quarter more or less leakage on one node (at least 10 aA) moves out by 1.2 mV at tt, 0.3 mV
@@ -272,22 +285,29 @@ at ss and 7.9 mV at ff, half the difference between the plus and the minus state
 (tt), 24 mV (ss) and 31 mV (ff) of out per fA of difference between the leakage on ap and on
 an, which is the DC gain over the element's 4e-13 S. An electrode drifting at 0.1 mV/min drives
 C1 times the rate (31 to 38 aA) into its node and moves out by 0.9 mV at every corner. The end
-of the rectification lies 3.0 mV below the settle point at tt, 0.7 mV above it at ss and 8.8 mV
-below it at ff. At ff the rectify_approach bench runs 4 mVpp at 1 Hz for 100 s from the settle
-release, and out's mean falls from 0.500 V (2 s to 7 s) to 0.498 V (45 s to 50 s) and 0.497 V
-(95 s to 100 s), within about 1 mV of the state bench's end level (same run).
+of the rectification lies 3.0 mV below the settle point at tt, 0.7 mV above it at ss and 8.5 mV
+below it at ff.
 
 The margin that these moves spend is the distance from out's level to the edges of the window
 in which 4 mVpp stays under 1 % THD (see Linear range). Taking the window common to both supply
-ends at ss and ff, and the 1.2 V window at tt, the states above leave at least 107 mV (tt),
-82 mV (ss) and 57 mV (ff) to the nearest edge, with the end of the rectification counted and
-with out 7 mV higher at ff and 1.08 V. Dividing that margin by out's move per fA gives the
+ends at ss and ff, and the 1.2 V window at tt (make window at b123cc4, extracted core with the
+input network on its schematic), the states above leave at least 107 mV (tt), 82 mV (ss) and
+57 mV (ff) to the nearest edge, with the end of the rectification counted and with out 7 mV
+higher at ff and 1.08 V. Dividing that margin by out's move per fA gives the
 leakage difference between ap and an that keeps 4 mVpp under 1 % THD: 4.0 fA at tt, 3.5 fA at
 ss and 1.9 fA at ff, or 23, 59 and 1.8 times the modelled leakage of one node. The division
 holds because a node then moves by 10 mV at most, where the element's conduction is still close
 to linear. Dividing by out's move per 0.1 mV/min in the same way, one electrode may drift at up
 to 12 mV/min (tt), 9 mV/min (ss) and 6 mV/min (ff). These are extrapolations from the bench's
 states, not runs of their own, and the leakage and the drift share one margin.
+
+At ff the rectify_approach bench runs 4 mVpp at 1 Hz for 100 s from the settle release. On the
+drawn input network that transient is no longer converged in its time step. At the deck's 2 ms
+step out's mean reads 0.5002 V (2 s to 7 s), 0.5012 V (45 s to 50 s) and 0.5022 V (95 s to
+100 s) in the CI run at 7b77aee, and copies of the deck at 1 ms and 0.5 ms read 0.4977 V and
+0.5029 V at 95 s to 100 s (signoff sim), against the state bench's end level of 0.4983 V. The
+transient therefore shows the approach only to within about 5 mV, and the judged rows at the
+end level come from the state bench's quasi-static end state (design review, case R35).
 
 Because the rest states are reached without any pulse, settle is needed only where the sequence
 above asks for it, at power-up, at electrode contact and during the production trim. No run
@@ -296,16 +316,19 @@ covers drift that lasts longer than a day.
 Performance
 -----------
 
-The whole amplifier is simulated on what we call the extracted core. The OTA, the bias block
-and the pseudo-resistors come from their extracted layouts (parasitics c), while the
-capacitors, the trim array and the divider are not drawn and stay schematic, with estimated
-wire loads. The sign-off printout therefore labels these rows "on the schematic". The trim
-rows give the worst of 12 fixed-seed mismatch samples at each corner, and the code is chosen
-at 27 C and 1.2 V and kept at every corner.
+The whole amplifier is simulated on its six extracted cells (parasitics c): the OTA, the bias
+block, the pseudo-resistors, the capacitors, the trim array and the divider. The wires between
+the cells are still the estimated loads in ip/clair_amp.sp, because the macro is not assembled
+yet. The runs named here from before c142a7e (at 8ff4501, 1c708cf, b123cc4 and older)
+simulated what we called the extracted core, with the OTA, the bias block and the
+pseudo-resistors extracted and the capacitors, the trim array and the divider on their
+schematics, and figures kept from them say so. The trim rows give the worst of 12 fixed-seed
+mismatch samples at each corner, and the code is chosen at 27 C and 1.2 V and kept at every
+corner.
 
-.. list-table:: Locked rows of the specification, from the CI run at 8ff4501 (signoff run of
-   the whole amplifier). model_cm_step and thd_stretch come from the model bench in the
-   same run
+.. list-table:: Locked rows of the specification, from the CI run at 7b77aee (signoff run of
+   the whole amplifier on the six extracted cells). model_cm_step and thd_stretch come from the
+   model bench in the same run
    :header-rows: 1
    :widths: 12 26 12 10 10 10 9 11
 
@@ -320,27 +343,27 @@ at 27 C and 1.2 V and kept at every corner.
    * - function_tt
      - Whole amplifier at tt, gain of a 10 Hz tone (transient)
      - 39 to 41 dB
-     - 39.89 dB
+     - 39.86 dB
      - tt only
      - tt only
      - function
-     - extracted core
+     - extracted cells
    * - function
      - Whole amplifier, gain of a 10 Hz tone (transient)
      - 39 to 41 dB
-     - 39.89 dB
-     - 39.96 dB
-     - 39.67 dB
+     - 39.86 dB
+     - 39.94 dB
+     - 39.64 dB
      - function
-     - extracted core
+     - extracted cells
    * - gain
      - Midband gain at 20 Hz
      - 39 to 41 dB
-     - 39.89 dB
-     - 39.96 dB
-     - 39.68 dB
+     - 39.87 dB
+     - 39.94 dB
+     - 39.65 dB
      - ac
-     - extracted core
+     - extracted cells
    * - f_hp
      - High-pass corner, at the settle point
      - at most 0.05 Hz
@@ -348,47 +371,47 @@ at 27 C and 1.2 V and kept at every corner.
      - 0.030 Hz
      - 0.025 Hz
      - ac
-     - extracted core
+     - extracted cells
    * - f_lp
      - Low-pass corner, 5 pF load
      - at least 2 kHz
-     - 5.30 kHz
-     - 5.57 kHz
-     - 4.74 kHz
+     - 5.32 kHz
+     - 5.61 kHz
+     - 4.75 kHz
      - ac
-     - extracted core
+     - extracted cells
    * - noise
      - Input noise, 0.5 Hz to 1 kHz
      - at most 6 uVrms
-     - 4.74 uVrms
-     - 4.53 uVrms
-     - 5.17 uVrms
+     - 4.67 uVrms
+     - 4.47 uVrms
+     - 5.11 uVrms
      - noise
-     - extracted core
+     - extracted cells
    * - cmrr
      - CMRR at 50 Hz after trim
      - at least 60 dB
-     - 86.0 dB
-     - 78.4 dB
-     - 88.1 dB
+     - 85.9 dB
+     - 77.1 dB
+     - 86.4 dB
      - trim
-     - extracted core
+     - extracted cells
    * - cmrr_untrimmed
      - CMRR at 50 Hz before trim
      - printed
-     - 86.6 dB
-     - 76.1 dB
-     - 88.1 dB
+     - 85.9 dB
+     - 77.1 dB
+     - 86.4 dB
      - trim
-     - extracted core
+     - extracted cells
    * - trim_landing
      - Trim code against the swept optimum
      - at most 1 step
+     - 0
      - 1
      - 0
-     - 0
      - trim
-     - extracted core
+     - extracted cells
    * - psrr
      - PSRR at 50 Hz
      - at least 55 dB
@@ -396,7 +419,7 @@ at 27 C and 1.2 V and kept at every corner.
      - 71.8 dB
      - 68.4 dB
      - psrr
-     - extracted core
+     - extracted cells
    * - power
      - Power from vdd, bias and reference current included
      - at most 6 uW at tt
@@ -404,54 +427,64 @@ at 27 C and 1.2 V and kept at every corner.
      - not run
      - not run
      - power
-     - extracted core
+     - extracted cells
    * - stability
      - Loop phase margin, 5 pF load
      - at least 45 deg
-     - 89.6 deg
-     - 89.2 deg
-     - 91.0 deg
+     - 89.1 deg
+     - 88.6 deg
+     - 90.6 deg
      - stability
-     - extracted core
+     - extracted cells
    * - model_cm_step
      - Model's common-mode gain per trim step against the transistors
      - within 10 %
-     - 0.20 %
-     - 0.13 %
-     - 0.38 %
+     - 0.69 %
+     - 0.59 %
+     - 0.92 %
      - model
-     - model and extracted core
+     - model and extracted cells
    * - cmrr_stretch
      - CMRR at 50 Hz after trim (stretch)
      - at least 70 dB
-     - 86.0 dB
-     - 78.4 dB
-     - 88.1 dB
+     - 85.9 dB
+     - 77.1 dB
+     - 86.4 dB
      - trim
-     - extracted core
+     - extracted cells
    * - thd_stretch
      - THD for a 4 mVpp input (stretch)
      - at most 1 %
      - 0.18 %
      - 0.048 %
-     - 0.39 %
+     - 0.40 %
      - model
      - model
 
 Every locked row was met. Before the bias block boosted the replica gates during settle, the
 trim bench lost its operating point on one mismatch sample (Design failures, "Trim bench lost
-the operating point on one mismatch sample"). In this run all 36 samples finished.
+the operating point on one mismatch sample"). With the divider drawn as forty units, out_level
+lost its operating point on two samples until the bench fixture gave nodesets for out, fb, fa
+and vx (design review, case R34). In this run every sample of every sampled bench finished.
 
-The smallest margins are the gain at ff (0.67 dB from 39 dB), the noise at ff (0.83 uVrms
-from 6 uVrms) and the CMRR at ss against its stretch row (8.4 dB above 70 dB). The closed-loop
+The smallest margins are the transient gain at ff (0.64 dB from 39 dB), the noise at ff (0.89 uVrms
+from 6 uVrms) and the CMRR at ss against its stretch row (7.1 dB above 70 dB). The closed-loop
 gain sits below C1/Cf because the OTA's open-loop gain is only 65.3 dB at ff to 71.9 dB at ss
 (clair_ota on its own extracted netlist, signoff run of its configuration in the
-CI run at 8ff4501, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
+CI run at 7b77aee, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
+
+Against the CI run at 8ff4501, f_lp reads 0.2 % to 0.6 % higher and the noise 1.2 % to 1.4 %
+lower. Part of that comes from the benches' MIM series resistance. Every deck now finds each MIM
+on ap and an in the netlist as simulated and raises its series resistor to 1 ns over its
+capacitance (a 160 MHz pole), where the earlier raise of 100 kohm on the C1 pieces and 1 Mohm
+on Cf and the trim units read f_lp about 1 % low and added its own thermal noise (design review,
+case E2).
 
 .. figure:: datasheet_gain_phase.png
 
    Gain and phase of the extracted core at tt, ss and ff, from the model bench's own run of
-   the whole amplifier (make records at b123cc4, extracted core).
+   the whole amplifier (make records at b123cc4, extracted core with the input network on its
+   schematic).
 
 Rows on mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -464,7 +497,7 @@ Linear range), rounded inward. The rest level is out's DC level with ap and an a
 offsets of a driven copy of the pseudo cell, which draws its own mismatch (out_level bench).
 
 .. list-table:: Rows on 12 fixed-seed mismatch samples at each corner, worst sample and, in
-   brackets, the median, CI run at 8ff4501, extracted core. For out's level the lowest and
+   brackets, the median, CI run at 7b77aee, six extracted cells. For out's level the lowest and
    highest sample are given
    :header-rows: 1
    :widths: 26 14 14 15 15 15 9
@@ -478,74 +511,74 @@ offsets of a driven copy of the pseudo cell, which draws its own mismatch (out_l
      - Own row
    * - THD, 4 mVpp at 10 Hz
      - at most 1 %
-     - 0.202 % (0.187 %)
-     - 0.063 % (0.050 %)
-     - 0.444 % (0.421 %)
+     - 0.201 % (0.187 %)
+     - 0.064 % (0.049 %)
+     - 0.442 % (0.420 %)
      - thd
      - thd_10hz_samples
    * - THD, 4 mVpp at 1 Hz
      - at most 1 %
-     - 0.204 % (0.192 %)
-     - 0.068 % (0.053 %)
-     - 0.450 % (0.430 %)
+     - 0.203 % (0.191 %)
+     - 0.069 % (0.052 %)
+     - 0.449 % (0.430 %)
      - thd
      - thd_1hz_samples
    * - Midband gain at 20 Hz
      - 39 to 41 dB
-     - 39.87 dB (39.89 dB)
-     - 39.95 dB (39.96 dB)
-     - 39.64 dB (39.67 dB)
+     - 39.85 dB (39.86 dB)
+     - 39.93 dB (39.94 dB)
+     - 39.62 dB (39.64 dB)
      - ac
      - gain_samples
    * - High-pass corner, at the settle point
      - at most 0.05 Hz
-     - 0.032 Hz (0.027 Hz)
-     - 0.036 Hz (0.028 Hz)
-     - 0.028 Hz (0.023 Hz)
+     - 0.035 Hz (0.027 Hz)
+     - 0.038 Hz (0.028 Hz)
+     - 0.030 Hz (0.024 Hz)
      - ac
      - f_hp_samples
    * - Low-pass corner, 5 pF load
      - at least 2 kHz
-     - 5.19 kHz (5.29 kHz)
-     - 5.45 kHz (5.56 kHz)
-     - 4.64 kHz (4.73 kHz)
+     - 5.22 kHz (5.32 kHz)
+     - 5.49 kHz (5.59 kHz)
+     - 4.66 kHz (4.74 kHz)
      - ac
      - f_lp_samples
    * - out at the settle point, lowest to highest
      - 0.44 to 0.61 V
      - 0.505 to 0.526 V (0.517 V)
      - 0.523 to 0.543 V (0.534 V)
-     - 0.495 to 0.517 V (0.507 V)
+     - 0.496 to 0.517 V (0.507 V)
      - out_level
      - out_settle_samples
    * - out at rest, lowest to highest
      - 0.44 to 0.61 V
-     - 0.505 to 0.526 V (0.517 V)
+     - 0.505 to 0.525 V (0.517 V)
      - 0.523 to 0.543 V (0.534 V)
-     - 0.494 to 0.518 V (0.509 V)
+     - 0.497 to 0.515 V (0.509 V)
      - out_level
      - out_rest_samples
    * - CMRR at 50 Hz after trim
      - at least 60 dB
-     - 86.0 dB (92.9 dB)
-     - 78.4 dB (87.3 dB)
-     - 88.1 dB (94.0 dB)
+     - 85.9 dB (92.6 dB)
+     - 77.1 dB (84.4 dB)
+     - 86.4 dB (94.0 dB)
      - trim
      - cmrr
    * - Trim code against the swept optimum
      - at most 1 step
-     - 1 (0)
      - 0 (0)
+     - 1 (0)
      - 0 (0)
      - trim
      - trim_landing
 
-On these samples out's level spreads over 21 mV at each corner (sigma 6.0 mV at tt, 5.8 mV at
-ss and 6.1 mV at ff at the settle point), which leaves at least 54 mV to the window's bottom
-(ff, sample 11, at rest) and 67 mV to its top (ss, sample 5). The rest offsets move out by at
-most 5.9 mV from the settle point on any sample. THD stays at 0.45 % or less on every sample.
-The trim lands one step from its swept optimum on one sample at tt (sample 6), as the
-specification allows, and on it everywhere else.
+On these samples out's level spreads over 20 mV to 21 mV at each corner (sigma 5.9 mV at tt,
+5.8 mV at ss and 6.1 mV at ff at the settle point), which leaves at least 55.5 mV to the
+window's bottom (ff, sample 11, at the settle point) and 66.8 mV to its top (ss, sample 5). The
+rest offsets move out by at most 6.2 mV from the settle point on any sample (ff, sample 4).
+THD stays at 0.45 % or less on every sample. The trim lands one step from its swept optimum on
+one sample at ss (sample 1), as the specification allows, and on it everywhere else.
 
 Common-mode rejection and trim
 ------------------------------
@@ -554,49 +587,82 @@ CMRR is the differential gain over the common-mode gain at 50 Hz, both taken fro
 with matched electrodes that start right after settle is released. The code is chosen by the
 production procedure at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: CMRR at 50 Hz, worst of 12 fixed-seed mismatch samples, the CI run at 8ff4501,
-   extracted core
+.. list-table:: Trim and CMRR at 50 Hz, trim bench, the CI run at 7b77aee, six extracted
+   cells. Without mismatch, and on 12 fixed-seed mismatch samples a corner as the worst sample
+   and, in brackets, the median
    :header-rows: 1
+   :widths: 40 20 14 13 13
 
    * - Figure
      - Limit
      - tt
      - ss
      - ff
-   * - Before trim, code 128
+   * - Null without mismatch, read at 27 C and 1.2 V
+     -
+     - 127.91
+     - 127.89
+     - 127.94
+   * - Swept optimum without mismatch (trim_optimum_nominal)
+     -
+     - 128
+     - 128
+     - 128
+   * - Code chosen without mismatch (trim_code_nominal)
+     -
+     - 128
+     - 128
+     - 128
+   * - CMRR before trim without mismatch, code 128 (cmrr_untrimmed_nominal)
      - printed
-     - 86.6 dB
-     - 76.1 dB
-     - 88.1 dB
-   * - After trim
+     - 96.5 dB
+     - 86.3 dB
+     - 98.9 dB
+   * - CMRR after trim without mismatch (cmrr_nominal)
+     - printed
+     - 96.5 dB
+     - 86.3 dB
+     - 98.9 dB
+   * - Swept optimum on the samples, lowest to highest (trim_optimum_samples)
+     -
+     - 128
+     - 127 to 128
+     - 128
+   * - CMRR before trim on the samples, code 128 (cmrr_untrimmed)
+     - printed
+     - 85.9 dB (92.6 dB)
+     - 77.1 dB (84.4 dB)
+     - 86.4 dB (94.0 dB)
+   * - CMRR after trim on the samples (cmrr)
      - at least 60 dB (stretch 70 dB)
-     - 86.0 dB
-     - 78.4 dB
-     - 88.1 dB
-   * - Trim code against the swept optimum
+     - 85.9 dB (92.6 dB)
+     - 77.1 dB (84.4 dB)
+     - 86.4 dB (94.0 dB)
+   * - Trim code against the swept optimum on the samples (trim_landing)
      - at most 1 step
-     - 1
-     - 0
-     - 0
+     - 0 (0)
+     - 1 (0)
+     - 0 (0)
 
-The kit's MIM mismatch leaves a common-mode gain well under one trim step. Eleven samples trim
-to code 128, their swept optimum, at every corner, and their figures before and after trim are
-equal. Sample 6 has its null at 127.48 at tt, 127.45 at ss and 127.52 at ff, each read at
-27 C and 1.2 V on that corner's models, so it trims to 127 at tt and ss and to 128 at ff. At ss
-127 is its swept optimum, and the trim raises its CMRR from 76.1 dB to 84.1 dB. At tt the swept
-optimum at the corner's supply and temperature is 128, so the code lands one step off, which
-the specification allows, and its CMRR falls from 86.6 dB to 86.0 dB. The interpolated nulls of
-all samples lie between 127.45 and 128.29. CMRR is lowest at ss because the trim benches read
-right after settle is released, when the OTA's tail keeps only 114 mV there (op_point bench,
-same run, design review, case K4).
+The drawn network has an imbalance of its own, which puts the null about a tenth of a step
+below mid-scale without mismatch. The procedure rounds it to code 128, which is also the swept
+optimum at every corner. Mismatch then moves the null by less than half a step. On the samples
+the interpolated null lies between 127.54 and 128.06, each read at 27 C and 1.2 V on that
+corner's models, so every sample is trimmed to code 128 and its CMRR before and after trim are
+equal. The swept optimum, taken at the corner's own supply and temperature, is 128 on every
+sample but one. Sample 1 at ss has its null at 127.54 and its swept optimum at 127, so the code
+lands one step off there, which the specification allows. CMRR is lowest at ss
+because the trim benches read right after settle is released, when the OTA's tail keeps only
+114 mV there (op_point bench, same run, design review, case K4). The worst sample (sample 6 at
+ss, 77.1 dB) trims to its swept optimum.
 
 To exercise the trim, the trim_offset bench adds one kit cap_cmim from ap or from an to vss,
-which moves the null by about 3, 10 and 40 steps. Extra capacitance on ap needs more units on
-inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in every
-case:
+which moves the null by about 2.6, 9 and 36 steps at tt. Extra capacitance on ap needs more
+units on inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in
+every case:
 
-.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 8ff4501,
-   extracted core, no mismatch
+.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 7b77aee,
+   six extracted cells, no mismatch
    :header-rows: 1
 
    * - Added cap_cmim
@@ -608,21 +674,21 @@ case:
    * - 2 um square
      - 6.3 fF
      - ap
-     - 131
-     - 131
-     - 131
+     - 130
+     - 130
+     - 130
    * - 3.8 um square
      - 22 fF
      - ap
-     - 138
-     - 138
-     - 138
+     - 137
+     - 137
+     - 137
    * - 7.6 um square
      - 88 fF
      - ap
-     - 168
-     - 168
-     - 167
+     - 164
+     - 164
+     - 163
    * - 2 um square
      - 6.3 fF
      - an
@@ -632,15 +698,15 @@ case:
    * - 3.8 um square
      - 22 fF
      - an
-     - 118
-     - 118
-     - 118
+     - 119
+     - 119
+     - 119
    * - 7.6 um square
      - 88 fF
      - an
-     - 88
-     - 88
-     - 89
+     - 92
+     - 92
+     - 93
    * - Worst landing against the swept optimum
      -
      -
@@ -650,9 +716,9 @@ case:
    * - Worst CMRR after trim
      -
      -
-     - 88.8 dB
-     - 84.2 dB
-     - 87.7 dB
+     - 85.8 dB
+     - 83.9 dB
+     - 85.6 dB
 
 With an added capacitor, the CMRR after trim is set by the rounding of the null to a whole
 code.
@@ -662,11 +728,71 @@ Trim array
 
 The array on ap has 255 units of 1.14 um by 1.15 um (2.150 fF in the kit's model), switched in
 binary-weighted groups between inp and vcm. The replica on an has the same units wired at code
-128, so that the null sits at mid-scale when the two sides match. The array spans 1.365 % of C1
-each way in steps of 0.0107 % at tt, 1.490 % in steps of 0.0117 % at ss and 1.240 % in steps of
-0.0098 % at ff (trim_array bench on the schematic, the CI run at 1c708cf). The
-specification asks for at least 1 % each way and a step of at most 0.05 %. Design failures,
-"Trim unit below the kit's smallest MIM", explains the unit's size.
+128, so that the null sits at mid-scale when the two sides match. Design failures, "Trim unit
+below the kit's smallest MIM", explains the unit's size. In the drawn array each unit's plate
+also overlaps the ap sheet above it, so one step is 2.39 fF at tt, not the schematic unit's
+2.15 fF. The trim_weights bench of clair_trim's own configuration reads the extracted array
+alone, and the trim_array bench of the whole amplifier's configuration prints the same step and
+span:
+
+.. list-table:: Extracted trim array, trim_weights bench, signoff run of clair_trim's
+   configuration in the CI run at 7b77aee. Shares are of a 20 pF C1, and a step is the array's
+   mean step
+   :header-rows: 1
+   :widths: 46 18 12 12 12
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - Step
+     -
+     - 2.387 fF
+     - 2.583 fF
+     - 2.191 fF
+   * - Step, as a share of C1 (trim_step)
+     - at most 0.05 %
+     - 0.0119 %
+     - 0.0129 %
+     - 0.0110 %
+   * - Span up from code 128 to 255, as a share of C1
+     - at least 1 %
+     - 1.516 %
+     - 1.641 %
+     - 1.391 %
+   * - Span down from code 128 to 0, as a share of C1
+     - at least 1 %
+     - 1.528 %
+     - 1.653 %
+     - 1.402 %
+   * - Worst bit's weight against its binary share (trim_bit_error)
+     - at most 0.5 steps
+     - 0.060 steps
+     - 0.056 steps
+     - 0.066 steps
+   * - Smallest code-to-code step over the 256 codes (trim_monotonic)
+     - at least 0.5 steps
+     - 0.875 steps
+     - 0.884 steps
+     - 0.863 steps
+   * - Replica at code 128 against the trimmed side at code 128
+     -
+     - 0.0008 steps
+     - 0.0008 steps
+     - 0.0009 steps
+
+The step and span limits are the specification's, and trim_step and trim_span (the lower of the
+two spans) hold them in the whole amplifier's configuration. The bit-weight and monotonicity
+limits are the cell's own. The worst bit is bit 6 at every corner (63.94 steps against 64 at
+tt), and the smallest step falls between codes 63 and 64 and between 191 and 192. The kit's MIM
+mismatch (1 % over the root of a unit's 1.31 um2) gives the step at mid-scale a sigma of about
+0.14 steps, so a nominal smallest step above half a step keeps the array monotonic at more than
+3 sigma. The first
+drawing, with the bottom-plate tracks on Metal4 under the ap sheet and the spare slot's unit on
+ap, read a bit error of up to 0.46 steps and a smallest step of 0.32 to 0.42 steps. The tracks
+now run on Metal3 under a vss shield and the spare slot is a bare plate on vss (Design failures,
+"Trim array not monotonic on its first extraction").
 
 Production trim
 ~~~~~~~~~~~~~~~
@@ -674,7 +800,10 @@ Production trim
 The tester trims at 27 C with vdd at 1.2 V, vcm at 0.5 V and iref at 200 nA. Both inputs are
 driven together with a 50 Hz common-mode tone of 25 mV amplitude around vcm, and out is read.
 The common-mode gain at 50 Hz rises by Cu/Cfn = 2.15 fF / 200.2 fF = 0.01074 per code, which is
-268 uV of output per step at 25 mV of tone. The tester runs these steps:
+268 uV of output per step at 25 mV of tone. That is the procedure's design slope. On the six
+extracted cells the trim bench fits 0.01144 per code at tt, 0.01133 at ss and 0.01150 at ff
+without mismatch (CI run at 7b77aee), 5.5 % to 7.1 % above it and well inside the slope check
+below. The tester runs these steps:
 
 1. Power up with the settle sequence above.
 2. For each read code, in the order 0, 80, 176, 255, set the code, assert settle and release
@@ -729,9 +858,10 @@ follows a code change without settle, and the trim benches' reader refuses such 
 
    Model's common-mode gain at 50 Hz against trim code at tt, in phase and in quadrature, with
    the procedure's four readings and its last reading at the chosen code, the readings taken
-   with the model's noise (make records at b123cc4, model).
+   with the model's noise (make records at b123cc4, model fitted on the extracted core with the
+   input network on its schematic, so its step is the schematic unit's).
 
-.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 1c708cf
+.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 7b77aee
    :header-rows: 1
 
    * - Figure
@@ -742,21 +872,21 @@ follows a code change without settle, and the trim benches' reader refuses such 
      - Source
    * - Model's signed in-phase gain per step, codes 144 to 176
      -
-     - 0.010380
-     - 0.010383
-     - 0.010238
+     - 0.011522
+     - 0.011431
+     - 0.011476
      - model
    * - Transistors' signed in-phase gain per step, codes 144 to 176
      -
-     - 0.010359
-     - 0.010369
-     - 0.010199
-     - extracted core
+     - 0.011443
+     - 0.011364
+     - 0.011371
+     - extracted cells
    * - Model against the transistors (model_cm_step)
      - within 10 %
-     - 0.20 %
-     - 0.13 %
-     - 0.38 %
+     - 0.69 %
+     - 0.59 %
+     - 0.92 %
      -
 
 Noise
@@ -765,8 +895,8 @@ Noise
 The input-referred noise is integrated from 0.5 Hz to 1 kHz by .noise with the electrodes'
 resistors in place, at the settle point:
 
-.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the CI run at 1c708cf,
-   extracted core
+.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the CI run at 7b77aee,
+   six extracted cells
    :header-rows: 1
 
    * - Limit
@@ -774,14 +904,16 @@ resistors in place, at the settle point:
      - ss
      - ff
    * - at most 6 uVrms
-     - 4.74 uVrms
-     - 4.53 uVrms
-     - 5.17 uVrms
+     - 4.67 uVrms
+     - 4.47 uVrms
+     - 5.11 uVrms
 
 .. figure:: datasheet_noise.png
 
    Input-referred noise density of the extracted core at tt, ss and ff from .noise, and of the
-   model at tt (dashed) from a Welch estimate of one 8 s record (make records at b123cc4).
+   model at tt (dashed) from a Welch estimate of one 8 s record (make records at b123cc4,
+   extracted core with the input network on its schematic and the earlier raise of the MIM
+   series resistance).
 
 Noise efficiency factor
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -792,7 +924,7 @@ We give the noise efficiency factor as
 
    \mathrm{NEF} = V_{n,\mathrm{rms}} \sqrt{\frac{2 I_\mathrm{total}}{\pi \, U_T \, 4kT \, \mathrm{BW}}}
 
-and compute it at tt from the CI run at 1c708cf on the extracted core:
+and compute it at tt from the CI run at 7b77aee on the six extracted cells:
 
 .. list-table::
    :header-rows: 1
@@ -801,7 +933,7 @@ and compute it at tt from the CI run at 1c708cf on the extracted core:
      - Value
      - From
    * - Vn,rms
-     - 4.74 uVrms
+     - 4.67 uVrms
      - noise row at tt
    * - BW
      - 999.5 Hz
@@ -816,11 +948,11 @@ and compute it at tt from the CI run at 1c708cf on the extracted core:
      - 25.86 mV
      - kT/q at T
    * - NEF
-     - 11.7
+     - 11.5
      -
 
 BW is the band over which the noise row integrates, not the amplifier's -3 dB bandwidth
-(0.028 Hz to 5.30 kHz at tt). I_total is everything drawn from vdd, bias and reference current
+(0.028 Hz to 5.32 kHz at tt). I_total is everything drawn from vdd, bias and reference current
 included, and Vn,rms includes the noise of the electrode model's 51 kohm resistors, so the
 figure is somewhat pessimistic for the amplifier alone.
 
@@ -828,19 +960,20 @@ Most of that band's noise is flicker, so the figure above says more about the 1/
 about the current's use. From the white floor alone, with the noise bandwidth of a first-order
 roll-off, the same definition reduces to NEF = e_w sqrt(I_total / (U_T 4kT)). The white floor
 e_w is the model's, fitted to the OTA's own input noise from 0.5 Hz to 10 kHz and referred to
-the amplifier's input by the capacitive divider. It is 61.6 nV/rtHz at tt (model bench in the
-CI run at 1c708cf and in make records at b123cc4, block simulation of the extracted
-OTA). That gives a white-floor NEF of 6.0.
+the amplifier's input by the capacitive divider. It is 62.0 nV/rtHz at tt (model bench in the
+CI run at 7b77aee, block simulation of the extracted OTA). That gives a white-floor NEF
+of 6.1.
 
 Linear range
 ------------
 
 At 4 mVpp the output swings 0.4 Vpp around its DC level, from 0.32 V to 0.71 V at tt, 0.33 V to
-0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz), and Rn sees at most 25 mV on fa.
+0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz in the CI run at 7b77aee), and Rn
+sees at most 25 mV on fa.
 The THD rows run on the transistors at the settle point:
 
-.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 8ff4501,
-   extracted core, without mismatch
+.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 7b77aee,
+   six extracted cells, without mismatch
    :header-rows: 1
 
    * - Figure
@@ -854,25 +987,26 @@ The THD rows run on the transistors at the settle point:
      - 0.19 %
      - 0.049 %
      - 0.42 %
-     - extracted core
+     - extracted cells
    * - THD at 1 Hz
      - at most 1 %
      - 0.19 %
-     - 0.051 %
-     - 0.43 %
-     - extracted core
+     - 0.059 %
+     - 0.42 %
+     - extracted cells
    * - THD from the model (thd_stretch)
      - at most 1 %
      - 0.18 %
      - 0.048 %
-     - 0.39 %
+     - 0.40 %
      - model
 
 The thd bench fits an offset, a linear drift and the first three harmonics jointly by least
 squares over whole periods, so out's slow drift after the settle release is not read as second
-harmonic (design review, case R31). THD at 1 Hz at ff (0.43 %) is the highest of these rows. The pseudo-resistors' rectification
-of the signal moves out's level by 9 mV at most, most of it within seconds and the rest over a
-minute or more, longer than the thd bench runs (see Rest state and drift).
+harmonic (design review, case R31). THD at 1 Hz at ff (0.42 %) is the highest of these rows.
+The pseudo-resistors' rectification of the signal moves out's level by 8.5 mV at most, most of
+it within seconds and the rest over a minute or more, longer than the thd bench runs (see Rest
+state and drift).
 
 The same 4 mVpp stays under 1 % only while out's DC level lies inside a window, whose top
 falls with the supply, because the pmos output mirror needs about 0.5 V below vdd. make window
@@ -881,7 +1015,7 @@ each step. The steps are 40 mV to 90 mV apart in out's level, and the window's e
 interpolated between the two steps on either side of 1 %, on a log scale of THD:
 
 .. list-table:: Window of out's DC level for THD under 1 % at 4 mVpp and 10 Hz, make window
-   at b123cc4, extracted core
+   at b123cc4, extracted core with the input network on its schematic
    :header-rows: 1
 
    * - Corner
@@ -921,7 +1055,8 @@ Rest state and drift.
 .. figure:: datasheet_thd.png
 
    Model's THD against differential input amplitude at tt, ss and ff, with the
-   specification's 1 % limit (make records at b123cc4, model). The model's compression is
+   specification's 1 % limit (make records at b123cc4, model fitted on the extracted core with
+   the input network on its schematic). The model's compression is
    fitted over the 0.2 V either side of rest that 4 mVpp reaches, so the curve stops there.
 
 Power
@@ -931,7 +1066,7 @@ The power row is the mean supply power at idle from 10 ms to 30 ms after settle 
 with the bias and the reference current included. The specification limits it at tt only, so
 the power bench is not run at ss and ff.
 
-.. list-table:: Power, power bench, the CI run at 1c708cf, extracted core
+.. list-table:: Power, power bench, the CI run at 7b77aee, six extracted cells
    :header-rows: 1
 
    * - Figure
@@ -945,11 +1080,11 @@ the power bench is not run at ss and ff.
      - 4.09 uA
 
 The OTA and bias supply current at the operating point is 4.09 uA at tt, 3.96 uA at ss and 4.16
-uA at ff (ota bench, same run, extracted core). The earlier DC path drew 4.70 uW at tt (sign-off
-run at 7c49da7). The level shift's two added followers (50 nA each) and the bias block's 50 nA
-copy for the replica currents account for most of the difference. The current follows iref, and
-the crossings at 160 nA and 240 nA were run on the earlier DC path only (see Crossings and
-mismatch).
+uA at ff (ota bench, same run). The earlier DC path drew 4.70 uW at tt (sign-off run at
+7c49da7). The level shift's two added followers (50 nA each) and the bias block's 50 nA copy for
+the replica currents account for most of the difference. The current follows iref. The
+crossings at 160 nA and 240 nA (see Crossings and mismatch) give the OTA bench's supply current
+on the earlier DC path only, and no power figure.
 
 Real-number model
 -----------------
@@ -974,8 +1109,8 @@ and vx) give the gain, both corners, the common-mode gains and the noise's refer
 input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
 common-mode analyses side by side.
 
-.. list-table:: Model against the transistors, model bench in the CI run at 1c708cf.
-   Transistor figures are the whole amplifier on the extracted core, in the same run
+.. list-table:: Model against the transistors, model bench in the CI run at 7b77aee.
+   Transistor figures are the whole amplifier on the six extracted cells, in the same run
    :header-rows: 1
 
    * - Figure
@@ -986,57 +1121,57 @@ common-mode analyses side by side.
      - ff model
      - ff transistors
    * - Midband gain at 20 Hz
-     - 39.91 dB
-     - 39.89 dB
-     - 39.98 dB
-     - 39.96 dB
-     - 39.71 dB
-     - 39.68 dB
+     - 39.92 dB
+     - 39.87 dB
+     - 39.99 dB
+     - 39.94 dB
+     - 39.72 dB
+     - 39.65 dB
    * - High-pass corner
      - 0.0279 Hz
-     - 0.0281 Hz
-     - 0.0296 Hz
+     - 0.0280 Hz
+     - 0.0297 Hz
      - 0.0299 Hz
-     - 0.0246 Hz
+     - 0.0247 Hz
      - 0.0247 Hz
    * - Low-pass corner, 5 pF load
-     - 5.36 kHz
-     - 5.30 kHz
+     - 5.31 kHz
+     - 5.32 kHz
+     - 5.56 kHz
      - 5.61 kHz
-     - 5.57 kHz
-     - 4.81 kHz
-     - 4.74 kHz
+     - 4.76 kHz
+     - 4.75 kHz
    * - Input noise, 0.5 Hz to 1 kHz
-     - 4.32 uVrms
-     - 4.74 uVrms
-     - 4.17 uVrms
-     - 4.53 uVrms
-     - 4.68 uVrms
-     - 5.17 uVrms
+     - 4.35 uVrms
+     - 4.67 uVrms
+     - 4.19 uVrms
+     - 4.47 uVrms
+     - 4.71 uVrms
+     - 5.11 uVrms
    * - THD, 4 mVpp at 10 Hz
      - 0.18 %
      - 0.19 %
      - 0.048 %
-     - 0.046 %
-     - 0.39 %
+     - 0.049 %
+     - 0.40 %
      - 0.42 %
    * - Common-mode gain per step, codes 144 to 176
-     - 0.010380
-     - 0.010359
-     - 0.010383
-     - 0.010369
-     - 0.010238
-     - 0.010199
+     - 0.011522
+     - 0.011443
+     - 0.011431
+     - 0.011364
+     - 0.011476
+     - 0.011371
    * - Common-mode gain at code 128, in phase
-     - 0.00141
-     - 0.00139
+     - 0.00140
+     - 0.00138
      - 0.00432
-     - 0.00443
-     - 0.00106
-     - 0.00101
+     - 0.00442
+     - 0.00105
+     - 0.00100
    * - Common-mode gain at code 128, in quadrature
      - 0.00047
-     - 0.00048
+     - 0.00049
      - 0.00156
      - 0.00164
      - 0.00041
@@ -1047,16 +1182,19 @@ The model's gain and low-pass corner are read from its impulse response, its noi
 common-mode gains from 50 Hz tones. Its high-pass corner is the corner of the node equations
 that set the model's pole. The transistors' THD is the thd bench's, in the same run.
 
-The model's noise reads 8 % to 10 % under the transistors'. The model does not carry the
+The model's noise reads 6 % to 8 % under the transistors'. The model does not carry the
 pseudo-resistors' own noise, and the transistors' figure also includes the electrode model's
-51 kohm resistors and the raised series resistance that every deck puts in the MIM capacitors
-for the operating point (100 kohm in each C1 piece, about 0.9 uVrms in quadrature).
+51 kohm resistors. The MIM series resistance that every deck raises for the operating point
+now sets a 1 ns time constant (about 200 ohm on a C1 piece) and adds no noise of note. The
+earlier raise, 100 kohm on each C1 piece, added about 0.9 uVrms in quadrature and put the
+model 8 % to 10 % under (CI run at 1c708cf).
 
 Records through the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-make records runs the model bench at each corner with the records that are too long for CI
-(make records at b123cc4):
+make records runs the model bench at each corner with the records that are too long for CI.
+It has not been run on the six extracted cells, so these records come from the model fitted on
+the extracted core with the input network on its schematic (make records at b123cc4):
 
 .. list-table:: Records through the model
    :header-rows: 1
@@ -1082,67 +1220,168 @@ At ss the model's null sits at 127.53, close to the rounding boundary, and a rou
 would still lie within the one step that the specification allows. After a common-mode step, ap
 comes back over some eight minutes, slowly while the element is saturated, and then stays on
 the rest level of the model's current law. That level lies 1.8 mV (ff) to 2.6 mV (ss) below the
-one that the state bench and the op_point bench find on the extracted core (-0.44, -0.13 and
--2.92 mV). The law's leak is set so that it crosses zero where the model bench's DC sweep of
-the element does, and that sweep reads 1.2 fA at zero bias at tt, where the state bench's copy
-of the pseudo cell finds 0.17 fA of leakage. We have not found the cause yet, so the model's
-rest level is not used for any figure here. The OTA's tail during the step, which the model
-does not carry, is in the settle sequence above.
+one that the state bench and the op_point bench find on the six extracted cells (-0.44, -0.13
+and -2.93 mV in the CI run at 7b77aee). The law's leak is set so that it crosses zero where the
+model bench's DC sweep of the element does, and that sweep reads 1.2 fA at zero bias at tt,
+where the state bench's copy of the pseudo cell finds 0.17 fA of leakage (both in the same
+run). We have not found the cause yet, so the model's rest level is not used for any figure
+here. The OTA's tail during the step, which the model does not carry, is in the settle sequence
+above.
 
 Layout and area
 ---------------
 
-Three cells are drawn from the kit's PCells: clair_ota, clair_bias and clair_pseudo. The input
-pair is an ABBA/BAAB quad of split fingers with dummies at both ends, the nmos mirrors are
-interdigitated and common-centroid over four rows, and the two pseudo-resistor sides are
-mirror images, so the extracted loads on ap and an are equal. Every nmos row has its own
-substrate tie strip (latch-up rule LU.b). clair_bias also holds the devices that boost the
-replica gates while settle is high, and the settle port. In the CI run at 1c708cf each cell's
-own configuration passed DRC, LVS and its own row, and the planted faults of clair_ota and
-clair_pseudo were caught.
+Every leaf cell is drawn from the kit's PCells by a KLayout script of its own in layout/ and
+extracted with parasitics c. In clair_ota the input pair is an ABBA/BAAB quad of split fingers
+with dummies at both ends, and the nmos mirrors are interdigitated and common-centroid over four
+rows. Every nmos row has its own substrate tie strip (latch-up rule LU.b). The two
+pseudo-resistor sides in clair_pseudo are mirror images, so the extracted loads on ap and an are
+equal. clair_bias also holds the devices that boost the replica gates while settle is high, and
+the settle port.
+
+The input network is drawn for the matching that the common-mode rejection rests on:
+
+- clair_caps holds C1p and C1n as one array of their eight 57.285 um by 58.71 um pieces, ABBA
+  over BAAB, so both sides share one centroid. A ring of 10 um dummy strips on vcm gives every
+  outer piece the same MIM edge 4.4 um away that an inner piece sees, at half the area of
+  full-size dummies (Design failures, "Full-size dummies doubled the capacitor cell"). Cfp and
+  Cfn, each 11.5 um square, sit mirrored on the centre line below the array, in 5 um dummies of
+  their own. Where the top-plate wiring of ap and an must cross inside the array, the two
+  crossings are one drawing moved by two columns, so ap and an swap layers between them and see
+  the same wiring. ap and an leave at the bottom edge over a vcm shield.
+- clair_trim holds the trimmed array on ap and its replica on an as two mirrored 16 by 16 grids
+  of the kit's smallest MIM, each in a ring of dummy units on vss. Each bit's units are spread
+  about the grid's centre, and only bit 0, which shares the middle four slots with the spare
+  slot, sits half a slot off on each axis. The bottom-plate tracks run on Metal3 under a vss
+  Metal4 shield over every row gap, and the switches and two inverter stages of every bit sit
+  in one row below the grids. The netlist generator ip/gen_clair_trim.py and the layout script
+  read one placement, ip/clair_trim_plan.py, so LVS cannot see a slip in it. The cell's
+  bit-weight row must.
+- clair_divider is forty equal straight rhigh units of 148.5 um, 35 from fb to fa and 5 from fa
+  to vx, with the tap ft two units above vx, so the ratio (5/40) and the tap (2/5) are counts of
+  units and do not move with the sheet resistance. The lower leg's units sit one in eight among
+  the upper leg's in one row, so a gradient along the row reaches both legs alike, with a dummy
+  unit at each end. The 0.87 pF lead capacitor sits below the row.
+
+Each cell has its own configuration of kind analog, which runs the kit's DRC deck, LVS against
+the cell's schematic and the cell's own rows on its extracted netlist at tt, ss and ff. The
+limits of these rows are the cells' own. In the CI run at 7b77aee all six configurations ended
+SIGNOFF PASS:
 
 .. list-table:: Drawn cells, signoff run of each cell's own configuration in the CI run at
-   1c708cf, each on its own extracted netlist
+   7b77aee, each on its own extracted netlist
    :header-rows: 1
+   :widths: 13 17 9 13 24 12 8 8 8
 
    * - Cell
-     - Area
+     - Size
      - DRC
      - LVS
      - Own row
+     - Limit
      - tt
      - ss
      - ff
-   * - clair_bias
-     - 3883 um2
-     - no marker
-     - match
-     - vx, at least 0.25 V
-     - 0.362 V
-     - 0.329 V
-     - 0.407 V
    * - clair_ota
-     - 19472 um2
+     - 104.81 by 185.78 um, 19472 um2
      - no marker
-     - match
-     - open-loop gain, at least 59.5 dB
+     - 19 devices, 9 ports match
+     - ota_gain, open-loop DC gain
+     - at least 59.5 dB
      - 69.7 dB
      - 71.9 dB
      - 65.3 dB
-   * - clair_pseudo
-     - 2866 um2
+   * - clair_bias
+     - 151.15 by 25.69 um, 3883 um2
      - no marker
-     - match
-     - element with Cfn alone, 0.14 Hz to 0.47 Hz
+     - 18 devices, 11 ports match
+     - bias_vx, vx from vcm at 0.5 V and 200 nA
+     - at least 0.25 V
+     - 0.362 V
+     - 0.329 V
+     - 0.407 V
+   * - clair_pseudo
+     - 206.52 by 13.88 um, 2866 um2
+     - no marker
+     - 6 devices, 9 ports match
+     - pseudo_f_hp, the an element with Cfn alone
+     - 0.14 Hz to 0.47 Hz
      - 0.306 Hz
      - 0.285 Hz
      - 0.331 Hz
+   * - clair_caps
+     - 278.34 by 199.82 um, 55618 um2
+     - no marker
+     - 10 devices, 6 ports match
+     - caps_ratio_error, C1p/Cfp against C1n/Cfn over whole nodes
+     - at most 0.1 %
+     - 0.00002 %
+     - 0.00002 %
+     - 0.00002 %
+   * - clair_trim
+     - 110.69 by 70.16 um, 7766 um2
+     - no marker
+     - 638 devices, 15 ports match
+     - trim_bit_error, worst bit against its binary share
+     - at most 0.5 steps
+     - 0.060
+     - 0.056
+     - 0.066
+   * -
+     -
+     -
+     -
+     - trim_monotonic, smallest code-to-code step
+     - at least 0.5 steps
+     - 0.875
+     - 0.884
+     - 0.863
+   * - clair_divider
+     - 59.775 by 182.25 um, 10894 um2
+     - no marker
+     - 41 devices, 5 ports match
+     - divider_ratio, ratio and tap against 5/40 and 2/5
+     - at most 1 %
+     - 0.00001 %
+     - 0.00001 %
+     - 0.00001 %
 
-The drawn cells cover 26221 um2 together. The capacitors, the trim array and the divider are
-not drawn, so the macro has no outline yet. C1 alone is eight MIM plates of 57.285 um by
-58.71 um in the schematic, about 26900 um2 of plate before any spacing, which is about as much
-as the three drawn cells together. The divider's 19 Mohm of rhigh (5.9 mm of 0.5 um strip in
-the schematic) will add its own area.
+The capacitor row is taken over whole nodes. C1p is everything that inp and inn couple into ap,
+and Cfp is the rest of ap's capacitance apart from its coupling to an, because in common mode
+vcm, out and the substrate stay still. Taken plate to plate, the same balanced drawing reads
+8.2 % at tt (7.5 % to 9.0 % over the corners, same run), because ap's coupling to the vcm
+dummies and shield counts as Cfp while an's counts nowhere (Design failures, "Capacitor ratio
+read plate to plate"). The trim rows are in steps of the array's mean step (see Trim array).
+The divider reads 19.2 Mohm in all at tt on its extraction.
+
+Each configuration but clair_bias's holds a planted fault in the drawing or in the trim
+placement, and every one was caught in the same run:
+
+.. list-table:: Planted faults of the drawn cells, CI run at 7b77aee
+   :header-rows: 1
+
+   * - Cell
+     - Fault
+     - Caught by
+   * - clair_ota
+     - ntap strips where the cascode and level-shift rows need a ptap
+     - DRC, LU.b (4 markers)
+   * - clair_pseudo
+     - the an element's gate strapped to its own source at fa
+     - pseudo_f_hp, 0.0015 Hz at ss
+   * - clair_caps
+     - Cfn drawn 11.55 um square, which LVS still matches within its 1 %
+     - caps_ratio_error, 0.74 % at ss
+   * - clair_trim
+     - one bit-4 slot of the placement typed as bit 5, which LVS matches
+     - trim_bit_error, 1.00 steps at ss
+   * - clair_divider
+     - one upper unit shorted by a strap
+     - divider_ratio, 2.56 % at tt
+
+The six cells cover 100499 um2 together, 55 % of it the capacitor cell. The macro has no
+outline yet. Until the cells are assembled, with the wires between them drawn and extracted,
+it has no area of its own, no top-level DRC, LVS or extraction, and no LEF abstract.
 
 .. figure:: layout_clair_ota.png
 
@@ -1156,23 +1395,38 @@ the schematic) will add its own area.
 
    clair_pseudo as drawn.
 
+.. figure:: layout_clair_caps.png
+
+   clair_caps as drawn, the C1 array in its ring of dummy strips with Cfp and Cfn below it, and
+   ap and an leaving at the bottom edge.
+
+.. figure:: layout_clair_trim.png
+
+   clair_trim as drawn, the trimmed grid on ap at left and its mirrored replica on an at right,
+   with the switch row below them.
+
+.. figure:: layout_clair_divider.png
+
+   clair_divider as drawn, the forty rhigh units in one row with the lead capacitor below it.
+
 Crossings and mismatch
 ----------------------
 
 The specification's corners pair slow transistors with the low supply and wcs passives, and
 fast transistors with the high supply and bcs passives. The other pairings, and iref at 160 nA
-and 240 nA, were run on the extracted core with make crossings at 1c708cf, on the present DC
-path, and every row with a limit was met there. THD at 4 mVpp stays at 0.42 % or less at every
-crossing, 0.25 % at 10 Hz at ff and 1.08 V. The figures are in the separate crossings and
-mismatch record, beside those of the earlier DC path (make crossings at e58aea6). For the
-linear range, make window covers ss at 1.32 V and ff at 1.08 V (see Linear range).
+and 240 nA, were run with make crossings at 1c708cf, on the present DC path but on the extracted
+core with the input network on its schematic, and every row with a limit was met there. THD at
+4 mVpp stays at 0.42 % or less at every crossing, 0.25 % at 10 Hz at ff and 1.08 V. The figures
+are in the separate crossings and mismatch record, beside those of the earlier DC path (make
+crossings at e58aea6). For the linear range, make window covers ss at 1.32 V and ff at 1.08 V
+(see Linear range). Neither has been run on the six extracted cells.
 
 The trim bench was run on 200 fixed-seed mismatch samples at tt, with every reading a
-transient that starts with settle released, as on the tester. That record also predates the
-present DC path:
+transient that starts with settle released, as on the tester. That record predates the present
+DC path and the drawn input network, and has not been run again:
 
-.. list-table:: Mismatch record, 200 samples at tt, make mismatch at c0ca267, extracted core,
-   earlier DC path
+.. list-table:: Mismatch record, 200 samples at tt, make mismatch at c0ca267, extracted core
+   with the input network on its schematic, earlier DC path
    :header-rows: 1
 
    * - Figure
@@ -1200,9 +1454,20 @@ What is not measured
 
 No run covers the following, and the datasheet gives no figure for them:
 
-- Any crossing of the specification's ranges on the present DC path, except the window of
-  out's DC level at ss, 1.32 V and ff, 1.08 V (make window). The other pairings of transistors
-  and passives and iref at 160 nA and 240 nA were run on the earlier DC path only.
+- The wires between the cells. They are still the estimated loads in ip/clair_amp.sp, because
+  the six cells are not assembled yet. The macro therefore has no outline and no area beyond
+  the sum of its cells, no top-level DRC, LVS or extraction, and no LEF abstract.
+- Antenna and metal-density rules. Each cell's DRC runs the kit's deck without its antenna
+  rules, and density runs only on cells marked for it, which none is.
+- Any crossing of the specification's ranges on the six extracted cells. make crossings and
+  make window last ran on the extracted core with the input network on its schematic (at
+  1c708cf and b123cc4).
+- Power-up from discharged capacitors with settle left low in the CI run at 7b77aee, whose
+  power_up pass started from the fixture's nodesets. The settle-low figures under Settle
+  sequence come from the CI run at c142a7e, on the same cells before the nodesets.
+- The 100 s approach of out to the end of the rectification to better than about 5 mV. The
+  rectify_approach transient is not converged in its time step on the drawn input network, and
+  the end level is judged from the state bench alone.
 - A leakage imbalance between ap and an larger than a quarter of the modelled leakage, and the
   junction mismatch itself, which the kit does not model, so the sampled rest levels carry the
   transistors' mismatch only. The margins under Rest state and drift are extrapolated from the
@@ -1213,17 +1478,20 @@ No run covers the following, and the datasheet gives no figure for them:
   gives it (see Records through the model), and its rest level is off by about 2 mV.
 - The model's output compression beyond 4 mVpp, and the pseudo-resistors' distortion and noise
   in the model, which carries THD from the output's transfer alone.
-- The capacitors, the trim array and the divider are not drawn. Their parasitics are estimated
-  wire loads, they have no DRC or LVS, and the macro has no outline or area.
+- The model's long records (make records) and the datasheet's plots on the six extracted cells.
+  Both come from the extracted core with the input network on its schematic (at b123cc4).
 - Power at ss and ff.
 - Noise, PSRR, stability, CMRR and power at the crossings.
 - Mismatch on the noise, PSRR, power, the loop's margin with settle low or high, the function
   and power_up benches, the state bench's rest states and the rectification. THD at 10 Hz and
   1 Hz, the ac bench's gain, f_hp and f_lp, out's DC level at the settle point and at rest,
   and the trim rows run on 12 samples at each corner (see Rows on mismatch samples).
+- Mismatch in the cells' own rows. The configurations of the six cells run their rows
+  without mismatch, so they judge the drawing alone.
 - THD against out's window (make window) with the drift fitted: that deck still sums the
   Fourier series over whole periods.
-- Mismatch beyond 12 samples a corner, and the 200-sample record on the present DC path.
+- Mismatch beyond 12 samples a corner, and the 200-sample record on the present DC path and the
+  drawn input network.
 - Noise in the trim readings on the transistors. ngspice transients are noiseless, so the
   false-reject rate comes from synthetic records, and the procedure with noise runs on the
   model only.

@@ -21,7 +21,8 @@ come from one reader who had only the specification and the plan for the drawn m
 modes, and who checked its claims with two single-device runs. The runs named here are
 benches of signoff/clair.toml unless another file is named. Every simulated figure comes from
 the schematic, except where a row names a CI run, whose whole amplifier uses the extracted
-OTA, bias and pseudo cells.
+OTA, bias and pseudo cells, and from the CI run at 7b77aee on all six extracted cells. Rows
+R34 and R35 come from running the benches on the drawn input network.
 
 .. list-table::
    :header-rows: 1
@@ -484,7 +485,7 @@ OTA, bias and pseudo cells.
        loop's crossover and read f_lp 1 % low (5303 Hz against 5352 Hz at tt, and 5352 Hz
        with 10 ohm or 1 kohm, same runs).
      - tests/test_mim_esr.py, every deck that includes mim_esr.sp, op_point (op_esr_move),
-       state
+       state, all on the six extracted cells in the CI run at 7b77aee
    * - E3
      - Recovery without fast restore from a 300 mV differential or 0.3 V common-mode step
        takes about 0.29 V x 20.7 pF / 1e-14 A, 600 s, which is 30 to 36 minutes of one
@@ -497,3 +498,29 @@ OTA, bias and pseudo cells.
        0.3 s, and the timer is an unclocked drawn one-shot or a clock gated by the
        comparator.
      - none yet
+   * - R34
+     - Operating point with the drawn divider. Forty rhigh units in series give the loop forty
+       inner nodes, and out_level's operating point failed on tt sample 7 and ss sample 5
+       with a singular matrix there, through Newton, gmin stepping, source stepping and the
+       transient operating point (CI run at c142a7e).
+     - serious
+     - Nodesets in the bench fixture for out (0.52 V) and for fb, fa and vx (0.36 V), near
+       their level at every corner. The 36 runs of out_level at tt, ss and ff converge with no
+       singular-matrix warning (signoff sim), and the fixture serves every whole-amplifier
+       bench. power_up, whose transient starts with uic from discharged capacitors, sets those
+       four nodes back to 0 V by .ic, because uic starts a node at its nodeset (Design
+       failures).
+     - out_level (out_settle_samples, out_rest_samples), every bench on samples, power_up
+   * - R35
+     - The 100 s approach to the rectification's end level is no longer converged in its time
+       step on the drawn input network. At ff out's mean at 95 s to 100 s read 0.5029 V,
+       0.4977 V and 0.5022 V at 0.5, 1 and 2 ms maximum steps, where the state bench's
+       quasi-static end level is 0.498 V (CI run at c142a7e for 2 ms, signoff sim of copies
+       of the deck for the others). The integrator's charge error on ap and an, 10 to 30 uV/s
+       on nodes held by 4e-13 S, no longer cancels in their difference.
+     - note
+     - None. The rows are printed only, and the judged rows at the end level (state_thd_end)
+       come from the state bench's quasi-static end state. The deck's comment and the
+       datasheet state the 5 mV by which the transient can show the approach.
+     - rectify_approach (printed rows), state (state_thd_end)
+

@@ -381,7 +381,8 @@ the second drawing).
 
 Capacitor ratio read plate to plate
 -----------------------------------
-Taken plate to plate, C1p/Cfp against C1n/Cfn read 9.8 % (tt) on a balanced drawing, because
+Taken plate to plate, C1p/Cfp against C1n/Cfn read 9.8 % (tt) on the first, balanced drawing
+of clair_caps (8.2 % on the second), because
 ap's coupling to the dummies and shields on vcm counted as Cfp while an's equal coupling
 counted nowhere. In common mode inp and inn move together while vcm, out and the substrate
 stay still, so the null needs the ratio over whole nodes. benches/caps_ratio.sp now takes C1p
