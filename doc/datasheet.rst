@@ -6,7 +6,7 @@ SG13G2 for a wearable patch chip. Each electrode input drives 20.2 pF of MIM cap
 into one input node of an OTA, and 200 fF (Cf) closes the loop, so the midband gain is C1/Cf,
 or 40 dB. The OTA is a PMOS-input current-mirror OTA with cascoded outputs, biased in weak
 inversion from a 200 nA reference current, and the whole macro draws 4.91 uW from 1.2 V at the
-typical corner (the CI run at 7b77aee, on the six extracted cells).
+typical corner (the CI run at 03e9a9d, on the six extracted cells).
 
 .. code-block:: text
 
@@ -36,7 +36,7 @@ to 0.030 Hz. Rp ties ap to vx, the inputs' DC level, which the bias block builds
 Rn ties an to fa, the tap of an eight-to-one divider from fb to vx (35, 3 and 2 equal units of
 rhigh, 16.8, 1.44 and 0.96 Mohm at tt in the kit's model). Three source followers in the OTA
 cell, a wide pmos up and two nmos down, drive fb 0.15 V below out at tt (0.10 V at ff to
-0.20 V at ss, out's level less vx in the op_point and ota benches of the CI run at 7b77aee).
+0.20 V at ss, out's level less vx in the op_point and ota benches of the CI run at 03e9a9d).
 At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V, in the middle of
 its swing. At signal frequencies fa carries an eighth of the output, so Rn sees at most 25 mV
 at a 4 mVpp input.
@@ -139,10 +139,9 @@ brings ap back only slowly. After a 0.3 V common-mode step ap is still 74 to 91 
 three minutes later, and it comes within 1 mV of its rest level after about eight minutes
 (model, see Records through the model). Meanwhile the OTA's tail can be starved. At ss with
 settle left low, the tail keeps 4.3 mV and the gain at 2 kHz falls to 29.2 dB from 150 ms to
-350 ms after power-up, with ap 195 mV above vx (power_up bench in the CI run at c142a7e, the
-last run that started it from discharged capacitors, see below). A 0.3 V common-mode step
-leaves the tail 1.1 mV (cm_range bench in the CI run at 7b77aee). Both runs are on the six
-extracted cells. The gain at 10 Hz holds (39.95 dB and 39.71 dB), because the OTA's gain does
+350 ms after power-up from discharged capacitors, with ap 195 mV above vx (power_up bench). A
+0.3 V common-mode step leaves the tail 1.1 mV (cm_range bench). Both are from the CI run at
+03e9a9d on the six extracted cells. The gain at 10 Hz holds (39.95 dB and 39.71 dB), because the OTA's gain does
 not depend on its current in weak inversion, but its bandwidth is gone (design review, cases
 R4, S1 and E1).
 
@@ -176,21 +175,21 @@ The power_up bench holds settle high for the first 5 ms from the start of the su
 is shorter than the sequence asks for. From 150 ms to 350 ms after power-up the gain at 10 Hz is
 then 39.87 dB (tt), 39.96 dB (ss) and 39.64 dB (ff), the gain at 2 kHz is 39.26, 39.40 and
 38.89 dB, and the tail keeps 316, 137 and 513 mV, with ap 22 mV to 23 mV below vx (CI run at
-7b77aee, six extracted cells). After a 0.3 V common-mode step at ss, followed by a 5 ms settle
+03e9a9d, six extracted cells). After a 0.3 V common-mode step at ss, followed by a 5 ms settle
 pulse, the cm_range bench reads the 10 Hz tone from 45 ms to 245 ms after the pulse at 40.00 dB
 and 16.0 degrees (same run). A settled loop reads 39.94 dB and close to 0 degrees there, so out
 has not finished settling in that window. How long it takes after such a step is not measured on
 the transistors.
 
-The pass with settle left low in the CI run at 7b77aee did not start from discharged capacitors.
-The power_up deck runs its transient with uic, and ngspice then starts from the fixture's
-nodesets (out at 0.52 V, and fb, fa and vx at 0.36 V), which were added for the operating point
-with the drawn divider (design review, case R34). From that start the bench read 32.8 dB at
-10 Hz, 25.9 dB at 2 kHz and a tail of 4.3 mV at ss, with ap 188 mV above vx, and 33.5 dB at
-10 Hz at tt. These figures describe that start, not a power-up from discharged capacitors, so
-the settle-low figures above come from the CI run at c142a7e, which had no nodesets. The passes
-with settle high agree between the two runs within 0.001 dB and 0.001 mV, because the pulse
-sets ap and an afresh.
+The power_up deck runs its transient with uic, which starts a node at the fixture's nodeset
+where it has one (out at 0.52 V, and fb, fa and vx at 0.36 V, added for the operating point
+with the drawn divider, design review, case R34). The deck therefore sets those four nodes to
+0 V by .ic, so that both passes start from discharged capacitors. In the CI run at 7b77aee,
+before that .ic, the pass with settle left low started from the nodesets and read 25.9 dB at
+2 kHz at ss; the CI run at 03e9a9d reads 29.18 dB there, as the run at c142a7e did before the
+nodesets. The passes with settle high read the same figures in the runs at 7b77aee and
+03e9a9d to the precision given above, because the pulse sets ap and an afresh (Design
+failures).
 
 While settle is high out carries no signal, because the switches hold ap and an, but the loop
 stays closed and out is defined. With an tied to fa, the divider's Thevenin resistance of about
@@ -198,7 +197,7 @@ stays closed and out is defined. With an tied to fa, the divider's Thevenin resi
 35.5 to 37.4 degrees of margin there. A 0.87 pF capacitor across the divider's upper leg puts a
 zero near the 12 kHz crossing, and the stability bench's pass with settle at vdd gives 67.1
 degrees (tt), 66.2 (ss) and 61.9 (ff) against at least 45 degrees in an own row
-(settle_stability, CI run at 7b77aee, six extracted cells, design review, case R32). With the
+(settle_stability, CI run at 03e9a9d, six extracted cells, design review, case R32). With the
 divider on its schematic the same pass gave 70.3, 68.8 and 65.5 degrees (CI run at 8ff4501).
 
 With settle low, the n+ junctions of the switches and of the elements leak to the substrate,
@@ -206,7 +205,7 @@ and ap and an settle where that leakage balances the elements' conduction. At 4e
 level is a few mV below vx and fa, and equal on both sides within 0.001 mV:
 
 .. list-table:: Rest level of ap - vx and an - fa with settle low, op_point bench, the
-   CI run at 7b77aee, six extracted cells
+   CI run at 03e9a9d, six extracted cells
    :header-rows: 1
 
    * - tt
@@ -233,7 +232,7 @@ amplifier from there with settle low and 4 mVpp at its input. It also finds the 
 pseudo-resistors' rectification of a 4 mVpp, 1 Hz tone ends at, from the cycle-averaged current
 of each element, and runs a 1 Hz transient from there.
 
-.. list-table:: Rest states with settle low, state bench, the CI run at 7b77aee,
+.. list-table:: Rest states with settle low, state bench, the CI run at 03e9a9d,
    six extracted cells. out's level is the offset of a joint fit of offset, drift and harmonics
    under the 4 mVpp tone
    :header-rows: 1
@@ -304,7 +303,7 @@ states, not runs of their own, and the leakage and the drift share one margin.
 At ff the rectify_approach bench runs 4 mVpp at 1 Hz for 100 s from the settle release. On the
 drawn input network that transient is no longer converged in its time step. At the deck's 2 ms
 step out's mean reads 0.5002 V (2 s to 7 s), 0.5012 V (45 s to 50 s) and 0.5022 V (95 s to
-100 s) in the CI run at 7b77aee, and copies of the deck at 1 ms and 0.5 ms read 0.4977 V and
+100 s) in the CI run at 03e9a9d, and copies of the deck at 1 ms and 0.5 ms read 0.4977 V and
 0.5029 V at 95 s to 100 s (signoff sim), against the state bench's end level of 0.4983 V. The
 transient therefore shows the approach only to within about 5 mV, and the judged rows at the
 end level come from the state bench's quasi-static end state (design review, case R35).
@@ -326,7 +325,7 @@ schematics, and figures kept from them say so. The trim rows give the worst of 1
 mismatch samples at each corner, and the code is chosen at 27 C and 1.2 V and kept at every
 corner.
 
-.. list-table:: Locked rows of the specification, from the CI run at 7b77aee (signoff run of
+.. list-table:: Locked rows of the specification, from the CI run at 03e9a9d (signoff run of
    the whole amplifier on the six extracted cells). model_cm_step and thd_stretch come from the
    model bench in the same run
    :header-rows: 1
@@ -471,7 +470,7 @@ The smallest margins are the transient gain at ff (0.64 dB from 39 dB), the nois
 from 6 uVrms) and the CMRR at ss against its stretch row (7.1 dB above 70 dB). The closed-loop
 gain sits below C1/Cf because the OTA's open-loop gain is only 65.3 dB at ff to 71.9 dB at ss
 (clair_ota on its own extracted netlist, signoff run of its configuration in the
-CI run at 7b77aee, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
+CI run at 03e9a9d, see Layout and area), so C1 is 2.5 % larger than a gain of 100 needs.
 
 Against the CI run at 8ff4501, f_lp reads 0.2 % to 0.6 % higher and the noise 1.2 % to 1.4 %
 lower. Part of that comes from the benches' MIM series resistance. Every deck now finds each MIM
@@ -497,7 +496,7 @@ Linear range), rounded inward. The rest level is out's DC level with ap and an a
 offsets of a driven copy of the pseudo cell, which draws its own mismatch (out_level bench).
 
 .. list-table:: Rows on 12 fixed-seed mismatch samples at each corner, worst sample and, in
-   brackets, the median, CI run at 7b77aee, six extracted cells. For out's level the lowest and
+   brackets, the median, CI run at 03e9a9d, six extracted cells. For out's level the lowest and
    highest sample are given
    :header-rows: 1
    :widths: 26 14 14 15 15 15 9
@@ -587,7 +586,7 @@ CMRR is the differential gain over the common-mode gain at 50 Hz, both taken fro
 with matched electrodes that start right after settle is released. The code is chosen by the
 production procedure at 27 C and 1.2 V and kept at every corner.
 
-.. list-table:: Trim and CMRR at 50 Hz, trim bench, the CI run at 7b77aee, six extracted
+.. list-table:: Trim and CMRR at 50 Hz, trim bench, the CI run at 03e9a9d, six extracted
    cells. Without mismatch, and on 12 fixed-seed mismatch samples a corner as the worst sample
    and, in brackets, the median
    :header-rows: 1
@@ -661,7 +660,7 @@ which moves the null by about 2.6, 9 and 36 steps at tt. Extra capacitance on ap
 units on inp, so the code rises, and on an it falls. The procedure lands on the swept optimum in
 every case:
 
-.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 7b77aee,
+.. list-table:: Trim with one added capacitor, trim_offset bench, the CI run at 03e9a9d,
    six extracted cells, no mismatch
    :header-rows: 1
 
@@ -736,7 +735,7 @@ alone, and the trim_array bench of the whole amplifier's configuration prints th
 span:
 
 .. list-table:: Extracted trim array, trim_weights bench, signoff run of clair_trim's
-   configuration in the CI run at 7b77aee. Shares are of a 20 pF C1, and a step is the array's
+   configuration in the CI run at 03e9a9d. Shares are of a 20 pF C1, and a step is the array's
    mean step
    :header-rows: 1
    :widths: 46 18 12 12 12
@@ -802,7 +801,7 @@ driven together with a 50 Hz common-mode tone of 25 mV amplitude around vcm, and
 The common-mode gain at 50 Hz rises by Cu/Cfn = 2.15 fF / 200.2 fF = 0.01074 per code, which is
 268 uV of output per step at 25 mV of tone. That is the procedure's design slope. On the six
 extracted cells the trim bench fits 0.01144 per code at tt, 0.01133 at ss and 0.01150 at ff
-without mismatch (CI run at 7b77aee), 5.5 % to 7.1 % above it and well inside the slope check
+without mismatch (CI run at 03e9a9d), 5.5 % to 7.1 % above it and well inside the slope check
 below. The tester runs these steps:
 
 1. Power up with the settle sequence above.
@@ -861,7 +860,7 @@ follows a code change without settle, and the trim benches' reader refuses such 
    with the model's noise (make records at b123cc4, model fitted on the extracted core with the
    input network on its schematic, so its step is the schematic unit's).
 
-.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 7b77aee
+.. list-table:: Model's common-mode gain per trim step, model bench in the CI run at 03e9a9d
    :header-rows: 1
 
    * - Figure
@@ -895,7 +894,7 @@ Noise
 The input-referred noise is integrated from 0.5 Hz to 1 kHz by .noise with the electrodes'
 resistors in place, at the settle point:
 
-.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the CI run at 7b77aee,
+.. list-table:: Input noise, 0.5 Hz to 1 kHz, noise bench, the CI run at 03e9a9d,
    six extracted cells
    :header-rows: 1
 
@@ -924,7 +923,7 @@ We give the noise efficiency factor as
 
    \mathrm{NEF} = V_{n,\mathrm{rms}} \sqrt{\frac{2 I_\mathrm{total}}{\pi \, U_T \, 4kT \, \mathrm{BW}}}
 
-and compute it at tt from the CI run at 7b77aee on the six extracted cells:
+and compute it at tt from the CI run at 03e9a9d on the six extracted cells:
 
 .. list-table::
    :header-rows: 1
@@ -961,18 +960,18 @@ about the current's use. From the white floor alone, with the noise bandwidth of
 roll-off, the same definition reduces to NEF = e_w sqrt(I_total / (U_T 4kT)). The white floor
 e_w is the model's, fitted to the OTA's own input noise from 0.5 Hz to 10 kHz and referred to
 the amplifier's input by the capacitive divider. It is 62.0 nV/rtHz at tt (model bench in the
-CI run at 7b77aee, block simulation of the extracted OTA). That gives a white-floor NEF
+CI run at 03e9a9d, block simulation of the extracted OTA). That gives a white-floor NEF
 of 6.1.
 
 Linear range
 ------------
 
 At 4 mVpp the output swings 0.4 Vpp around its DC level, from 0.32 V to 0.71 V at tt, 0.33 V to
-0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz in the CI run at 7b77aee), and Rn
+0.73 V at ss and 0.31 V to 0.70 V at ff (thd bench at 10 Hz in the CI run at 03e9a9d), and Rn
 sees at most 25 mV on fa.
 The THD rows run on the transistors at the settle point:
 
-.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 7b77aee,
+.. list-table:: THD for a 4 mVpp differential input, thd bench, the CI run at 03e9a9d,
    six extracted cells, without mismatch
    :header-rows: 1
 
@@ -1066,7 +1065,7 @@ The power row is the mean supply power at idle from 10 ms to 30 ms after settle 
 with the bias and the reference current included. The specification limits it at tt only, so
 the power bench is not run at ss and ff.
 
-.. list-table:: Power, power bench, the CI run at 7b77aee, six extracted cells
+.. list-table:: Power, power bench, the CI run at 03e9a9d, six extracted cells
    :header-rows: 1
 
    * - Figure
@@ -1109,7 +1108,7 @@ and vx) give the gain, both corners, the common-mode gains and the noise's refer
 input. The bench then runs the model and the whole amplifier's own ac, noise and 50 Hz
 common-mode analyses side by side.
 
-.. list-table:: Model against the transistors, model bench in the CI run at 7b77aee.
+.. list-table:: Model against the transistors, model bench in the CI run at 03e9a9d.
    Transistor figures are the whole amplifier on the six extracted cells, in the same run
    :header-rows: 1
 
@@ -1221,7 +1220,7 @@ would still lie within the one step that the specification allows. After a commo
 comes back over some eight minutes, slowly while the element is saturated, and then stays on
 the rest level of the model's current law. That level lies 1.8 mV (ff) to 2.6 mV (ss) below the
 one that the state bench and the op_point bench find on the six extracted cells (-0.44, -0.13
-and -2.93 mV in the CI run at 7b77aee). The law's leak is set so that it crosses zero where the
+and -2.93 mV in the CI run at 03e9a9d). The law's leak is set so that it crosses zero where the
 model bench's DC sweep of the element does, and that sweep reads 1.2 fA at zero bias at tt,
 where the state bench's copy of the pseudo cell finds 0.17 fA of leakage (both in the same
 run). We have not found the cause yet, so the model's rest level is not used for any figure
@@ -1265,11 +1264,11 @@ The input network is drawn for the matching that the common-mode rejection rests
 
 Each cell has its own configuration of kind analog, which runs the kit's DRC deck, LVS against
 the cell's schematic and the cell's own rows on its extracted netlist at tt, ss and ff. The
-limits of these rows are the cells' own. In the CI run at 7b77aee all six configurations ended
+limits of these rows are the cells' own. In the CI run at 03e9a9d all six configurations ended
 SIGNOFF PASS:
 
 .. list-table:: Drawn cells, signoff run of each cell's own configuration in the CI run at
-   7b77aee, each on its own extracted netlist
+   03e9a9d, each on its own extracted netlist
    :header-rows: 1
    :widths: 13 17 9 13 24 12 8 8 8
 
@@ -1357,7 +1356,7 @@ The divider reads 19.2 Mohm in all at tt on its extraction.
 Each configuration but clair_bias's holds a planted fault in the drawing or in the trim
 placement, and every one was caught in the same run:
 
-.. list-table:: Planted faults of the drawn cells, CI run at 7b77aee
+.. list-table:: Planted faults of the drawn cells, CI run at 03e9a9d
    :header-rows: 1
 
    * - Cell
@@ -1462,9 +1461,6 @@ No run covers the following, and the datasheet gives no figure for them:
 - Any crossing of the specification's ranges on the six extracted cells. make crossings and
   make window last ran on the extracted core with the input network on its schematic (at
   1c708cf and b123cc4).
-- Power-up from discharged capacitors with settle left low in the CI run at 7b77aee, whose
-  power_up pass started from the fixture's nodesets. The settle-low figures under Settle
-  sequence come from the CI run at c142a7e, on the same cells before the nodesets.
 - The 100 s approach of out to the end of the rectification to better than about 5 mV. The
   rectify_approach transient is not converged in its time step on the drawn input network, and
   the end level is judged from the state bench alone.

@@ -56,8 +56,8 @@ conduction and stops it rectifying the signal.
 ## Results
 
 All figures below come from a run of `.ci/run` (`signoff run` on every configuration) on a
-clean clone at commit 7b77aee with an empty HOME, which ended SIGNOFF PASS on all seven
-configurations in 2166 s. The figures are at the three corners of the specification: tt
+clean clone at commit 03e9a9d with an empty HOME, which ended SIGNOFF PASS on all seven
+configurations in 4422 s. The figures are at the three corners of the specification: tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives). Every leaf
 cell is simulated from its extracted layout (parasitics c): the OTA, the bias, the
 pseudo-resistors, the capacitors, the trim array and the divider. The wires between the cells
@@ -145,18 +145,22 @@ the transistors' mismatch only.
 | Swept optimum code (trim_optimum_samples, printed) | | 128 | 127 to 128 | 128 | trim |
 
 CI time: .ci/run prints its wall time, each signoff run's wall and CPU time, children
-included, and the longest single bench run. In the CI run at 7b77aee on this machine's 8 cores
-the whole run took 2166 s, and the seven signoff runs took 2154 s of wall time and 13913 s
-(3.86 h) of CPU time. signoff/clair.toml took 2084 s of it (1814 s for its rows, 270 s for its
-five faults) and 13751 s of CPU, and each drawn cell's own configuration 6 s to 18 s. The
-longest single bench run was the state bench at ss (500 s). Summed over their runs, the trim
-bench took 4372 s in 39 runs (the 36 samples and the three nominal runs), thd 1961 s,
-state 1382 s, trim_offset 1327 s (up to 449 s a corner, its six cases in parallel workers)
-and power_up 1084 s. The wall time grew from 1582 s in the CI run at 8ff4501 to 36 minutes,
-mostly in the rows (the extracted input network and the three nominal trim runs), which is
-over the 30 minutes that the specification aims at.
-On 2 cores the CPU time would take about 116 minutes plus under a minute of set-up, layout and
-unit tests: an estimate from this run's CPU time, not a run.
+included, and the longest single bench run. In the CI run at 03e9a9d on this machine's 8 cores
+(AMD EPYC, family 23, at 2.0 GHz) the whole run took 4422 s, 74 minutes, which is over the
+40 minutes set for it and the 30 minutes that the specification aims at; signoff/pending
+carries it. The seven signoff runs took 29663 s (8.24 h) of CPU time. signoff/clair.toml
+took 4287 s of wall time (3861 s for its rows, 425 s for its five faults) and 29406 s of CPU,
+and each drawn cell's own configuration 11 s to 26 s. The longest single bench run was the
+state bench at ss (939 s). Summed over their runs, the trim bench took 10505 s in 39 runs (the
+36 samples and the three nominal runs, about 19 transients of 50 ms each), thd 4401 s, state
+2587 s, trim_offset 2345 s, power_up 2328 s and out_level 1626 s. The same benches, bar
+power_up's start, took 2166 s of wall time and 13913 s of CPU in the CI run at 7b77aee on the
+machine of that day: this machine takes 2.1 times the CPU time for the same work. In a trim
+transient most of the time goes into evaluating the 460 OSDI devices (PSP transistors and
+rhigh units) of the six extracted cells: 10.7 s of matrix loading in the 13.6 s that an
+operating point and one 50 ms transient took on a copy of the trim deck of tt sample 3
+(ngspice's rusage). KLU in place of the default sparse solver shortened that transient from
+11.6 s to 9.4 s on the same copy; the benches do not use it yet.
 
 ## Getting started
 
@@ -169,8 +173,8 @@ Both commands install the Python packages that the project imports (numpy and py
 PyPI) before they start, and both first draw the six leaf cells (`make layout`, which writes
 build/layout/*.gds and the pictures doc/layout_*.png), because the whole amplifier is
 simulated on their extracted netlists. `make run` runs its thirteen benches side by side, one
-a core, and prints every row together at the end (119 s on this machine's 8 cores, make run at
-c142a7e). `make sim BENCH=ac CORNER=ff` runs one
+a core, and prints every row together at the end (119 s on 8 cores, make run at c142a7e, on
+the machine of that day; see CI time for this machine). `make sim BENCH=ac CORNER=ff` runs one
 bench at one corner.
 
 These targets run by hand and outside CI. The crossings and the mismatch run take three
@@ -278,7 +282,7 @@ doc/layout_*.png.
   pseudo-resistors conduct at most about 1e-14 A in the direction that brings ap down to vx,
   so without help ap and an take minutes to return and the tail can be starved meanwhile. At
   ss on the six extracted cells with settle left low, the tail keeps 4 mV and the gain at 2 kHz
-  is 26 dB from 150 ms to 350 ms after power-up (power_up bench), and the tail keeps 1.1 mV after
+  is 29 dB from 150 ms to 350 ms after power-up (power_up bench), and the tail keeps 1.1 mV after
   a 0.3 V common-mode step (cm_range bench). The settle input closes two thick-oxide nmos
   switches (0.5 um by 1 um, 0.76 Mohm at ss) across the pseudo-resistors, ap to vx and an to
   fa, and with a 5 ms pulse the gain at 2 kHz is back at 38.9 to 39.4 dB. While settle is
@@ -367,7 +371,7 @@ doc/layout_*.png.
   folder, runs the model in Icarus and runs the whole amplifier's own ac, noise and 50 Hz
   common-mode analyses beside it. The main figure is the signed in-phase common-mode gain per
   step between codes 144 and 176, both on one side of the null, and the model comes within
-  0.69, 0.59 and 0.92 % of the transistors at tt, ss and ff (CI run at 7b77aee). The model
+  0.69, 0.59 and 0.92 % of the transistors at tt, ss and ff (CI run at 03e9a9d). The model
   counts an extracted coupling from a top plate to its own bit's bottom plates in that bit's
   weight, and reads every other extracted capacitor on ap, an and out as a load. The
   model's high-pass corner now lies within 1 % of the transistors' at every corner, because
@@ -395,7 +399,7 @@ substrate tie (LU.b), Cfn drawn 11.55 um square (the capacitor row), a bit-4 slo
 placement typed as bit 5 (the bit-weight row), a shorted divider unit (the divider row), the
 trim bus wired in reversed order (model_cm_step), and a swapped sign, a factor of 2, a dropped
 reading and a dropped settle in trim/procedure.py (tests/test_procedure.py).
-signoff/pending is empty. Not covered by any run: the wires between the cells, which are still
+signoff/pending holds one row, the CI time (see Results). Not covered by any run: the wires between the cells, which are still
 estimates until the macro is assembled, so the macro has no outline, pins or abstract yet; a
 leakage imbalance larger than a quarter (the kit carries no junction mismatch, so no sample
 shows one); mismatch on the noise, PSRR, power, the loop's margin and the state bench's rest
