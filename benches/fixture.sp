@@ -59,5 +59,6 @@ Cload out 0 5p
 * With the divider drawn as forty rhigh units in series, Newton, gmin stepping and source
 * stepping lost the operating point on some mismatch samples, with a singular matrix on the
 * divider's inner nodes. out sits at 0.51 V to 0.53 V and fb, fa and vx at 0.33 V to 0.41 V
-* over the corners, and a start there converges.
+* over the corners, and a start there converges. power_up.sp sets the same nodes back to 0 V by
+* .ic, because its uic transient would start at them: a node added here goes there too.
 .nodeset v(out)=0.52 v(xdut.fb)=0.36 v(xdut.fa)=0.36 v(xdut.vx)=0.36

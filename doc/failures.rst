@@ -452,3 +452,10 @@ after power-up, against 39.88 dB and 39.95 dB without the nodesets (CI runs at 7
 c142a7e), while every settle-high figure agreed within 0.001 dB. The deck now sets out, fb, fa
 and vx back to 0 V by .ic, which uic takes over a nodeset, and prints the figures of the run at
 c142a7e again (power_up at tt, ss and ff, signoff sim).
+
+rectify_approach near its time-out
+----------------------------------
+The 100 s transient at ff had a time-out of 15 minutes, and in the CI run at 03e9a9d, on a
+machine that takes 2.1 times the CPU time of the one before, it took 853 s of the 900 s. A
+little more load on the machine would have failed the run on time rather than on a figure.
+Its time-out is now signoff's 30 minutes, and in the CI run at 1ad2893 it took 752 s.

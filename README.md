@@ -149,8 +149,9 @@ included, and the longest single bench run. In the CI run at 03e9a9d on this mac
 (AMD EPYC, family 23, at 2.0 GHz) the whole run took 4422 s, 74 minutes, and the next one,
 at 1ad2893, took 3974 s (66 minutes, 26737 s of CPU) with a values.csv identical to it. Both
 are over the 40 minutes set for CI and the 30 minutes that the specification aims at;
-signoff/pending carries it. The figures in this paragraph are those of the run at 03e9a9d. The seven signoff runs took 29663 s (8.24 h) of CPU time. signoff/clair.toml
-took 4287 s of wall time (3861 s for its rows, 425 s for its five faults) and 29406 s of CPU,
+signoff/pending carries it. The figures in the rest of this paragraph are those of the run at
+03e9a9d. The seven signoff runs took 29663 s (8.24 h) of CPU time. signoff/clair.toml took
+4287 s of wall time (3861 s for its rows, 425 s for its five faults) and 29406 s of CPU,
 and each drawn cell's own configuration 11 s to 26 s. The longest single bench run was the
 state bench at ss (939 s). Summed over their runs, the trim bench took 10505 s in 39 runs (the
 36 samples and the three nominal runs, about 19 transients of 50 ms each), thd 4401 s, state
