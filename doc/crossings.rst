@@ -380,6 +380,16 @@ pseudo bench's element is biased from a bench current of 57 pA, not from the bia
 the iref crossings do not reach it. The window of out's level for THD under 1 % at these
 supply ends is swept by ``make window`` (see the datasheet, Linear range).
 
+Slow transistors at 70 C
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+make crossings and make window pair slow transistors with 0 C only. One more pairing fails:
+slow transistors with wcs passives, 1.08 V and 70 C, both ends inside the specification's
+ranges, on the six extracted cells with the thd bench's method. There out's DC level rises
+with temperature while the top of its window, set by the pmos output mirror and its cascode,
+does not move, so the positive peak of the 0.4 Vpp swing is compressed and 4 mVpp at 10 Hz
+exceeds 1 % THD.
+
 Mismatch
 --------
 

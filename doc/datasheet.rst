@@ -76,7 +76,8 @@ Ports
      - Ground and substrate.
    * - inp, inn
      - input
-     - DC at vcm, up to 4 mVpp differential for THD under 1 %
+     - DC at vcm, up to 4 mVpp differential for THD under 1 % at the three corners. At
+       slow transistors, 1.08 V and 70 C, 4 mVpp exceeds 1 % THD.
      - Electrode inputs, AC-coupled through C1. The testbenches model each electrode as
        51 kohm in parallel with 47 nF.
    * - vcm
@@ -100,7 +101,8 @@ Ports
        contact. Low in normal operation.
    * - out
      - output
-     - DC 0.52 V (0.51 V at ff to 0.53 V at ss), 0.4 Vpp linear swing
+     - DC 0.52 V (0.51 V at ff to 0.53 V at ss), 0.4 Vpp linear swing at the three
+       corners, less at slow transistors, 1.08 V and 70 C
      - Single-ended output, specified with 5 pF of load.
 
 Unless a table says otherwise, every figure is taken at one of the specification's three
@@ -1046,7 +1048,9 @@ The window's top falls with the supply while its bottom hardly moves, so the lev
 must hold is the middle of the window common to 1.08 V and 1.32 V. That window is 0.39 V to
 0.62 V at ss, with its middle at 0.50 V, and 0.44 V to 0.58 V at ff, with its middle at
 0.51 V. At ff out sits in that middle (0.507 V at 1.32 V and 0.514 V at 1.08 V). At ss it sits
-31 mV above the middle, 83 mV below the top that the 1.08 V end sets. At tt only 1.2 V is
+31 mV above the middle, 83 mV below the top that the 1.08 V end sets. At slow transistors
+out's level rises with temperature while the window's top does not move, so at 1.08 V and 70 C,
+which neither the corners nor make window reach, 4 mVpp exceeds 1 % THD. At tt only 1.2 V is
 swept. The sweep at ff and 1.32 V ends at 0.685 V with THD still at 0.22 %, so that window's
 top lies higher. The margins that these windows leave for leakage and drift are given under
 Rest state and drift.
@@ -1412,13 +1416,15 @@ Crossings and mismatch
 ----------------------
 
 The specification's corners pair slow transistors with the low supply and wcs passives, and
-fast transistors with the high supply and bcs passives. The other pairings, and iref at 160 nA
-and 240 nA, were run with make crossings at 1c708cf, on the present DC path but on the extracted
-core with the input network on its schematic, and every row with a limit was met there. THD at
-4 mVpp stays at 0.42 % or less at every crossing, 0.25 % at 10 Hz at ff and 1.08 V. The figures
-are in the separate crossings and mismatch record, beside those of the earlier DC path (make
-crossings at e58aea6). For the linear range, make window covers ss at 1.32 V and ff at 1.08 V
-(see Linear range). Neither has been run on the six extracted cells.
+fast transistors with the high supply and bcs passives. Four other pairings of transistors,
+passives and supply, and iref at 160 nA and 240 nA, were run with make crossings at 1c708cf, on
+the present DC path but on the extracted core with the input network on its schematic, and
+every row with a limit was met there. THD at 4 mVpp stays at 0.42 % or less at those six
+crossings, 0.25 % at 10 Hz at ff and 1.08 V. At slow transistors, 1.08 V and 70 C, which make
+crossings does not run, 4 mVpp exceeds 1 % THD (see Linear range). The figures are in the
+separate crossings and mismatch record, beside those of the earlier DC path (make crossings at
+e58aea6). For the linear range, make window covers ss at 1.32 V and ff at 1.08 V (see Linear
+range). Neither has been run on the six extracted cells.
 
 The trim bench was run on 200 fixed-seed mismatch samples at tt, with every reading a
 transient that starts with settle released, as on the tester. That record predates the present
@@ -1458,8 +1464,9 @@ No run covers the following, and the datasheet gives no figure for them:
   the sum of its cells, no top-level DRC, LVS or extraction, and no LEF abstract.
 - Antenna and metal-density rules. Each cell's DRC runs the kit's deck without its antenna
   rules, and density runs only on cells marked for it, which none is.
-- Any crossing of the specification's ranges on the six extracted cells. make crossings and
-  make window last ran on the extracted core with the input network on its schematic (at
+- Any crossing of the specification's ranges on the six extracted cells, but for THD at slow
+  transistors, 1.08 V and 70 C, where 4 mVpp exceeds 1 % (see Linear range). make crossings
+  and make window last ran on the extracted core with the input network on its schematic (at
   1c708cf and b123cc4).
 - The 100 s approach of out to the end of the rectification to better than about 5 mV. The
   rectify_approach transient is not converged in its time step on the drawn input network, and

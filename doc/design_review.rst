@@ -523,4 +523,9 @@ R34 and R35 come from running the benches on the drawn input network.
        come from the state bench's quasi-static end state. The deck's comment and the
        datasheet state the 5 mV by which the transient can show the approach.
      - rectify_approach (printed rows), state (state_thd_end)
-
+   * - R36
+     - At slow transistors, 1.08 V and 70 C, out rises to its window's top and 4 mVpp
+       exceeds 1 % THD (thd bench's method, six extracted cells).
+     - note
+     - None. The documents limit the linear range to the corners.
+     - none

@@ -459,3 +459,15 @@ The 100 s transient at ff had a time-out of 15 minutes, and in the CI run at 03e
 machine that takes 2.1 times the CPU time of the one before, it took 853 s of the 900 s. A
 little more load on the machine would have failed the run on time rather than on a figure.
 Its time-out is now signoff's 30 minutes, and in the CI run at 1ad2893 it took 752 s.
+
+Linear range claimed beyond the corners
+---------------------------------------
+The README and the datasheet gave 4 mVpp under 1 % THD and a 0.4 Vpp linear swing for the
+whole operating range. At slow transistors with wcs passives, 1.08 V and 70 C, both inside the
+specification's ranges, 4 mVpp at 10 Hz exceeds 1 % THD (the thd bench's method on the six
+extracted cells). Cause: at slow transistors out's DC level rises with temperature while the
+top of its window, set by the pmos output mirror and its cascode, does not, so the positive
+peak of the swing is compressed. The project's runs missed it because the corners, make window
+and make crossings pair slow transistors with 0 C only. No circuit was changed, because THD at
+4 mVpp is the specification's stretch row and gates nothing: the README, the datasheet and the
+crossings record now state the linear range at the three corners and this case as failing.

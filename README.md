@@ -41,8 +41,10 @@ DC through a level shift and a divider. Three followers in the OTA cell (a wide 
 nmos down) make fb about 0.16 V below out, and a divider of about 19 Mohm at tt from fb to vx
 feeds Rn from its tap fa. At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V
 (0.51 V at ff to 0.53 V at ss), the middle of the window in which out can swing 0.4 Vpp at
-both ends of the supply range. At signal frequencies fa carries an eighth of the output, so
-Rn sees at most 25 mV at a 4 mVpp input, and the high-pass corner drops about eleven times.
+both ends of the supply range at each corner's temperature. At slow transistors, 1.08 V and
+70 C, out sits near the window's top and 4 mVpp exceeds 1 % THD. At signal frequencies fa
+carries an eighth of the output, so Rn sees at most 25 mV at a 4 mVpp input, and the high-pass
+corner drops about eleven times.
 
 Each pseudo-resistor is a thick-oxide nmos (0.3 um by 200 um) in weak inversion whose gate is
 held by a diode-connected replica fed with about 57 pA from the bias block, so it conducts
@@ -211,7 +213,7 @@ The project needs these tools on the machine:
 | iref | input | 200 nA sunk from this pin, drawn from vdd through the bias |
 | code0 to code7 | input | static trim code, CMOS levels, 128 is mid-scale |
 | settle | input | CMOS level; high shorts both pseudo-resistors, and it must be held high for about 5 ms after power-up and after electrode contact |
-| out | output | single-ended, drives 5 pF, 0.4 Vpp linear (THD under 1 % at a 4 mVpp input); DC 0.51 V to 0.53 V over the corners, about 0.16 V above fb, which the loop holds at vx through the divider |
+| out | output | single-ended, drives 5 pF, 0.4 Vpp linear (THD under 1 % at a 4 mVpp input) at the three corners, less at slow transistors, 1.08 V and 70 C; DC 0.51 V to 0.53 V over the corners, about 0.16 V above fb, which the loop holds at vx through the divider |
 
 ## Layout
 
