@@ -41,10 +41,11 @@ DC through a level shift and a divider. Three followers in the OTA cell (a wide 
 nmos down) make fb about 0.16 V below out, and a divider of about 19 Mohm at tt from fb to vx
 feeds Rn from its tap fa. At DC the loop holds fa, and so fb, at vx, which puts out at 0.52 V
 (0.51 V at ff to 0.53 V at ss), the middle of the window in which out can swing 0.4 Vpp at
-both ends of the supply range at each corner's temperature. At slow transistors, 1.08 V and
-70 C, out sits near the window's top and 4 mVpp exceeds 1 % THD. At signal frequencies fa
-carries an eighth of the output, so Rn sees at most 25 mV at a 4 mVpp input, and the high-pass
-corner drops about eleven times.
+both ends of the supply range at ss and ff, each at its corner's temperature (datasheet, Linear
+range; tt is swept at 1.2 V only). At slow transistors, 1.08 V and 70 C, out sits near the
+window's top and 4 mVpp exceeds 1 % THD. At signal frequencies fa carries an eighth of the
+output, so Rn sees at most 25 mV at a 4 mVpp input, and the high-pass corner drops about eleven
+times.
 
 Each pseudo-resistor is a thick-oxide nmos (0.3 um by 200 um) in weak inversion whose gate is
 held by a diode-connected replica fed with about 57 pA from the bias block, so it conducts
